@@ -1,0 +1,46 @@
+# cesprim build and test
+
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+STAGE := tools/stage
+
+# The package is read from this tree, so a patched copy builds its own code.
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all primitives config test pytest signoff pending lock clean
+
+all: primitives
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+primitives: $(VENV)/installed
+	$(PY) -m cesprim.cli build primitives --out build/primitives
+
+config: $(VENV)/installed
+	$(PY) -m cesprim.cli config
+
+test: $(VENV)/installed
+	@$(STAGE) build $(MAKE) --no-print-directory primitives
+	@$(STAGE) pytest $(PY) -m pytest -q
+	@$(STAGE) signoff-primitives signoff run signoff/primitives.toml
+	@$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml
+	@$(STAGE) pending cat signoff/pending
+
+signoff:
+	signoff run signoff/primitives.toml
+	signoff run signoff/gilbert_mixer.toml
+
+pending:
+	@cat signoff/pending
+
+# Copy the locked specification; never run in CI.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+"""Command line"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from cesprim import config, grid
+
+
+def build(args):
+    out = Path(args.out)
+    if args.target == "primitives":
+        entries = grid.read_grid(args.grid)
+        print(f"building {len(entries)} cells of {args.grid} into {out}")
+        for kind, parameters in entries:
+            start = time.monotonic()
+            cell = grid.BUILDERS[kind](**parameters)
+            cell.write(out)
+            print(f"  {cell.name}: {cell.area_um2():.2f} um2, {time.monotonic() - start:.2f} s")
+        return 0
+    cell = grid.build(args.target)
+    cell.write(out)
+    print(f"{cell.name}: written to {out}")
+    return 0
+
+
+def write_config(args):
+    text = config.cells_toml(args.grid)
+    if args.check:
+        committed = Path(args.output).read_text() if Path(args.output).exists() else ""
+        if committed != text:
+            print(f"{args.output} does not follow {args.grid}; run cesprim config", file=sys.stderr)
+            return 1
+        print(f"{args.output} follows {args.grid}")
+        return 0
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output} from {args.grid}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cesprim", description="SKY130 thick-oxide analog primitives")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("build", help="draw the size grid or one named cell")
+    command.add_argument("target", help="'primitives' or a cell name such as pair_cc2_n_w5_l1_f4")
+    command.add_argument("--out", default="build/primitives")
+    command.add_argument("--grid", default=str(grid.GRID_FILE))
+    command.set_defaults(run=build)
+
+    command = commands.add_parser("config", help="write the signoff cell list from the size grid")
+    command.add_argument("--grid", default=str(grid.GRID_FILE))
+    command.add_argument("--output", default=str(config.CELLS_FILE))
+    command.add_argument("--check", action="store_true", help="only compare with the committed file")
+    command.set_defaults(run=write_config)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except ValueError as error:
+        print(f"cesprim: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

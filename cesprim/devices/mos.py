@@ -1,0 +1,158 @@
+"""Thick-oxide MOS transistor"""
+
+from cesprim import tech
+from cesprim.cell import Cell, Drawing, number
+from cesprim.devices import contacts
+from cesprim.devices.contacts import STRIP, TRACK, diff_contacts, m1_strip, via1
+from cesprim.devices.taps import tap_ring, thick_oxide
+from cesprim.tech import rule, snap, snap_up
+
+# clearance from drawn content to a guard ring's inner edge
+RING_MARGIN = 0.4
+
+
+def check(device, w, l, fingers, kit="sky130"):
+    """Refuse sizes that break a rule or the model's range"""
+    tech.check_kit(kit)
+    if device not in tech.DEVICES:
+        raise ValueError(f"device: unknown device '{device}', known: {', '.join(tech.DEVICES)}")
+    limits = tech.MODEL_LIMITS[device]
+    for name, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ValueError(f"{name}: {value!r} is not a size in um")
+        if not tech.on_grid(value):
+            raise ValueError(f"{name}: {value} um is off the {tech.GRID} um grid")
+    if w < rule("difftap.2") - 1e-9:
+        raise ValueError(f"difftap.2: finger width w {w} um is under {rule('difftap.2')} um")
+    if l < rule("hvpoly.13") - 1e-9:
+        raise ValueError(f"hvpoly.13: length l {l} um is under {rule('hvpoly.13')} um, "
+                         f"the thick-oxide rule and the model's minimum")
+    if w > limits["w_max"] + 1e-9:
+        raise ValueError(f"w: {w} um is over the model's range of {limits['w_max']} um")
+    if l > limits["l_max"] + 1e-9:
+        raise ValueError(f"l: {l} um is over the model's range of {limits['l_max']} um")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers: {fingers!r} is not a whole number of fingers of at least 1")
+
+
+def end_width():
+    """Source or drain at the end of a diffusion island"""
+    return snap(rule("licon.11") + rule("licon.1") + rule("licon.5a"))
+
+
+def inner_slot():
+    """Shared source or drain between two gates"""
+    return snap_up(max(2 * rule("licon.11") + rule("licon.1"), rule("poly.7")))
+
+
+def contact_offset():
+    """Licon centre from the gate edge beside it"""
+    return snap(rule("licon.11") + rule("licon.1") / 2)
+
+
+def island(draw, gates, l, y0, w):
+    """One diffusion island under gates at left edges gates; returns contact x of each slot"""
+    end = end_width()
+    draw.box("diff", gates[0] - end, y0, gates[-1] + l + end, y0 + w)
+    slots = [snap(gates[0] - contact_offset())]
+    for left, right in zip(gates, gates[1:]):
+        slots.append(snap((left + l + right) / 2))
+    slots.append(snap(gates[-1] + l + contact_offset()))
+    return slots
+
+
+def tracks(centre, count):
+    """Centres of count m2 tracks stacked about centre"""
+    pitch = snap(TRACK + rule("m2.2"))
+    first = centre - pitch * (count - 1) / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def strip_reach(row_low, row_high, track_ys):
+    """Extent of an m1 strip that holds the row's contacts and lands on tracks"""
+    reach = contacts.via1_reach()
+    low = min([row_low] + [y - reach for y in track_ys])
+    high = max([row_high] + [y + reach for y in track_ys])
+    return snap(low), snap(high)
+
+
+def strap_centre(diff_edge, metal_edge, direction):
+    """Poly strap licon centre beyond a diffusion edge, clear of the m1 strips there"""
+    half = contacts.poly_pad_height() / 2
+    poly = contacts.strap_clearance() + half
+    metal = (metal_edge - diff_edge) * direction + rule("m1.2") + rule("ct.1") / 2 + rule("m1.4")
+    return snap(diff_edge + direction * snap_up(max(poly, metal)))
+
+
+def nfet_spice(name, ports, devices, model, w, l):
+    lines = [f"* {name}: written by cesprim from its parameters",
+             f".subckt {name} {' '.join(ports)}"]
+    for index, (d, g, s, b) in enumerate(devices, start=1):
+        lines.append(f"XM{index} {d} {g} {s} {b} {model} W={number_spice(w)} L={number_spice(l)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def number_spice(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def name_of(device, w, l, fingers):
+    return f"{tech.DEVICES[device]['short']}_w{number(w)}_l{number(l)}_f{fingers}"
+
+
+def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
+    """Multi-finger transistor with shared diffusion, gate strap and its own ring"""
+    check(device, w, l, fingers, kit)
+    data = tech.DEVICES[device]
+    name = name_of(device, w, l, fingers)
+    draw = Drawing(name)
+
+    # gates over one island
+    pitch = snap(l + inner_slot())
+    gates = [snap(index * pitch) for index in range(fingers)]
+    slots = island(draw, gates, l, 0.0, w)
+
+    # source and drain strips, tracks over the row
+    d_track, s_track = tracks(w / 2, 2)[::-1]
+    contact_low, contact_high = None, None
+    for index, x in enumerate(slots):
+        low, high = diff_contacts(draw, x, 0.0, w)
+        contact_low, contact_high = low, high
+    strip_low, strip_high = strip_reach(contact_low, contact_high, [d_track, s_track])
+    for index, x in enumerate(slots):
+        m1_strip(draw, x, strip_low, strip_high)
+        via1(draw, x, s_track if index % 2 == 0 else d_track)
+    for net, y, members in (("s", s_track, slots[0::2]), ("d", d_track, slots[1::2])):
+        reach = contacts.via1_reach()
+        box = draw.box("met2", min(members) - reach, y - TRACK / 2, max(members) + reach, y + TRACK / 2)
+        draw.pin(net, "met2", box)
+
+    # gate strap above the row
+    y_strap = strap_centre(w, strip_high, +1)
+    pad = contacts.poly_pad_height() / 2
+    for x in gates:
+        draw.box("poly", x, -rule("poly.8"), x + l, y_strap + pad)
+    draw.box("poly", gates[0], y_strap - pad, gates[-1] + l, y_strap + pad)
+    centres = [snap(x + l / 2) for x in gates]
+    contacts.poly_contacts(draw, centres, y_strap)
+    half = rule("ct.1") / 2 + rule("m1.4")
+    draw.pin("g", "met1", (centres[0] - half, y_strap - half, centres[-1] + half, y_strap + half),
+             direction="input")
+
+    # implant, ring and thick-oxide marker
+    x1, y1, x2, y2 = draw.bbox(["diff"])
+    grow = rule("nsd.5a")
+    draw.box(data["implant"], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    ring = ring_inner(draw)
+    outer = tap_ring(draw, ring, kind=data["ring"], net="b")
+    thick_oxide(draw, outer)
+
+    spice = nfet_spice(name, ["d", "g", "s", "b"], [("d", "g", "s", "b")] * fingers, data["model"], w, l)
+    return Cell(draw, spice, ["d", "g", "s", "b"],
+                {"device": device, "w": w, "l": l, "fingers": fingers})
+
+
+def ring_inner(draw, margin=RING_MARGIN):
+    x1, y1, x2, y2 = draw.bbox(["diff", "poly", "npc", "li", "met1", "met2", "nsdm"])
+    return (snap(x1 - margin), snap(y1 - margin), snap(x2 + margin), snap(y2 + margin))

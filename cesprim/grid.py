@@ -1,0 +1,98 @@
+"""Size grid and cell names"""
+
+import re
+import tomllib
+from pathlib import Path
+
+from cesprim import tech
+from cesprim.devices.mos import mos
+from cesprim.primitives.pair import pair
+from cesprim.primitives.ring import ring
+
+GRID_FILE = Path("grids/primitives.toml")
+
+BUILDERS = {"device": mos, "pair": pair, "ring": ring}
+
+SHORT_DEVICES = {data["short"]: device for device, data in tech.DEVICES.items()}
+LETTER_DEVICES = {data["letter"]: device for device, data in tech.DEVICES.items()}
+RING_KINDS = {"p": "substrate"}
+
+SIZE = r"(\d+(?:p\d+)?)"
+
+
+def size(text):
+    return float(text.replace("p", "."))
+
+
+def read_grid(path=GRID_FILE):
+    """Every entry of the grid as (kind, parameters)"""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"grid: {path} does not exist")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"grid: {path} cannot be read: {error}")
+    entries = []
+    for kind, rows in data.items():
+        if kind not in BUILDERS:
+            raise ValueError(f"grid: unknown entry [[{kind}]] in {path}")
+        if not isinstance(rows, list):
+            raise ValueError(f"grid: [{kind}] in {path} must be a list of [[{kind}]] tables")
+        for row in rows:
+            entries.append((kind, dict(row)))
+    if not entries:
+        raise ValueError(f"grid: {path} lists no cell")
+    return entries
+
+
+def cells(path=GRID_FILE):
+    """Build every cell of the grid"""
+    return [BUILDERS[kind](**parameters) for kind, parameters in read_grid(path)]
+
+
+def names(path=GRID_FILE):
+    result = []
+    for kind, parameters in read_grid(path):
+        result.append(name_of(kind, parameters))
+    return result
+
+
+def name_of(kind, parameters):
+    from cesprim.devices import mos as mos_module
+    from cesprim.primitives import pair as pair_module
+    from cesprim.primitives import ring as ring_module
+    p = dict(parameters)
+    p.pop("kit", None)
+    if kind == "device":
+        return mos_module.name_of(p.get("device", "nfet_g5v0d10v5"), p["w"], p["l"], p["fingers"])
+    if kind == "pair":
+        return pair_module.name_of(p.get("style", "cc2"), p.get("device", "nfet_g5v0d10v5"),
+                                   p["w"], p["l"], p["fingers"])
+    return ring_module.name_of(p.get("kind", "substrate"), p["width"], p["height"])
+
+
+def parse(name):
+    """Kind and parameters encoded in a cell name"""
+    match = re.fullmatch(rf"([a-z]+\d*)_w{SIZE}_l{SIZE}_f(\d+)", name)
+    if match and match.group(1) in SHORT_DEVICES:
+        return "device", {"device": SHORT_DEVICES[match.group(1)], "w": size(match.group(2)),
+                          "l": size(match.group(3)), "fingers": int(match.group(4))}
+    match = re.fullmatch(rf"pair_([a-z0-9]+)_([a-z])_w{SIZE}_l{SIZE}_f(\d+)", name)
+    if match and match.group(2) in LETTER_DEVICES:
+        return "pair", {"style": match.group(1), "device": LETTER_DEVICES[match.group(2)],
+                        "w": size(match.group(3)), "l": size(match.group(4)),
+                        "fingers": int(match.group(5))}
+    match = re.fullmatch(rf"ring_([a-z])_w{SIZE}_h{SIZE}", name)
+    if match and match.group(1) in RING_KINDS:
+        return "ring", {"kind": RING_KINDS[match.group(1)], "width": size(match.group(2)),
+                        "height": size(match.group(3))}
+    raise ValueError(f"name: '{name}' is not a cell name that cesprim can draw")
+
+
+def build(name):
+    kind, parameters = parse(name)
+    cell = BUILDERS[kind](**parameters)
+    if cell.name != name:
+        raise ValueError(f"name: '{name}' is not the canonical name, which is '{cell.name}'")
+    return cell

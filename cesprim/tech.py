@@ -1,0 +1,135 @@
+"""SKY130 layers and rules"""
+
+KIT = "sky130"
+GRID = 0.005
+DBU = 0.001
+
+# GDS layer, datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvi": (75, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "li_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "prbndry": (235, 4),
+}
+
+# Rule values in um, under the kit's own rule names. The thick-oxide rules
+# (hvdifftap.*, hvpoly.*, hvi.*) come from the kit's periphery rule tables,
+# the rest from the kit's KLayout deck sky130A_mr.drc.
+RULES = {
+    "difftap.1": 0.15,        # diff and tap width
+    "difftap.2": 0.42,        # transistor width
+    "difftap.3": 0.27,        # diff and tap spacing
+    "hvdifftap.14": 0.29,     # thick-oxide diff width
+    "hvdifftap.15a": 0.30,    # thick-oxide diff to diff
+    "hvdifftap.15b": 0.37,    # n+ diff to non-abutting p+ tap inside hvi
+    "hvdifftap.22": 0.18,     # hvi enclosure of diff and tap
+    "hvpoly.13": 0.50,        # thick-oxide gate length
+    "hvi.1": 0.60,
+    "hvi.2a": 0.70,
+    "poly.1a": 0.15,
+    "poly.2": 0.21,           # poly spacing
+    "poly.4": 0.075,          # poly on field to diff
+    "poly.5": 0.055,          # poly on field to tap
+    "poly.7": 0.25,           # source and drain length
+    "poly.8": 0.13,           # gate end cap
+    "licon.1": 0.17,          # licon size
+    "licon.2": 0.17,          # licon spacing
+    "licon.5a": 0.04,         # diff enclosure of licon
+    "licon.5c": 0.06,         # diff enclosure of licon, one direction
+    "licon.7": 0.12,          # tap enclosure of licon, one direction
+    "licon.8": 0.05,          # poly enclosure of licon
+    "licon.8a": 0.08,         # poly enclosure of licon, one direction
+    "licon.11": 0.055,        # diff licon to gate
+    "licon.14": 0.19,         # poly licon to diff
+    "licon.15": 0.10,         # npc enclosure of poly licon
+    "npc.1": 0.27,
+    "npc.2": 0.27,
+    "npc.4": 0.09,            # npc to gate
+    "nsd.5a": 0.125,          # nsdm enclosure of diff
+    "psd.5a": 0.125,          # psdm enclosure of tap
+    "nsd.1": 0.38,            # nsdm width and spacing
+    "psd.1": 0.38,
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,             # li enclosure of licon, one direction
+    "li.6": 0.0561,           # li area, um2
+    "ct.1": 0.17,             # mcon size
+    "ct.2": 0.19,             # mcon spacing
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,             # m1 enclosure of mcon
+    "m1.5": 0.06,             # m1 enclosure of mcon, two adjacent edges
+    "m1.6": 0.083,            # m1 area, um2
+    "m1.7": 0.14,             # m1 hole area, um2
+    "via.1a": 0.15,           # via size
+    "via.2": 0.17,            # via spacing
+    "via.4a": 0.055,          # m1 enclosure of via
+    "via.5a": 0.085,          # m1 enclosure of via, two adjacent edges
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,            # m2 enclosure of via
+    "m2.5": 0.085,            # m2 enclosure of via, two adjacent edges
+    "m2.6": 0.0676,           # m2 area, um2
+}
+
+# Model ranges of the kit's device cards
+MODEL_LIMITS = {
+    "nfet_g5v0d10v5": {"l_min": 0.50, "w_min": 0.42, "l_max": 20.0, "w_max": 100.0},
+    "pfet_g5v0d10v5": {"l_min": 0.50, "w_min": 0.42, "l_max": 20.0, "w_max": 100.0},
+}
+
+# Per-device data for the one MOS drawing function
+DEVICES = {
+    "nfet_g5v0d10v5": {
+        "model": "sky130_fd_pr__nfet_g5v0d10v5",
+        "short": "nfet5",
+        "letter": "n",
+        "implant": "nsdm",
+        "well": None,
+        "ring": "substrate",
+    },
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def layer(name):
+    return LAYERS[name]
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"kit: unknown kit '{kit}', only '{KIT}' is drawn")
+
+
+def on_grid(value):
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def snap_up(value):
+    import math
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 6)

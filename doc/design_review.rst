@@ -1,0 +1,125 @@
+Design review
+=============
+
+The mixer's plan was checked once before any design work, and the findings are
+listed as R1 to R8 in *Design review of the architecture*. The table below
+tracks each finding through the project. It gives the case that failed, its
+severity, the change made to the plan and the test or run that covers it.
+Where that test is not built yet, the row names the key in ``signoff/pending``
+that holds it, so you can follow the finding in the output of every CI run.
+
+Nothing of the mixer is built yet, so most findings are still open. The table
+is brought up to date with the mixer schematic and its testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A kit PMOS with a fixed gate bias as the reference gave 1.64 uA to
+       7.10 uA over the corners. Supply current then reached 70.4 uA and gain
+       fell to 11.74 dB.
+     - Serious
+     - The testbenches use an exact 4 uA source from ``vdd`` into ``ibias``,
+       with a diode back to ``vdd``, and the supply testbench prints
+       ``iref_ua``. The spread of a future bias generator is studied outside
+       CI at ±20 % on ``ibias``.
+     - Not built yet. The supply testbench (``cesprim:bench:supply``) must
+       read 4 uA within 1 % on ``iref_ua`` at every corner, and
+       ``gilbert_mixer:spec:off_current`` must pass at all 30 points. The
+       runs at 3.2 uA and 4.8 uA belong to ``cesprim:study:crossings``.
+   * - R2
+     - MSER only passes the reference current, so start-up read 0.84 us at
+       sf and ss, -40 °C, 3.0 V with MSER at 2 um and at 0.5 um alike. The
+       quarter-width fault cannot fail the start-up row.
+     - Serious
+     - MSER is drawn at least 2 um wide, so a quarter of it still builds. The
+       fault entry is kept as the plan's fault table names it and is
+       expected to stand as a listed miss with this analysis as its reason,
+       unless a topology is found in which an enable-path device sets the
+       start-up time.
+     - Not built yet. The start-up runs with the clean and the quarter-width
+       MSER at sf, -40 °C, 3.0 V and at tt, 27 °C, 3.3 V are recorded in
+       this table once they are made (``cesprim:test:mser_width``). The fault
+       entry is held by ``cesprim:fault:mser_quarter``.
+   * - R3
+     - An opened tail lowers the supply current to 4.0 uA at tt (4.9 uA at
+       ff). The active-current row has only a 60 uA maximum, so it passes.
+     - Serious
+     - The project adds its own row ``active_current_floor`` (minimum 30 uA on
+       ``supply.idd_ua``) to the mixer's configuration, and the tail-open
+       fault names it. The locked row is unchanged. The second entry on
+       conversion gain that the finding proposed was dropped under R6, so
+       the fault needs operating points only.
+     - Not built yet. The floor row must pass at every corner
+       (``cesprim:row:active_current_floor``), and the fault must be reported
+       caught (``cesprim:fault:tail_open``).
+   * - R4
+     - Deleting the ring of the RF pair, the quad or the mirror, or the outer
+       ring, leaves the devices inside another p+ ring. A check that only
+       asks for an enclosing ring passes.
+     - Serious
+     - The ring-enclosure check reads the layout alone. Each MOS device's
+       innermost ring of its kind must lie within a set distance of its
+       diffusion, and the block must have its outer ring. No list of
+       expected rings is taken from the generator.
+     - Not built yet. The check and its tests, which delete each ring of the
+       mixer in turn and must fail on each, are held by
+       ``cesprim:check:rings``. The fault that deletes the RF pair's ring is
+       held by ``cesprim:fault:rf_pair_ring``.
+   * - R5
+     - Taking the first IF half-cycle peak within 1 dB moved the figure in
+       0.5 us steps. Gate-line settling of 0.13 us and 0.35 us both read
+       0.53 us, so a model twice too fast passed a 20 % comparison.
+     - Moderate
+     - Start-up is measured on the IF envelope, as the last exit from ±1 dB
+       of its final value. The ``pd`` edge is placed at a fixed IF phase.
+     - Not built yet. The CDEC sweep at 0.25 pF, 1 pF and 2 pF is held by
+       ``cesprim:test:cdec_sweep``. The Verilog-A model with its time
+       constant doubled, which must fail the comparison, is held by
+       ``cesprim:view:verilog_a``.
+   * - R6
+     - With 6 us transients, one run of the mixer's configuration held 210
+       transients, about 81 CPU minutes. This left about 40 minutes on two
+       cores before DRC, LVS, extraction and the primitives.
+     - Serious
+     - ``signoff`` runs short forms of the testbenches. Long forms run
+       outside CI and must agree with the short ones. The tail-open fault
+       uses operating points only, and ``make test`` prints the time of
+       every stage.
+     - Every issue that adds testbenches or faults records the time of
+       ``.ci/run`` confined to two cores in its closing note. The comparison
+       of short and long forms at tt is not built yet
+       (``cesprim:test:short_long``).
+   * - R7
+     - In ngspice the kit's ``res_xhigh_po`` body ignores its tc1 and tc2.
+       ``signoff`` would report 15.09 dB, while the coefficient applied gives
+       13.07 dB at tt, 125 °C, 3.0 V and 11.63 dB to 11.73 dB with the low
+       resistor corner.
+     - Serious
+     - The sizing applies the coefficients and aims at 13 dB after
+       extraction at 125 °C with the low resistor corner. THD is held at
+       -40 °C with the high corner by choosing the LO levels and the RF
+       common mode with the device sizes. An own check scales the load
+       lengths with temperature on the extracted netlist.
+     - Not built yet. The own check and its tests (a netlist with no
+       resistor fails, a coefficient of the wrong sign is caught) are held
+       by the ``tool:`` row ``cesprim:check:tempco``. The sizing is held by
+       ``cesprim:sizing:mixer`` and the crossing run with both resistor
+       corners by ``cesprim:study:crossings``.
+   * - R8
+     - A floor of 20 um² per load gives a true 3 sigma of 38.7 mV. A design
+       near that value reads above 40 mV about half the time over 30
+       samples.
+     - Moderate
+     - The sizing aims at a true 3 sigma of 30 mV, so w·l is at least
+       34 um² per load at a 0.88 V drop, scaled by the square of the drop.
+     - Not built yet. The sizing test of the floor is held by
+       ``cesprim:sizing:mixer``, the 30-sample offset row by
+       ``gilbert_mixer:spec:if_offset`` and the longer run by
+       ``cesprim:study:monte_carlo``.
