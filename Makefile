@@ -27,6 +27,7 @@ config: $(VENV)/installed
 test: $(VENV)/installed
 	@$(STAGE) build $(MAKE) --no-print-directory primitives
 	@$(STAGE) pytest $(PY) -m pytest -q
+	@$(STAGE) ring-net $(PY) -m cesprim.cli check ring-net build/primitives/ring_*.gds
 	@$(STAGE) signoff-primitives signoff run signoff/primitives.toml
 	@$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml
 	@$(STAGE) pending cat signoff/pending

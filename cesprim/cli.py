@@ -39,6 +39,17 @@ def write_config(args):
     return 0
 
 
+def check(args):
+    from cesprim.checks import ring_net
+    if args.name != "ring-net":
+        print(f"cesprim: unknown check '{args.name}'", file=sys.stderr)
+        return 2
+    failed = 0
+    for gds in args.gds:
+        failed |= ring_net.main([gds])
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cesprim", description="SKY130 thick-oxide analog primitives")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -54,6 +65,11 @@ def main(argv=None):
     command.add_argument("--output", default=str(config.CELLS_FILE))
     command.add_argument("--check", action="store_true", help="only compare with the committed file")
     command.set_defaults(run=write_config)
+
+    command = commands.add_parser("check", help="run an own layout check")
+    command.add_argument("name", help="ring-net")
+    command.add_argument("gds", nargs="+")
+    command.set_defaults(run=check)
 
     args = parser.parse_args(argv)
     try:

@@ -1,5 +1,6 @@
 """Size grid and cell names"""
 
+import inspect
 import re
 import tomllib
 from pathlib import Path
@@ -28,10 +29,10 @@ def read_grid(path=GRID_FILE):
     """Every entry of the grid as (kind, parameters)"""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise ValueError(f"grid: {path} does not exist")
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ValueError(f"grid: {path} cannot be read: {error}")
     entries = []
     for kind, rows in data.items():
@@ -39,7 +40,19 @@ def read_grid(path=GRID_FILE):
             raise ValueError(f"grid: unknown entry [[{kind}]] in {path}")
         if not isinstance(rows, list):
             raise ValueError(f"grid: [{kind}] in {path} must be a list of [[{kind}]] tables")
-        for row in rows:
+        accepted = set(inspect.signature(BUILDERS[kind]).parameters)
+        needed = accepted - {"kit"}
+        for number, row in enumerate(rows, start=1):
+            if not isinstance(row, dict):
+                raise ValueError(f"grid: entry {number} of [[{kind}]] in {path} is not a table")
+            unknown = sorted(set(row) - accepted)
+            if unknown:
+                raise ValueError(f"grid: entry {number} of [[{kind}]] in {path} has unknown "
+                                 f"parameters {', '.join(unknown)}")
+            missing = sorted(needed - set(row))
+            if missing:
+                raise ValueError(f"grid: entry {number} of [[{kind}]] in {path} lacks "
+                                 f"{', '.join(missing)}")
             entries.append((kind, dict(row)))
     if not entries:
         raise ValueError(f"grid: {path} lists no cell")

@@ -53,9 +53,11 @@ is brought up to date with the mixer schematic and its testbenches.
      - Serious
      - The project adds its own row ``active_current_floor`` (minimum 30 uA on
        ``supply.idd_ua``) to the mixer's configuration, and the tail-open
-       fault names it. The locked row is unchanged. The second entry on
-       conversion gain that the finding proposed was dropped under R6, so
-       the fault needs operating points only.
+       fault names it. The locked row is unchanged. The finding also
+       proposes a second entry on ``spec:conversion_gain``, while R6 and the
+       architecture's fault table let the fault name the floor alone, so
+       that it needs operating points only. The choice is made when the
+       fault is built.
      - Not built yet. The floor row must pass at every corner
        (``cesprim:row:active_current_floor``), and the fault must be reported
        caught (``cesprim:fault:tail_open``).

@@ -126,7 +126,7 @@ def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
     for net, y, members in (("s", s_track, slots[0::2]), ("d", d_track, slots[1::2])):
         reach = contacts.via1_reach()
         box = draw.box("met2", min(members) - reach, y - TRACK / 2, max(members) + reach, y + TRACK / 2)
-        draw.pin(net, "met2", box)
+        draw.pin(net, "met2", box, direction="output" if net == "d" else "inout")
 
     # gate strap above the row
     y_strap = strap_centre(w, strip_high, +1)

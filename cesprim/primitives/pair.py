@@ -126,7 +126,7 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     for net, x in (("d1", x_left_column), ("d2", x_right_column - COLUMN)):
         ys = [track_y[index][net] for index in track_y]
         box = draw.box("met2", x, min(ys) - TRACK / 2, x + COLUMN, max(ys) + TRACK / 2)
-        draw.pin(net, "met2", box)
+        draw.pin(net, "met2", box, direction="output")
 
     # outer straps for side A, above the top row and below the bottom row
     strip_top = max(high for pieces in strips.values() for low, high in [pieces[0]])

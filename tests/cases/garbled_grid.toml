@@ -1,0 +1,6 @@
+# Garbled size grid
+
+[[device
+device = "nfet_g5v0d10v5"
+w = = 5
+l 1

@@ -1,0 +1,135 @@
+"""Size grid"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cesprim import cli, config, grid
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID_FILE = ROOT / "grids" / "primitives.toml"
+CELLS_FILE = ROOT / "signoff" / "primitives.cells.toml"
+CASES = Path(__file__).resolve().parent / "cases"
+DEVICE = "nfet_g5v0d10v5"
+
+
+def test_cells_toml_matches_committed():
+    print(f"config.cells_toml() against {CELLS_FILE}")
+    assert config.cells_toml() == CELLS_FILE.read_text()
+
+
+def test_cli_config_check_passes():
+    before = CELLS_FILE.read_text()
+    print("cesprim config --check")
+    assert cli.main(["config", "--check"]) == 0
+    assert CELLS_FILE.read_text() == before
+
+
+def test_changed_grid_fails_config_check(tmp_path):
+    changed = tmp_path / "primitives.toml"
+    shutil.copy(GRID_FILE, changed)
+    with changed.open("a") as stream:
+        stream.write('\n[[ring]]\nkind = "substrate"\nwidth = 5\nheight = 5\n')
+    names = grid.names(changed)
+    print(f"grid with one more entry: {names[-1]}")
+    assert names[-1] == "ring_p_w5_h5"
+    assert "ring_p_w5_h5" not in CELLS_FILE.read_text()
+
+    before = CELLS_FILE.read_text()
+    print(f"cesprim config --check --grid {changed}")
+    assert cli.main(["config", "--check", "--grid", str(changed)]) == 1
+    assert CELLS_FILE.read_text() == before
+
+
+def test_grid_holds_the_sizes():
+    entries = grid.read_grid(GRID_FILE)
+    for kind, parameters in entries:
+        print(f"  {kind}: {parameters}")
+    devices = [p for kind, p in entries if kind == "device"]
+    pairs = [p for kind, p in entries if kind == "pair"]
+    rings = [p for kind, p in entries if kind == "ring"]
+    print(f"{len(devices)} devices, {len(pairs)} pairs, {len(rings)} rings")
+
+    # check the device and pair sizes
+    assert len({(p["w"], p["l"], p["fingers"]) for p in devices}) == 3
+    assert all(p["device"] == DEVICE for p in devices + pairs)
+    assert len({(p["w"], p["l"], p["fingers"]) for p in pairs}) == 3
+    assert any(p["l"] == 0.5 for p in pairs)
+    assert any(p["w"] == 0.42 for p in pairs)
+    assert any(p["w"] == 5 and p["l"] == 1 and p["fingers"] == 4 and p["style"] == "cc2" for p in pairs)
+    assert len(rings) >= 1
+
+
+def test_missing_grid_raises(tmp_path):
+    path = tmp_path / "missing.toml"
+    print(f"read_grid({path}) must raise naming grid")
+    with pytest.raises(ValueError, match="grid") as caught:
+        grid.read_grid(path)
+    print(f"  raised: {caught.value}")
+
+
+def test_garbled_grid_raises():
+    path = CASES / "garbled_grid.toml"
+    assert path.is_file()
+    print(f"read_grid({path}) must raise naming grid")
+    with pytest.raises(ValueError, match="grid") as caught:
+        grid.read_grid(path)
+    print(f"  raised: {caught.value}")
+
+
+def test_unknown_entry_kind_raises(tmp_path):
+    path = tmp_path / "unknown.toml"
+    path.write_text('[[mosfet]]\ndevice = "nfet_g5v0d10v5"\nw = 5\nl = 1\nfingers = 4\n')
+    print("read_grid with [[mosfet]] must raise naming grid")
+    with pytest.raises(ValueError, match="grid") as caught:
+        grid.read_grid(path)
+    print(f"  raised: {caught.value}")
+
+
+def test_empty_grid_raises(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text("# no cells\n")
+    print("read_grid of a grid with no entry must raise naming grid")
+    with pytest.raises(ValueError, match="grid") as caught:
+        grid.read_grid(path)
+    print(f"  raised: {caught.value}")
+
+
+def test_cli_refuses_bad_grid(tmp_path):
+    out = tmp_path / "out"
+    for path in (tmp_path / "missing.toml", CASES / "garbled_grid.toml"):
+        print(f"cesprim build primitives --grid {path.name} must exit 2 and write nothing")
+        assert cli.main(["build", "primitives", "--grid", str(path), "--out", str(out)]) == 2
+        assert not out.exists()
+
+
+BAD_ENTRIES = [
+    pytest.param('[[mosfet]]\nw = 5\nl = 1\nfingers = 4\n', id="unknown kind"),
+    pytest.param('device = 5\n', id="kind not a list"),
+    pytest.param('device = [1, 2]\n', id="rows not tables"),
+    pytest.param('[[device]]\ndevice = "nfet_g5v0d10v5"\nw = 5\nl = 1\nfingers = 4\ncolour = "red"\n',
+                 id="unknown parameter"),
+    pytest.param('[[device]]\ndevice = "nfet_g5v0d10v5"\nw = 5\nfingers = 4\n',
+                 id="missing size"),
+]
+
+
+@pytest.mark.parametrize("reader", ["cells", "names"])
+@pytest.mark.parametrize("text", BAD_ENTRIES)
+def test_bad_grid_entry_raises(tmp_path, text, reader):
+    path = tmp_path / "bad.toml"
+    path.write_text(text)
+    print(f"grid.{reader} of {text.strip()!r} must raise naming grid")
+    with pytest.raises(ValueError, match="grid") as caught:
+        getattr(grid, reader)(path)
+    print(f"  raised: {caught.value}")
+
+
+def test_binary_grid_raises(tmp_path):
+    path = tmp_path / "binary.toml"
+    path.write_bytes(b"\xff\xfe\x00\x89PNG\r\n")
+    print("read_grid of a binary file must raise naming grid")
+    with pytest.raises(ValueError, match="grid") as caught:
+        grid.read_grid(path)
+    print(f"  raised: {caught.value}")

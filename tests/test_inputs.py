@@ -1,0 +1,130 @@
+"""Bad input"""
+
+import re
+
+import pytest
+
+from cesprim import cli
+from cesprim.devices.mos import mos
+from cesprim.primitives.pair import pair
+from cesprim.primitives.ring import ring
+
+BUILDERS = {"mos": mos, "pair": pair, "ring": ring}
+
+
+def named(words, message):
+    return all(re.search(rf"(?<![\w.]){re.escape(word)}(?![\w])", message) for word in words)
+
+
+def refuse(builder, parameters, words):
+    print(f"{builder}({parameters}) must raise naming {words}")
+    with pytest.raises(ValueError) as caught:
+        BUILDERS[builder](**parameters)
+    message = str(caught.value)
+    print(f"  raised: {message}")
+    assert named(words, message), f"'{message}' does not name {words}"
+
+
+def accept(builder, parameters):
+    print(f"{builder}({parameters}) must build")
+    cell = BUILDERS[builder](**parameters)
+    print(f"  built {cell.name}")
+    assert cell.name
+
+
+BAD_SIZES = [
+    ({"w": 0.415}, ["difftap.2"]),
+    ({"l": 0.495}, ["hvpoly.13"]),
+    ({"w": 0.423}, ["grid", "w"]),
+    ({"l": 1.001}, ["grid", "l"]),
+    ({"l": 20.005}, ["l"]),
+    ({"w": 100.005}, ["w"]),
+    ({"fingers": 0}, ["fingers"]),
+    ({"fingers": -1}, ["fingers"]),
+    ({"fingers": 2.5}, ["fingers"]),
+    ({"fingers": True}, ["fingers"]),
+    ({"device": "nfet_01v8"}, ["device"]),
+    ({"kit": "nokit"}, ["kit"]),
+]
+
+
+@pytest.mark.parametrize("builder", ["mos", "pair"])
+@pytest.mark.parametrize("parameters, words", BAD_SIZES)
+def test_bad_transistor_input_raises(builder, parameters, words):
+    refuse(builder, parameters, words)
+
+
+@pytest.mark.parametrize("builder", ["mos", "pair"])
+@pytest.mark.parametrize("parameters", [{"w": 0.42}, {"l": 0.5}, {"w": 0.42, "l": 0.5, "fingers": 2}])
+def test_smallest_sizes_build(builder, parameters):
+    accept(builder, parameters)
+
+
+@pytest.mark.parametrize("parameters", [{"l": 20.0, "fingers": 1}, {"w": 100.0, "fingers": 1}])
+def test_largest_sizes_build(parameters):
+    accept("mos", parameters)
+
+
+@pytest.mark.parametrize("fingers", [3, 1])
+def test_cc2_odd_fingers_raise(fingers):
+    refuse("pair", {"style": "cc2", "fingers": fingers}, ["cc2", str(fingers)])
+
+
+def test_unknown_style_raises():
+    refuse("pair", {"style": "abab"}, ["style"])
+
+
+BAD_RINGS = [
+    ({"width": 0.265}, ["difftap.3"]),
+    ({"height": 0.265}, ["difftap.3"]),
+    ({"width": 0.3, "height": 0.45}, ["m1.7"]),
+    ({"width": 0.273}, ["grid", "width"]),
+    ({"height": 10.002}, ["grid", "height"]),
+    ({"kit": "nokit"}, ["kit"]),
+]
+
+
+@pytest.mark.parametrize("parameters, words", BAD_RINGS)
+def test_bad_ring_input_raises(parameters, words):
+    refuse("ring", parameters, words)
+
+
+@pytest.mark.parametrize("parameters", [{"width": 0.27, "height": 0.6}, {"width": 0.3, "height": 0.47}])
+def test_smallest_rings_build(parameters):
+    accept("ring", parameters)
+
+
+BAD_NAMES = [
+    "pair_cc2_n_w0p4_l1_f4",
+    "not_a_cell",
+    "nfet5_w0p415_l0p5_f2",
+    "nfet5_w0p423_l1_f2",
+    "nfet5_w5_l0p495_f2",
+    "nfet5_w5_l20p005_f2",
+    "nfet5_w5_l1_f0",
+    "pair_cc2_n_w5_l1_f3",
+    "pair_abab_n_w5_l1_f4",
+    "ring_p_w0p265_h0p6",
+    "ring_p_w0p3_h0p45",
+]
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_cli_refuses_and_writes_nothing(name, tmp_path, capsys):
+    out = tmp_path / "out"
+    print(f"cesprim build {name} --out {out}")
+    code = cli.main(["build", name, "--out", str(out)])
+    error = capsys.readouterr().err
+    print(f"  exit {code}: {error.strip()}")
+    assert code == 2
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_cli_builds_a_good_name(tmp_path):
+    out = tmp_path / "out"
+    print(f"cesprim build nfet5_w0p42_l0p5_f2 --out {out}")
+    assert cli.main(["build", "nfet5_w0p42_l0p5_f2", "--out", str(out)]) == 0
+    written = sorted(path.name for path in out.iterdir())
+    print(f"  wrote {written}")
+    assert written == ["nfet5_w0p42_l0p5_f2.gds", "nfet5_w0p42_l0p5_f2.pins.json",
+                       "nfet5_w0p42_l0p5_f2.spice"]

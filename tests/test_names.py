@@ -1,0 +1,83 @@
+"""Cell names"""
+
+import itertools
+from pathlib import Path
+
+import pytest
+
+from cesprim import grid
+from cesprim.devices import mos
+from cesprim.primitives import pair, ring
+
+GRID_FILE = Path(__file__).resolve().parent.parent / "grids" / "primitives.toml"
+DEVICE = "nfet_g5v0d10v5"
+
+KNOWN = [
+    ("pair_cc2_n_w5_l1_f4", "pair", {"style": "cc2", "device": DEVICE, "w": 5, "l": 1, "fingers": 4}),
+    ("nfet5_w0p42_l0p5_f2", "device", {"device": DEVICE, "w": 0.42, "l": 0.5, "fingers": 2}),
+    ("ring_p_w10_h10", "ring", {"kind": "substrate", "width": 10, "height": 10}),
+    ("nfet5_w1p25_l0p75_f3", "device", {"device": DEVICE, "w": 1.25, "l": 0.75, "fingers": 3}),
+    ("pair_cc2_n_w1p25_l0p75_f2", "pair", {"style": "cc2", "device": DEVICE, "w": 1.25, "l": 0.75,
+                                           "fingers": 2}),
+    ("ring_p_w2p5_h0p75", "ring", {"kind": "substrate", "width": 2.5, "height": 0.75}),
+]
+
+
+@pytest.mark.parametrize("name, kind, parameters", KNOWN, ids=[entry[0] for entry in KNOWN])
+def test_name_encodes_parameters(name, kind, parameters):
+    print(f"{kind} {parameters} is named {name}")
+    assert grid.name_of(kind, parameters) == name
+    assert grid.parse(name) == (kind, parameters)
+    cell = grid.BUILDERS[kind](**parameters)
+    print(f"  built {cell.name}")
+    assert cell.name == name
+
+
+def grid_entries():
+    return [(grid.name_of(kind, parameters), kind, parameters)
+            for kind, parameters in grid.read_grid(GRID_FILE)]
+
+
+@pytest.mark.parametrize("name, kind, parameters", grid_entries(), ids=[e[0] for e in grid_entries()])
+def test_grid_names_round_trip(name, kind, parameters):
+    print(f"grid entry {kind} {parameters} -> {name}")
+    parsed_kind, parsed = grid.parse(name)
+    assert parsed_kind == kind
+    assert parsed == parameters
+    cell = grid.build(name)
+    print(f"  grid.build({name}) gives {cell.name} with {cell.parameters}")
+    assert cell.name == name
+    for key, value in parameters.items():
+        assert cell.parameters[key] == value
+
+
+@pytest.mark.parametrize("name", ["pair_cc2_n_w5p0_l1_f4", "nfet5_w05_l1_f4", "pair_cc2_n_w5_l1_f04",
+                                  "ring_p_w10p00_h10", "nfet5_w0p420_l0p5_f2"])
+def test_non_canonical_name_refused(name):
+    print(f"grid.build({name}) must refuse the name")
+    with pytest.raises(ValueError, match="name") as caught:
+        grid.build(name)
+    print(f"  raised: {caught.value}")
+
+
+@pytest.mark.parametrize("name", ["", "pair", "pfet5_w5_l1_f4", "pair_cc2_x_w5_l1_f4", "ring_n_w10_h10",
+                                  "nfet5_w5_l1", "nfet5_w-5_l1_f4", "nfet5_w5.0_l1_f4"])
+def test_unknown_name_refused(name):
+    print(f"grid.parse({name!r}) must refuse")
+    with pytest.raises(ValueError, match="name") as caught:
+        grid.parse(name)
+    print(f"  raised: {caught.value}")
+
+
+def test_unequal_parameters_give_unequal_names():
+    sizes = [0.42, 0.5, 0.55, 1.2, 1.25, 5, 5.5, 12.5, 20, 55]
+    fingers = [1, 2, 11, 12]
+    names = {}
+    for w, l, count in itertools.product(sizes, sizes[1:], fingers):
+        names[("device", w, l, count)] = mos.name_of(DEVICE, w, l, count)
+        if count % 2 == 0:
+            names[("pair", w, l, count)] = pair.name_of("cc2", DEVICE, w, l, count)
+    for width, height in itertools.product(sizes, sizes):
+        names[("ring", width, height)] = ring.name_of("substrate", width, height)
+    print(f"{len(names)} parameter sets, {len(set(names.values()))} names")
+    assert len(set(names.values())) == len(names)

@@ -1,0 +1,157 @@
+"""Ring connectivity"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cesprim import cli, tech
+from cesprim.checks import ring_net
+from cesprim.primitives.ring import ring
+
+CASES = Path(__file__).resolve().parent / "cases"
+NAME = "ring_p_w10_h10"
+
+
+def um(value):
+    return int(round(value / tech.DBU))
+
+
+@pytest.fixture
+def clean(tmp_path):
+    # write the built ring
+    gds = ring(width=10, height=10).write(tmp_path / "clean")
+    print(f"built ring at {gds}")
+    return gds
+
+
+def edit(gds, folder, change):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    change(layout, top)
+    path = folder / "broken.gds"
+    layout.write(str(path))
+    return path
+
+
+def cut(name):
+    def change(layout, top):
+        # subtract a box across the left side
+        index = layout.find_layer(*tech.LAYERS[name])
+        shapes = db.Region(top.shapes(index)) - db.Region(db.Box(um(-1), um(5), um(1), um(5.2)))
+        top.shapes(index).clear()
+        top.shapes(index).insert(shapes)
+    return change
+
+
+def label_layers(layout):
+    return [layout.find_layer(*tech.LAYERS[name]) for name in ("met1_label", "met1_pin")]
+
+
+def remove_labels(layout, top):
+    for index in label_layers(layout):
+        for shape in [shape for shape in top.shapes(index).each() if shape.is_text()]:
+            top.shapes(index).erase(shape)
+
+
+def move_labels(layout, top):
+    # move labels into the hole
+    for index in label_layers(layout):
+        for shape in [shape for shape in top.shapes(index).each() if shape.is_text()]:
+            text = shape.text_string
+            top.shapes(index).erase(shape)
+            top.shapes(index).insert(db.Text(text, db.Trans(um(5), um(5))))
+
+
+def add_label(layout, top):
+    index = layout.find_layer(*tech.LAYERS["met1_label"])
+    top.shapes(index).insert(db.Text("vdd", db.Trans(um(5), um(-0.2))))
+
+
+def test_clean_ring_passes(clean):
+    problems = ring_net.check(str(clean))
+    print(f"problems: {problems}")
+    assert problems == []
+
+
+BROKEN = [
+    pytest.param(cut("met1"), "met1:", id="met1 gap"),
+    pytest.param(cut("tap"), "tap:", id="tap gap"),
+    pytest.param(cut("li"), "li:", id="li gap"),
+    pytest.param(remove_labels, "b: no label on metal 1", id="label removed"),
+    pytest.param(move_labels, "label b: not on the metal 1 ring", id="label off metal"),
+    pytest.param(add_label, "label vdd:", id="other net label"),
+]
+
+
+@pytest.mark.parametrize("change, expected", BROKEN)
+def test_broken_ring_fails(clean, tmp_path, change, expected):
+    broken = edit(clean, tmp_path, change)
+    problems = ring_net.check(str(broken))
+    print(f"problems: {problems}")
+    assert any(problem.startswith(expected) for problem in problems), f"no problem begins '{expected}'"
+
+
+@pytest.mark.parametrize("change", [cut("met1"), add_label], ids=["met1 gap", "other net label"])
+def test_cli_fails_broken_ring(clean, tmp_path, change):
+    broken = edit(clean, tmp_path, change)
+    print(f"cesprim check ring-net {broken.name} must exit 1")
+    assert cli.main(["check", "ring-net", str(broken)]) == 1
+    print(f"cesprim check ring-net {clean.name} {broken.name} must exit 1")
+    assert cli.main(["check", "ring-net", str(clean), str(broken)]) == 1
+
+
+def test_cli_passes_clean_ring(clean):
+    print(f"cesprim check ring-net {clean.name} must exit 0")
+    assert cli.main(["check", "ring-net", str(clean)]) == 0
+
+
+def two_tops(path):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    for name in ("first", "second"):
+        cell = layout.create_cell(name)
+        cell.shapes(layout.layer(*tech.LAYERS["met1"])).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(path))
+    return path
+
+
+def no_cells(path):
+    layout = db.Layout()
+    layout.write(str(path))
+    return path
+
+
+def missing(path):
+    return path
+
+
+def empty(path):
+    path.write_bytes(b"")
+    return path
+
+
+def garbled(path):
+    return CASES / "garbled.gds"
+
+
+UNREADABLE = [
+    pytest.param(missing, id="missing"),
+    pytest.param(empty, id="empty"),
+    pytest.param(garbled, id="garbled"),
+    pytest.param(two_tops, id="two top cells"),
+    pytest.param(no_cells, id="no cell"),
+]
+
+
+@pytest.mark.parametrize("make", UNREADABLE)
+def test_unreadable_input_raises(tmp_path, make):
+    path = make(tmp_path / "input.gds")
+    assert make is missing or path.is_file()
+    print(f"ring_net.check({path.name}) must raise ValueError")
+    with pytest.raises(ValueError) as caught:
+        ring_net.check(str(path))
+    print(f"  raised: {caught.value}")
+    print(f"cesprim check ring-net {path.name} must exit 1")
+    assert cli.main(["check", "ring-net", str(path)]) == 1
