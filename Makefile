@@ -28,9 +28,11 @@ test: $(VENV)/installed
 	@$(STAGE) build $(MAKE) --no-print-directory primitives
 	@$(STAGE) pytest $(PY) -m pytest -q
 	@$(STAGE) ring-net $(PY) -m cesprim.cli check ring-net build/primitives/ring_*.gds
-	@$(STAGE) signoff-primitives signoff run signoff/primitives.toml
-	@$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml
-	@$(STAGE) pending cat signoff/pending
+	@status=0; \
+	$(STAGE) signoff-primitives signoff run signoff/primitives.toml || status=1; \
+	$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml || status=1; \
+	$(STAGE) pending cat signoff/pending; \
+	exit $$status
 
 signoff:
 	signoff run signoff/primitives.toml

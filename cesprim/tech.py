@@ -30,8 +30,8 @@ LAYERS = {
 }
 
 # Rule values in um, under the kit's own rule names. The thick-oxide rules
-# (hvdifftap.*, hvpoly.*, hvi.*) come from the kit's periphery rule tables,
-# the rest from the kit's KLayout deck sky130A_mr.drc.
+# (hvdifftap.*, hvpoly.*, hvi.*) and the implant rules (nsd.*, psd.*) come
+# from the kit's periphery rule tables, the rest from its KLayout deck.
 RULES = {
     "difftap.1": 0.15,        # diff and tap width
     "difftap.2": 0.42,        # transistor width
@@ -57,15 +57,18 @@ RULES = {
     "licon.8": 0.05,          # poly enclosure of licon
     "licon.8a": 0.08,         # poly enclosure of licon, one direction
     "licon.11": 0.055,        # diff licon to gate
+    "licon.9": 0.11,          # poly licon to psdm
     "licon.14": 0.19,         # poly licon to diff
     "licon.15": 0.10,         # npc enclosure of poly licon
     "npc.1": 0.27,
     "npc.2": 0.27,
     "npc.4": 0.09,            # npc to gate
     "nsd.5a": 0.125,          # nsdm enclosure of diff
-    "psd.5a": 0.125,          # psdm enclosure of tap
-    "nsd.1": 0.38,            # nsdm width and spacing
-    "psd.1": 0.38,
+    "psd.5b": 0.125,          # psdm enclosure of tap
+    "nsd.1": 0.38,            # nsdm width
+    "psd.1": 0.38,            # psdm width
+    "psd.2": 0.38,            # psdm spacing
+    "nsd.7": 0.13,            # nsdm to opposite tap
     "li.1": 0.17,
     "li.3": 0.17,
     "li.5": 0.08,             # li enclosure of licon, one direction

@@ -7,8 +7,15 @@ from cesprim.devices.contacts import STRIP, TRACK, diff_contacts, m1_strip, via1
 from cesprim.devices.taps import tap_ring, thick_oxide
 from cesprim.tech import rule, snap, snap_up
 
-# clearance from drawn content to a guard ring's inner edge
-RING_MARGIN = 0.4
+# rules that keep each layer off a p+ tap ring on li and m1
+RING_CLEARANCE = {
+    "diff": ["hvdifftap.15b"],
+    "poly": ["poly.5"],
+    "licon": ["licon.9", "psd.5b"],
+    "li": ["li.3"],
+    "met1": ["m1.2"],
+    "nsdm": ["nsd.7"],
+}
 
 
 def check(device, w, l, fingers, kit="sky130"):
@@ -153,6 +160,11 @@ def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
                 {"device": device, "w": w, "l": l, "fingers": fingers})
 
 
-def ring_inner(draw, margin=RING_MARGIN):
-    x1, y1, x2, y2 = draw.bbox(["diff", "poly", "npc", "li", "met1", "met2", "nsdm"])
-    return (snap(x1 - margin), snap(y1 - margin), snap(x2 + margin), snap(y2 + margin))
+def ring_inner(draw):
+    """Inner box of the guard ring, each layer held off it by its own rule"""
+    box = draw.bbox(["diff", "poly", "npc", "li", "met1", "met2"])
+    for name, rule_names in RING_CLEARANCE.items():
+        x1, y1, x2, y2 = draw.bbox([name])
+        gap = sum(rule(rule_name) for rule_name in rule_names)
+        box = (min(box[0], x1 - gap), min(box[1], y1 - gap), max(box[2], x2 + gap), max(box[3], y2 + gap))
+    return tuple(snap_up(v) if index > 1 else -snap_up(-v) for index, v in enumerate(box))

@@ -29,9 +29,9 @@ def tap_ring(draw, inner, kind="substrate", net="b"):
             draw.box(name, *side)
 
     # implant around the tap, solid where its hole would be under the implant spacing
-    grow = rule("psd.5a")
+    grow = rule("psd.5b")
     implant = KINDS[kind]["implant"]
-    if min(x2 - x1, y2 - y1) - 2 * grow < rule("psd.1") - 1e-9:
+    if min(x2 - x1, y2 - y1) - 2 * grow < rule("psd.2") - 1e-9:
         draw.box(implant, outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
     draw.box(implant, outer[0] - grow, outer[1] - grow, outer[2] + grow, y1 + grow)
     draw.box(implant, outer[0] - grow, y2 - grow, outer[2] + grow, outer[3] + grow)
