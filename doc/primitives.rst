@@ -97,9 +97,14 @@ rows are joined by metal 2 columns at the left (``d1``) and right (``d2``)
 ends.
 
 Side A's gates are strapped in poly above the upper row and below the lower
-row, and the two straps are joined on metal 1 by a column at the left end
-(``g1``). Side B's gates meet in one strap between the rows, which leaves the
-pair on li1 to a metal 1 pad at the right end (``g2``).
+row, and side B's gates meet in one strap between the rows. Each strap has a
+contact on every finger and runs on li1 to a metal 1 column at one end of the
+pair, ``g1`` at the left and ``g2`` at the right. The two columns have the
+same length and sit at the same distance from the outer dummies, so the gate
+wiring of the two sides is a mirror image apart from the straps themselves.
+In the extracted RF pair the drains see the same wiring capacitance, while
+``g1`` carries about 1.8 fF more to the ring than ``g2``, because side A has
+two straps and both run beside the ring.
 
 Each end of each row has one dummy finger on its own diffusion island, at the
 same gate pitch as the active fingers, so that the outer fingers see the same
@@ -139,11 +144,8 @@ li1 to the ring, so LVS drops them.
    * - ``d1``, ``d2``
      - metal 2 columns
      - signal
-   * - ``g1``
-     - metal 1 column
-     - signal
-   * - ``g2``
-     - metal 1 pad
+   * - ``g1``, ``g2``
+     - metal 1 columns
      - signal
    * - ``s``
      - metal 2 track between the rows
@@ -211,21 +213,21 @@ transconductance, printed in uS as ``gm_us``.
      - 203.4
      - 202.5
 
-The extracted figures come from ``signoff run signoff/primitives.toml`` of
-25 December 2026, 05:13 UTC. The schematic figures come from ngspice runs of
-the same deck on the written subcircuit with the kit's combined library, of
-the same day at 05:08 UTC. Each side has gm/ID of about 13 S/A at tt. At a
-fixed current gm/ID falls as the temperature rises, so the hot corner gives
-the lowest figure.
+The extracted figures are the row ``rf_pair_gm`` of ``signoff run
+signoff/primitives.toml`` in the ``.ci/run`` of RUN_STAMP. The schematic
+figures come from ``tools/hand_gm`` at each corner on 25 December 2026, which
+runs the same deck on the written subcircuit with the kit's combined library.
+Each side has gm/ID of about 13 S/A at tt. At a fixed current gm/ID falls as
+the temperature rises, so the hot corner gives the lowest figure.
 
 Hand check
 ~~~~~~~~~~
 
-``tools/hand_gm tt 27 3.3`` runs the bench on the written subcircuit at tt
-and prints the operating point of one finger of side A. Each finger carries
-5 uA, with VGS of 1.014 V and VTH of 0.914 V at the 0.3 V source to body
-voltage, so VGS - VTH is 0.100 V. The strong-inversion figure for one side is
-then 2·ID/(VGS - VTH) = 2 · 20 uA / 0.100 V = 399 uS.
+``tools/hand_gm tt 27 3.3`` also prints the operating point of one finger of
+side A. Each finger carries 5 uA, with VGS of 1.014 V and VTH of 0.914 V at
+the 0.3 V source to body voltage, so VGS - VTH is 0.100 V. The
+strong-inversion figure for one side is then 2·ID/(VGS - VTH) =
+2 · 20 uA / 0.100 V = 399 uS.
 
 .. list-table:: Bench against hand figure at tt, 27 C, 3.3 V
    :header-rows: 1
@@ -249,12 +251,11 @@ then 2·ID/(VGS - VTH) = 2 · 20 uA / 0.100 V = 399 uS.
 The hand figure is high because an overdrive of 0.1 V puts the device in
 moderate inversion, where the square law overstates gm. It lies within a
 factor of 2 of the bench, which is the agreement that the project asks of
-this comparison. The figures come from ``tools/hand_gm`` on 25 December 2026,
-05:27 UTC.
+this comparison.
 
 RF pair area
 ------------
 
 The architecture gives the RF pair 400 um2 of the mixer's area. The drawn
-``pair_cc2_n_w5_l1_f4`` with its ring measures 203.2 um2 (the row
-``rf_pair_area``, from the same ``signoff`` run).
+``pair_cc2_n_w5_l1_f4`` with its ring measures 184.6 um2, the row
+``rf_pair_area`` of the same ``signoff`` run.

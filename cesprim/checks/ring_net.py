@@ -66,7 +66,7 @@ def check(gds, net="b"):
         elif not (cuts - rings[below]).is_empty() or not (cuts - rings[above]).is_empty():
             problems.append(f"{cut}: cuts outside the ring")
 
-    # the net's label sits on the m1 ring
+    # find the net's label on the m1 ring
     found = labels(layout, cell, ["met1_label", "met1_pin"])
     if not found:
         problems.append(f"{net}: no label on metal 1")

@@ -38,14 +38,14 @@ def diff_contacts(draw, x, low, high, metal=True):
     for y in centres:
         draw.box("licon", x - half, y - half, x + half, y + half)
 
-    # li over the column
+    # cover the column with li
     li_low = centres[0] - half - rule("li.5")
     li_high = centres[-1] + half + rule("li.5")
     draw.box("li", x - half, li_low, x + half, li_high)
     if not metal:
         return (li_low, li_high)
 
-    # mcons within the licon span
+    # place mcons within the licon span
     half = MCON / 2
     cuts = column(centres[0] - LICON / 2, centres[-1] + LICON / 2, MCON, rule("ct.2"))
     for y in cuts:

@@ -115,27 +115,25 @@ def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
     name = name_of(device, w, l, fingers)
     draw = Drawing(name)
 
-    # gates over one island
+    # place the gates over one island
     pitch = snap(l + inner_slot())
     gates = [snap(index * pitch) for index in range(fingers)]
     slots = island(draw, gates, l, 0.0, w)
 
-    # source and drain strips, tracks over the row
+    # land source and drain strips on two tracks over the row
     d_track, s_track = tracks(w / 2, 2)[::-1]
-    contact_low, contact_high = None, None
-    for index, x in enumerate(slots):
-        low, high = diff_contacts(draw, x, 0.0, w)
-        contact_low, contact_high = low, high
+    for x in slots:
+        contact_low, contact_high = diff_contacts(draw, x, 0.0, w)
     strip_low, strip_high = strip_reach(contact_low, contact_high, [d_track, s_track])
     for index, x in enumerate(slots):
         m1_strip(draw, x, strip_low, strip_high)
         via1(draw, x, s_track if index % 2 == 0 else d_track)
+    reach = contacts.via1_reach()
     for net, y, members in (("s", s_track, slots[0::2]), ("d", d_track, slots[1::2])):
-        reach = contacts.via1_reach()
         box = draw.box("met2", min(members) - reach, y - TRACK / 2, max(members) + reach, y + TRACK / 2)
         draw.pin(net, "met2", box, direction="output" if net == "d" else "inout")
 
-    # gate strap above the row
+    # strap the gates above the row
     y_strap = strap_centre(w, strip_high, +1)
     pad = contacts.poly_pad_height() / 2
     for x in gates:
@@ -147,7 +145,7 @@ def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
     draw.pin("g", "met1", (centres[0] - half, y_strap - half, centres[-1] + half, y_strap + half),
              direction="input")
 
-    # implant, ring and thick-oxide marker
+    # add implant, ring and thick-oxide marker
     x1, y1, x2, y2 = draw.bbox(["diff"])
     grow = rule("nsd.5a")
     draw.box(data["implant"], x1 - grow, y1 - grow, x2 + grow, y2 + grow)

@@ -28,7 +28,7 @@ def tap_ring(draw, inner, kind="substrate", net="b"):
         for name in ("tap", "li", "met1"):
             draw.box(name, *side)
 
-    # implant around the tap, solid where its hole would be under the implant spacing
+    # add the implant, solid where its hole would be under the implant spacing
     grow = rule("psd.5b")
     implant = KINDS[kind]["implant"]
     if min(x2 - x1, y2 - y1) - 2 * grow < rule("psd.2") - 1e-9:
@@ -38,7 +38,7 @@ def tap_ring(draw, inner, kind="substrate", net="b"):
     draw.box(implant, outer[0] - grow, y1, x1 + grow, y2)
     draw.box(implant, x2 - grow, y1, outer[2] + grow, y2)
 
-    # licons and mcons along each side
+    # place licons and mcons along each side
     inset = rule("licon.7")
     for left, bottom, right, top, horizontal in sides:
         for name, size, space in (("licon", rule("licon.1"), rule("licon.2")),

@@ -32,7 +32,11 @@ def name_of(style, device, w, l, fingers):
 
 
 def dummy_slot():
-    """Slot between a dummy and its active neighbour, on separate islands"""
+    """Slot between a dummy and its active neighbour
+
+    A dummy on the active island would keep a drain as one of its terminals,
+    and LVS would not drop it, so each dummy stands on its own island.
+    """
     return snap(2 * mos.end_width() + rule("hvdifftap.15a"))
 
 
@@ -44,13 +48,13 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     name = name_of(style, device, w, l, fingers)
     draw = Drawing(name)
 
-    # uniform gate pitch, dummies on their own islands
+    # place every gate, dummies too, at one pitch
     pitch = snap(l + max(mos.inner_slot(), dummy_slot()))
     count = len(rows[0])
     gates = [snap(index * pitch) for index in range(count + 2)]
     active, left_dummy, right_dummy = gates[1:-1], gates[0], gates[-1]
 
-    # vertical plan, bottom row first
+    # plan the rows, the middle band and the tracks
     reach = contacts.via1_reach()
     d_tracks = mos.tracks(w / 2, 2)
     poke_track = max(0.0, d_tracks[-1] + TRACK / 2 - w)
@@ -64,11 +68,8 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     middle_y = snap(w + middle / 2)
     row_y = {0: top_y, 1: bottom_y}
 
-    # dummy slots in the middle of the pitch
+    # draw diffusion and source and drain contacts
     offset = mos.contact_offset()
-
-    # diffusion and source/drain contacts
-    slot_x = None
     strips = {}
     for index, row in enumerate(rows):
         y0 = row_y[index]
@@ -79,14 +80,14 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
             for x in mos.island(draw, [dummy], l, y0, w):
                 diff_contacts(draw, x, y0, y0 + w, metal=False)
 
-    # nets of the slots: even slots are drains, odd slots the shared source
+    # name the slots: odd ones are the shared source, even ones drains
     def slot_net(row, slot):
         if slot % 2:
             return "s"
         side = row[slot - 1] if slot == len(row) else row[slot]
         return "d1" if side == "A" else "d2"
 
-    # m1 strips and drain tracks
+    # land the m1 strips on their tracks
     track_y = {}
     for index, row in enumerate(rows):
         y0 = row_y[index]
@@ -101,14 +102,13 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
             via1(draw, x, middle_y)
             continue
         for index, net in enumerate(nets):
-            y0 = row_y[index]
             contact = strips[x][index]
             ty = track_y[index][net]
             low, high = mos.strip_reach(contact[0], contact[1], list(track_y[index].values()))
             m1_strip(draw, x, low, high)
             via1(draw, x, ty)
 
-    # drain and source tracks
+    # run the drain tracks out to their columns, and the source track
     x_left_column = snap(left_dummy - mos.end_width() - 2 * COLUMN - rule("m2.2"))
     x_right_column = snap(right_dummy + l + mos.end_width() + 2 * COLUMN + rule("m2.2"))
     for index, row in enumerate(rows):
@@ -128,15 +128,22 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
         box = draw.box("met2", x, min(ys) - TRACK / 2, x + COLUMN, max(ys) + TRACK / 2)
         draw.pin(net, "met2", box, direction="output")
 
-    # outer straps for side A, above the top row and below the bottom row
-    strip_top = max(high for pieces in strips.values() for low, high in [pieces[0]])
-    top_strip_high = max(strip_top, track_y[0]["d1"] + reach)
-    bottom_strip_low = min(track_y[1]["d2"] - reach, min(p[1][0] for p in strips.values()))
-    strap_y = {0: mos.strap_centre(top_y + w, top_strip_high, +1),
-               1: mos.strap_centre(bottom_y, bottom_strip_low, -1)}
+    # put the gate columns at both ends as mirror images
+    g1_x = snap(left_dummy - mos.end_width() - COLUMN / 2)
+    g2_x = snap(right_dummy + l + mos.end_width() + COLUMN / 2)
+    li_half = rule("licon.1") / 2
+    mcon = rule("ct.1") / 2
+
+    def gate_tap(x_from, x_column, y):
+        far = x_column - li_half if x_column < x_from else x_column + li_half
+        draw.box("li", x_from, y - li_half, far, y + li_half)
+        draw.box("mcon", x_column - mcon, y - mcon, x_column + mcon, y + mcon)
+
+    # strap side A above the top row and below the bottom row
+    strap_y = {0: mos.strap_centre(top_y + w, top_y + w, +1),
+               1: mos.strap_centre(bottom_y, bottom_y, -1)}
     half = pad / 2
     cap = rule("poly.8")
-    g1_column = snap(left_dummy - mos.end_width() - COLUMN)
     for index, row in enumerate(rows):
         y0 = row_y[index]
         ys = strap_y[index]
@@ -150,29 +157,23 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
         members = [active[f] for f, side in enumerate(row) if side == "A"]
         draw.box("poly", min(members), ys - half, max(members) + l, ys + half)
         centres = [snap(x + l / 2) for x in members]
-        contacts.poly_contacts(draw, centres, ys)
-        edge = rule("ct.1") / 2 + rule("m1.4")
-        draw.box("met1", g1_column, ys - edge, max(centres), ys + edge)
+        contacts.poly_contacts(draw, centres, ys, metal=False)
+        gate_tap(min(centres), g1_x, ys)
 
-    # middle strap for side B, out to the right on li
+    # strap side B between the rows
     members = [active[f] for row in rows for f, side in enumerate(row) if side == "B"]
     draw.box("poly", min(members), middle_y - half, max(members) + l, middle_y + half)
     centres = sorted({snap(x + l / 2) for x in members})
     contacts.poly_contacts(draw, centres, middle_y, metal=False)
-    g2_x = snap(right_dummy + l + mos.end_width() + COLUMN / 2)
-    li_half = rule("licon.1") / 2
-    draw.box("li", max(centres), middle_y - li_half, g2_x + COLUMN / 2, middle_y + li_half)
-    mcon = rule("ct.1") / 2
-    draw.box("mcon", g2_x - mcon, middle_y - mcon, g2_x + mcon, middle_y + mcon)
-    box = draw.box("met1", g2_x - COLUMN / 2, middle_y - COLUMN / 2, g2_x + COLUMN / 2, middle_y + COLUMN / 2)
-    draw.pin("g2", "met1", box, direction="input")
+    gate_tap(max(centres), g2_x, middle_y)
 
-    # g1 column joins the two A straps
-    edge = rule("ct.1") / 2 + rule("m1.4")
-    box = draw.box("met1", g1_column, strap_y[1] - edge, g1_column + COLUMN, strap_y[0] + edge)
-    draw.pin("g1", "met1", box, direction="input")
+    # draw the g1 and g2 columns at equal length
+    reach_m1 = mcon + rule("m1.5")
+    for net, x in (("g1", g1_x), ("g2", g2_x)):
+        box = draw.box("met1", x - COLUMN / 2, strap_y[1] - reach_m1, x + COLUMN / 2, strap_y[0] + reach_m1)
+        draw.pin(net, "met1", box, direction="input")
 
-    # dummies: left pair joined through the middle, right ones out to the outer bands
+    # tie each dummy gate to its diffusion on li
     for dummy, where in ((left_dummy, "middle"), (right_dummy, "outer")):
         centre = snap(dummy + l / 2)
         left = snap(dummy - offset - li_half)
@@ -192,7 +193,7 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
                 else:
                     draw.box("li", left, ys - li_half, right, y0 + w)
 
-    # implant, ring and marker
+    # add implant, ring and thick-oxide marker
     x1, y1, x2, y2 = draw.bbox(["diff"])
     grow = rule("nsd.5a")
     draw.box(data["implant"], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
@@ -210,8 +211,9 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
             else:
                 draw.box("li", dummy + l, low, inner[2], high)
 
+    # write the subcircuit, dummies left out
     devices = []
-    for index, row in enumerate(rows):
+    for row in rows:
         for side in row:
             net = "1" if side == "A" else "2"
             devices.append((f"d{net}", f"g{net}", "s", "b"))
