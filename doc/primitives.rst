@@ -214,7 +214,7 @@ transconductance, printed in uS as ``gm_us``.
      - 202.5
 
 The extracted figures are the row ``rf_pair_gm`` of ``signoff run
-signoff/primitives.toml`` in the ``.ci/run`` of RUN_STAMP. The schematic
+signoff/primitives.toml`` in the ``.ci/run`` of 25 December 2026 at 05:21 UTC, confined to two cores. The schematic
 figures come from ``tools/hand_gm`` at each corner on 25 December 2026, which
 runs the same deck on the written subcircuit with the kit's combined library.
 Each side has gm/ID of about 13 S/A at tt. At a fixed current gm/ID falls as
