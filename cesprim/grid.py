@@ -6,13 +6,12 @@ import tomllib
 from pathlib import Path
 
 from cesprim import tech
-from cesprim.devices.mos import mos
-from cesprim.primitives.pair import pair
-from cesprim.primitives.ring import ring
+from cesprim.devices import mos
+from cesprim.primitives import pair, ring
 
 GRID_FILE = Path("grids/primitives.toml")
 
-BUILDERS = {"device": mos, "pair": pair, "ring": ring}
+BUILDERS = {"device": mos.mos, "pair": pair.pair, "ring": ring.ring}
 
 SHORT_DEVICES = {data["short"]: device for device, data in tech.DEVICES.items()}
 LETTER_DEVICES = {data["letter"]: device for device, data in tech.DEVICES.items()}
@@ -71,18 +70,12 @@ def names(path=GRID_FILE):
     return result
 
 
-def name_of(kind, parameters):
-    from cesprim.devices import mos as mos_module
-    from cesprim.primitives import pair as pair_module
-    from cesprim.primitives import ring as ring_module
-    p = dict(parameters)
-    p.pop("kit", None)
+def name_of(kind, p):
     if kind == "device":
-        return mos_module.name_of(p.get("device", "nfet_g5v0d10v5"), p["w"], p["l"], p["fingers"])
+        return mos.name_of(p["device"], p["w"], p["l"], p["fingers"])
     if kind == "pair":
-        return pair_module.name_of(p.get("style", "cc2"), p.get("device", "nfet_g5v0d10v5"),
-                                   p["w"], p["l"], p["fingers"])
-    return ring_module.name_of(p.get("kind", "substrate"), p["width"], p["height"])
+        return pair.name_of(p["style"], p["device"], p["w"], p["l"], p["fingers"])
+    return ring.name_of(p["kind"], p["width"], p["height"])
 
 
 def parse(name):

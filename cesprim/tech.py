@@ -1,5 +1,7 @@
 """SKY130 layers and rules"""
 
+import math
+
 KIT = "sky130"
 GRID = 0.005
 DBU = 0.001
@@ -134,5 +136,4 @@ def snap(value):
 
 
 def snap_up(value):
-    import math
     return round(math.ceil(value / GRID - 1e-9) * GRID, 6)

@@ -133,3 +133,13 @@ def test_binary_grid_raises(tmp_path):
     with pytest.raises(ValueError, match="grid") as caught:
         grid.read_grid(path)
     print(f"  raised: {caught.value}")
+
+
+def test_unknown_device_in_grid_is_named(tmp_path):
+    path = tmp_path / "unknown_device.toml"
+    path.write_text('[[device]]\ndevice = "nfet_01v8"\nw = 5\nl = 1\nfingers = 4\n')
+    print("grid.names of an unknown device must raise naming the device")
+    with pytest.raises(ValueError, match="device"):
+        grid.names(path)
+    print("cesprim config --check on it must exit 2")
+    assert cli.main(["config", "--check", "--grid", str(path), "--output", str(tmp_path / "out.toml")]) == 2

@@ -1,7 +1,6 @@
 """Cell views"""
 
 import json
-import re
 from pathlib import Path
 
 import klayout.db as db

@@ -3,7 +3,7 @@
 from cesprim import tech
 from cesprim.cell import Cell, Drawing, number
 from cesprim.devices import contacts
-from cesprim.devices.contacts import STRIP, TRACK, diff_contacts, m1_strip, via1
+from cesprim.devices.contacts import TRACK, diff_contacts, m1_strip, via1
 from cesprim.devices.taps import tap_ring, thick_oxide
 from cesprim.tech import rule, snap, snap_up
 
@@ -105,6 +105,8 @@ def number_spice(value):
 
 
 def name_of(device, w, l, fingers):
+    if device not in tech.DEVICES:
+        raise ValueError(f"device: unknown device '{device}', known: {', '.join(tech.DEVICES)}")
     return f"{tech.DEVICES[device]['short']}_w{number(w)}_l{number(l)}_f{fingers}"
 
 

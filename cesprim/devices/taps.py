@@ -1,6 +1,5 @@
 """Tap rings"""
 
-from cesprim import tech
 from cesprim.devices.contacts import column
 from cesprim.tech import rule, snap
 

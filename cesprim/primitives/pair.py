@@ -27,6 +27,8 @@ def pattern(style, fingers):
 
 
 def name_of(style, device, w, l, fingers):
+    if device not in tech.DEVICES:
+        raise ValueError(f"device: unknown device '{device}', known: {', '.join(tech.DEVICES)}")
     letter = tech.DEVICES[device]["letter"]
     return f"pair_{style}_{letter}_w{number(w)}_l{number(l)}_f{fingers}"
 

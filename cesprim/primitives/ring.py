@@ -7,6 +7,8 @@ from cesprim.tech import rule
 
 
 def name_of(kind, width, height):
+    if kind not in KINDS:
+        raise ValueError(f"kind: unknown ring kind '{kind}', known: {', '.join(KINDS)}")
     return f"ring_{KINDS[kind]['letter']}_w{number(width)}_h{number(height)}"
 
 
