@@ -165,7 +165,7 @@ inner box must be at least 0.27 um in each direction (difftap.3) and hold
 0.14 um2 (m1.7, the smallest metal 1 hole).
 
 The ring alone holds no device, and ``signoff``'s LVS refuses a schematic
-without a device. For this cell the own check ``cesprim check ring-net GDS``
+without a device. For these cells the own check ``cesprim check ring-net GDS``
 stands in. It passes when tap, li1 and metal 1 each form one closed ring,
 licons and mcons join them and lie on the ring, and the only label is ``b``
 on the metal 1 ring. The gap is listed in ``signoff/pending``.
@@ -174,7 +174,8 @@ Size grid
 ---------
 
 The grid in ``grids/primitives.toml`` holds the bare transistor at three
-sizes, the ``cc2`` pair at three sizes and the ring alone. It includes the
+sizes, the ``cc2`` pair at three sizes and the ring alone at three sizes,
+the smallest of which has the smallest inner box that the rules allow. It includes the
 shortest gate (0.5 um), the narrowest thick-oxide finger (0.42 um) and the
 mixer's RF pair, ``pair_cc2_n_w5_l1_f4``. ``make`` draws every grid cell into
 ``build/primitives``, and ``signoff/primitives.cells.toml`` is generated from
