@@ -13,9 +13,12 @@ def um(value):
     return int(round(value / tech.DBU))
 
 
+def decimal(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
 def number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
-    return text.replace(".", "p")
+    return decimal(value).replace(".", "p")
 
 
 class Drawing:

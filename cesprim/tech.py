@@ -113,6 +113,12 @@ DEVICES = {
 }
 
 
+def device(name):
+    if name not in DEVICES:
+        raise ValueError(f"device: unknown device '{name}', known: {', '.join(DEVICES)}")
+    return DEVICES[name]
+
+
 def rule(name):
     return RULES[name]
 

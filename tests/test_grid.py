@@ -14,6 +14,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 DEVICE = "nfet_g5v0d10v5"
 
 
+def refused(reader, path, match="grid"):
+    print(f"grid.{reader}({path.name}) must raise naming {match}")
+    with pytest.raises(ValueError, match=match) as caught:
+        getattr(grid, reader)(path)
+    print(f"  raised: {caught.value}")
+
+
 def test_cells_toml_matches_committed():
     print(f"config.cells_toml() against {CELLS_FILE}")
     assert config.cells_toml() == CELLS_FILE.read_text()
@@ -63,37 +70,25 @@ def test_grid_holds_the_sizes():
 
 def test_missing_grid_raises(tmp_path):
     path = tmp_path / "missing.toml"
-    print(f"read_grid({path}) must raise naming grid")
-    with pytest.raises(ValueError, match="grid") as caught:
-        grid.read_grid(path)
-    print(f"  raised: {caught.value}")
+    refused("read_grid", path)
 
 
 def test_garbled_grid_raises():
     path = CASES / "garbled_grid.toml"
     assert path.is_file()
-    print(f"read_grid({path}) must raise naming grid")
-    with pytest.raises(ValueError, match="grid") as caught:
-        grid.read_grid(path)
-    print(f"  raised: {caught.value}")
+    refused("read_grid", path)
 
 
 def test_unknown_entry_kind_raises(tmp_path):
     path = tmp_path / "unknown.toml"
     path.write_text('[[mosfet]]\ndevice = "nfet_g5v0d10v5"\nw = 5\nl = 1\nfingers = 4\n')
-    print("read_grid with [[mosfet]] must raise naming grid")
-    with pytest.raises(ValueError, match="grid") as caught:
-        grid.read_grid(path)
-    print(f"  raised: {caught.value}")
+    refused("read_grid", path)
 
 
 def test_empty_grid_raises(tmp_path):
     path = tmp_path / "empty.toml"
     path.write_text("# no cells\n")
-    print("read_grid of a grid with no entry must raise naming grid")
-    with pytest.raises(ValueError, match="grid") as caught:
-        grid.read_grid(path)
-    print(f"  raised: {caught.value}")
+    refused("read_grid", path)
 
 
 def test_cli_refuses_bad_grid(tmp_path):
@@ -120,26 +115,19 @@ BAD_ENTRIES = [
 def test_bad_grid_entry_raises(tmp_path, text, reader):
     path = tmp_path / "bad.toml"
     path.write_text(text)
-    print(f"grid.{reader} of {text.strip()!r} must raise naming grid")
-    with pytest.raises(ValueError, match="grid") as caught:
-        getattr(grid, reader)(path)
-    print(f"  raised: {caught.value}")
+    print(f"entry {text.strip()!r}")
+    refused(reader, path)
 
 
 def test_binary_grid_raises(tmp_path):
     path = tmp_path / "binary.toml"
     path.write_bytes(b"\xff\xfe\x00\x89PNG\r\n")
-    print("read_grid of a binary file must raise naming grid")
-    with pytest.raises(ValueError, match="grid") as caught:
-        grid.read_grid(path)
-    print(f"  raised: {caught.value}")
+    refused("read_grid", path)
 
 
 def test_unknown_device_in_grid_is_named(tmp_path):
     path = tmp_path / "unknown_device.toml"
     path.write_text('[[device]]\ndevice = "nfet_01v8"\nw = 5\nl = 1\nfingers = 4\n')
-    print("grid.names of an unknown device must raise naming the device")
-    with pytest.raises(ValueError, match="device"):
-        grid.names(path)
+    refused("names", path, match="device")
     print("cesprim config --check on it must exit 2")
     assert cli.main(["config", "--check", "--grid", str(path), "--output", str(tmp_path / "out.toml")]) == 2

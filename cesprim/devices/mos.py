@@ -1,7 +1,7 @@
 """Thick-oxide MOS transistor"""
 
 from cesprim import tech
-from cesprim.cell import Cell, Drawing, number
+from cesprim.cell import Cell, Drawing, decimal, number
 from cesprim.devices import contacts
 from cesprim.devices.contacts import TRACK, diff_contacts, m1_strip, via1
 from cesprim.devices.taps import tap_ring, thick_oxide
@@ -21,8 +21,7 @@ RING_CLEARANCE = {
 def check(device, w, l, fingers, kit="sky130"):
     """Refuse sizes that break a rule or the model's range"""
     tech.check_kit(kit)
-    if device not in tech.DEVICES:
-        raise ValueError(f"device: unknown device '{device}', known: {', '.join(tech.DEVICES)}")
+    tech.device(device)
     limits = tech.MODEL_LIMITS[device]
     for name, value in (("w", w), ("l", l)):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -95,19 +94,13 @@ def nfet_spice(name, ports, devices, model, w, l):
     lines = [f"* {name}: written by cesprim from its parameters",
              f".subckt {name} {' '.join(ports)}"]
     for index, (d, g, s, b) in enumerate(devices, start=1):
-        lines.append(f"XM{index} {d} {g} {s} {b} {model} W={number_spice(w)} L={number_spice(l)}")
+        lines.append(f"XM{index} {d} {g} {s} {b} {model} W={decimal(w)} L={decimal(l)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def number_spice(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
-
-
 def name_of(device, w, l, fingers):
-    if device not in tech.DEVICES:
-        raise ValueError(f"device: unknown device '{device}', known: {', '.join(tech.DEVICES)}")
-    return f"{tech.DEVICES[device]['short']}_w{number(w)}_l{number(l)}_f{fingers}"
+    return f"{tech.device(device)['short']}_w{number(w)}_l{number(l)}_f{fingers}"
 
 
 def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
@@ -147,17 +140,22 @@ def mos(device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
     draw.pin("g", "met1", (centres[0] - half, y_strap - half, centres[-1] + half, y_strap + half),
              direction="input")
 
-    # add implant, ring and thick-oxide marker
-    x1, y1, x2, y2 = draw.bbox(["diff"])
-    grow = rule("nsd.5a")
-    draw.box(data["implant"], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    ring = ring_inner(draw)
-    outer = tap_ring(draw, ring, kind=data["ring"], net="b")
-    thick_oxide(draw, outer)
+    enclose(draw, data)
 
     spice = nfet_spice(name, ["d", "g", "s", "b"], [("d", "g", "s", "b")] * fingers, data["model"], w, l)
     return Cell(draw, spice, ["d", "g", "s", "b"],
                 {"device": device, "w": w, "l": l, "fingers": fingers})
+
+
+def enclose(draw, data):
+    """Implant over the diffusion, the guard ring and the thick-oxide marker; returns the ring's inner box"""
+    x1, y1, x2, y2 = draw.bbox(["diff"])
+    grow = rule("nsd.5a")
+    draw.box(data["implant"], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+    inner = ring_inner(draw)
+    outer = tap_ring(draw, inner, kind=data["ring"], net="b")
+    thick_oxide(draw, outer)
+    return inner
 
 
 def ring_inner(draw):

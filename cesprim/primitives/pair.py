@@ -4,7 +4,6 @@ from cesprim import tech
 from cesprim.cell import Cell, Drawing, number
 from cesprim.devices import contacts, mos
 from cesprim.devices.contacts import TRACK, diff_contacts, m1_strip, via1
-from cesprim.devices.taps import tap_ring, thick_oxide
 from cesprim.tech import rule, snap, snap_up
 
 STYLES = ("cc2",)
@@ -27,9 +26,7 @@ def pattern(style, fingers):
 
 
 def name_of(style, device, w, l, fingers):
-    if device not in tech.DEVICES:
-        raise ValueError(f"device: unknown device '{device}', known: {', '.join(tech.DEVICES)}")
-    letter = tech.DEVICES[device]["letter"]
+    letter = tech.device(device)["letter"]
     return f"pair_{style}_{letter}_w{number(w)}_l{number(l)}_f{fingers}"
 
 
@@ -196,12 +193,7 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
                     draw.box("li", left, ys - li_half, right, y0 + w)
 
     # add implant, ring and thick-oxide marker
-    x1, y1, x2, y2 = draw.bbox(["diff"])
-    grow = rule("nsd.5a")
-    draw.box(data["implant"], x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-    inner = mos.ring_inner(draw)
-    outer = tap_ring(draw, inner, kind=data["ring"], net="b")
-    thick_oxide(draw, outer)
+    inner = mos.enclose(draw, data)
 
     # tie the dummies to the ring on li
     for dummy, side in ((left_dummy, -1), (right_dummy, +1)):
