@@ -345,3 +345,50 @@ def test_rf_pair_and_tail_read_away_from_the_lo_edges():
     tail = transient.tail_mirror(columns)
     print(f"tail {tail['tail_ua']:.2f} uA, ratio {tail['tail_ratio']:.3f}")
     assert tail["tail_ratio"] == pytest.approx(9.5)
+
+
+def balanced_run(calls=None):
+    """Figures that move with the LO as the circuit's do: the RF pair gains what the switch loses"""
+    return fake_run(gain_in_length, calls=calls,
+                    switch_at=lambda sizing: 0.069 - (sizing.lo_high - 1.7),
+                    pair_at=lambda sizing: -0.012 + (sizing.lo_high - 1.7))
+
+
+def test_refinement_shares_the_switch_margin_with_the_rf_pair():
+    outcome = transient.refine(START, balanced_run(), progress=print)
+    tried = [transient.describe(entry["sizing"]) for entry in outcome["tried"]]
+    chosen = outcome["chosen"]
+    print(f"tried {tried}, chosen {transient.describe(chosen['sizing'])}, {outcome['used']} runs")
+    assert chosen["sizing"].lo_high == pytest.approx(1.74) and chosen["sizing"].lo_low == pytest.approx(0.94)
+    assert chosen["sizing"].common_mode == pytest.approx(1.4)
+    assert transient.met(chosen["found"])
+    assert chosen["found"]["pair"]["margin"] == pytest.approx(0.028)
+    assert chosen["found"]["switch"]["margin"] == pytest.approx(0.029)
+    assert outcome["used"] == 6 + 11 + 11
+
+
+def found_with(pair, switch, **others):
+    found = {name: {"margin": 1.0, "met": True} for name in transient.TARGETS}
+    found["pair"] = {"margin": pair, "met": pair >= 0}
+    found["switch"] = {"margin": switch, "met": switch >= 0}
+    for name, margin in others.items():
+        found[name] = {"margin": margin, "met": margin >= 0}
+    return found
+
+
+@pytest.mark.parametrize("pair, switch, shift", [
+    (-0.012, 0.069, 0.04), (-0.04, 0.02, None), (-0.03, 0.03, None), (-0.03, 0.031, 0.03),
+    (0.0, 0.069, None), (-0.001, 0.002, 0.01), (-0.05, math.nan, None)],
+    ids=["mixer_case", "switch_too_small", "switch_just_equal", "switch_just_over", "pair_met",
+         "least_shift_one_step", "switch_missing"])
+def test_balance_shift(pair, switch, shift):
+    got = transient.balance(found_with(pair, switch))
+    print(f"RF pair margin {pair:+.3f} V, switch margin {switch:+.3f} V: LO shift {got}")
+    assert got == (None if shift is None else pytest.approx(shift))
+
+
+@pytest.mark.parametrize("other", ["gain", "thd", "current", "area"])
+def test_balance_only_when_the_rf_pair_alone_is_short(other):
+    got = transient.balance(found_with(-0.012, 0.069, **{other: -0.01}))
+    print(f"{other} also short: LO shift {got}")
+    assert got is None
