@@ -8,7 +8,7 @@ STAGE := tools/stage
 # The package is read from this tree, so a patched copy builds its own code.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all primitives config test pytest signoff pending lock bench clean
+.PHONY: all primitives schematic netlist config test pytest signoff pending lock bench clean
 
 all: primitives
 
@@ -21,11 +21,20 @@ $(VENV)/installed: pyproject.toml
 primitives: $(VENV)/installed
 	$(PY) -m cesprim.cli build primitives --out build/primitives
 
+# Type the schematics from the committed sizing, then netlist them with xschem
+schematic: $(VENV)/installed
+	$(PY) -m cesprim.cli schematic
+
+netlist: $(VENV)/installed
+	$(PY) -m cesprim.cli netlist
+
 config: $(VENV)/installed
 	$(PY) -m cesprim.cli config
 
 test: $(VENV)/installed
 	@$(STAGE) build $(MAKE) --no-print-directory primitives
+	@$(STAGE) schematic $(PY) -m cesprim.cli schematic --check
+	@$(STAGE) netlist $(PY) -m cesprim.cli netlist --check
 	@$(STAGE) pytest $(PY) -m pytest -q
 	@$(STAGE) ring-net $(PY) -m cesprim.cli check ring-net build/primitives/ring_*.gds
 	@$(STAGE) implants $(PY) -m cesprim.cli check implants build/primitives/nfet5_*.gds build/primitives/pfet5_*.gds \

@@ -63,11 +63,29 @@ def size(args):
         print("")
         print(f"Refining by the schematic transient from {transient.describe(sizing)}")
         outcome = transient.refine(sizing, transient.runner(Path(args.runs) / "refine"))
-        return 0 if transient.report_refined(outcome) else 1
+        held = transient.report_refined(outcome)
+        if args.write:
+            transient.write_sizing(outcome, args.write, f"cesprim size mixer --refine --write {args.write}")
+            print(f"sizing written to {args.write}")
+        return 0 if held else 1
     if args.simulate:
         print("")
         status |= 0 if transient.check(sizing, args.runs) else 1
     return status
+
+
+def draw_schematic(args):
+    from cesprim import schematic
+    return schematic.main(check=args.check, sizing_file=args.sizing)
+
+
+def netlist(args):
+    from cesprim import schematic
+    try:
+        return schematic.netlist_all(check=args.check)
+    except schematic.NetlistFailed as error:
+        print(f"cesprim netlist: {error}", file=sys.stderr)
+        return 1
 
 
 def sweep(args):
@@ -105,7 +123,17 @@ def main(argv=None):
                          help="refine the choice by the schematic transient until it meets the targets (implies "
                               "--simulate)")
     command.add_argument("--runs", default="build/sizing", help="folder of the transient runs")
+    command.add_argument("--write", help="with --refine, write the chosen sizing to this TOML file")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("schematic", help="type the mixer's schematic, symbol and testbenches from the sizing")
+    command.add_argument("--sizing", default="data/sizing/mixer.toml")
+    command.add_argument("--check", action="store_true", help="only compare with the committed files")
+    command.set_defaults(run=draw_schematic)
+
+    command = commands.add_parser("netlist", help="netlist the mixer and its testbenches with xschem")
+    command.add_argument("--check", action="store_true", help="compare the bench decks with the committed ones")
+    command.set_defaults(run=netlist)
 
     command = commands.add_parser("sweep", help="tabulate each device's operating point in ngspice")
     command.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
