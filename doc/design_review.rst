@@ -8,8 +8,10 @@ severity, the change made to the plan and the test or run that covers it.
 Where that test is not built yet, the row names the key in ``signoff/pending``
 that holds it, so you can follow the finding in the output of every CI run.
 
-Nothing of the mixer is built yet, so most findings are still open. The table
-is brought up to date with the mixer schematic and its testbenches.
+The mixer's schematic and its conversion and supply testbenches are built,
+and the rows they measure are met on the schematic. The layout, the
+start-up, offset and noise testbenches and the faults are not built yet, so
+the findings that need them are still open.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +31,13 @@ is brought up to date with the mixer schematic and its testbenches.
        with a diode back to ``vdd``, and the supply testbench prints
        ``iref_ua``. The spread of a future bias generator is studied outside
        CI at ±20 % on ``ibias``.
-     - Not built yet. The supply testbench (``cesprim:bench:supply``) must
-       read 4 uA within 1 % on ``iref_ua`` at every corner, and
-       ``gilbert_mixer:spec:off_current`` must pass at all 30 points. The
-       runs at 3.2 uA and 4.8 uA belong to ``cesprim:study:crossings``.
+     - The supply testbench prints ``iref_ua``, and the project's row
+       ``reference_current`` holds it to 4 uA within 1 %. On the schematic
+       (``signoff run``, 25 December 2026, 09:15 UTC) it reads 4.0000 uA to
+       4.0009 uA and ``off_current`` 0.048 nA to 5.51 nA at all 30 points
+       (Gilbert-cell mixer, Results on the schematic). Both rows wait in
+       ``signoff/pending`` for the extracted netlist. The runs at 3.2 uA and
+       4.8 uA belong to ``cesprim:study:crossings``.
    * - R2
      - MSER only passes the reference current, so start-up read 0.84 us at
        sf and ss, -40 °C, 3.0 V with MSER at 2 um and at 0.5 um alike. The
@@ -58,9 +63,10 @@ is brought up to date with the mixer schematic and its testbenches.
        architecture's fault table let the fault name the floor alone, so
        that it needs operating points only. The choice is made when the
        fault is built.
-     - Not built yet. The floor row must pass at every corner
-       (``cesprim:row:active_current_floor``), and the fault must be reported
-       caught (``cesprim:fault:tail_open``).
+     - The floor row is in the mixer's configuration and reads 41.99 uA
+       to 43.41 uA on the schematic at all 30 points (same run). It waits in
+       ``signoff/pending`` for the extracted netlist. The fault comes with
+       the layout and must be reported caught (``cesprim:fault:tail_open``).
    * - R4
      - Deleting the ring of the RF pair, the quad or the mirror, or the outer
        ring, leaves the devices inside another p+ ring. A check that only

@@ -1,0 +1,233 @@
+Gilbert-cell mixer
+==================
+
+The mixer is a double-balanced MOS Gilbert cell built from the kit's
+thick-oxide devices at 3.3 V. The RF pair (M1, M2) turns the RF voltage into
+a differential current, and the switching quad (M3 to M6) commutates that
+current at the LO frequency into the two ``res_xhigh_po`` loads (R1, R2). The
+tail current comes from a 1:10 NMOS mirror (MREF to MTAIL) fed by the 4 uA
+reference at ``ibias``, and four MIM capacitors (CDEC) hold the mirror's gate
+line against the ripple at twice the RF frequency.
+
+The power-down input ``pd`` gates the bias. With ``pd`` high, the series
+switch MSER opens the reference path, MPDN pulls the gate line to ``vss``, and
+MTAIL turns off. An inverter of one ``pfet_g5v0d10v5`` (MPI) and one
+``nfet_g5v0d10v5`` (MNI) drives MSER from ``pd``. Every device of the block is
+a kit device, so the block holds no ideal element.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``
+     - supply
+     - 3.3 V (3.0 V to 3.6 V)
+   * - ``vss``
+     - supply
+     - Ground and substrate
+   * - ``pd``
+     - input
+     - Power-down, active high, 0 V or ``vdd``
+   * - ``ibias``
+     - input
+     - Reference current sunk by the block, 4 uA nominal
+   * - ``rfp``, ``rfn``
+     - input
+     - RF, differential, on a 1.4 V common mode
+   * - ``lop``, ``lon``
+     - input
+     - LO, differential square wave between 0.94 V and 1.74 V
+   * - ``ifp``, ``ifn``
+     - output
+     - IF, differential, drives 0.5 pF on each side
+
+Sizes
+-----
+
+The RF pair, the switches, the loads, the LO levels and the RF common mode
+are the refined sizing of ``cesprim size mixer --refine`` (Sizing, Refining by
+simulation), which writes them to ``data/sizing/mixer.toml``. The mirror, the
+decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
+``cesprim/schematic.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kit device
+     - Size
+     - Operating point (tt, 27 °C, 3.3 V)
+   * - M1, M2
+     - ``nfet_g5v0d10v5``
+     - 5 fingers of W 5 um, L 1 um each
+     - About 19 uA each
+   * - M3 to M6
+     - ``nfet_g5v0d10v5``
+     - W 16 um, L 0.5 um
+     - Switched by the LO
+   * - MTAIL
+     - ``nfet_g5v0d10v5``
+     - 10 units of W 4 um, L 2 um
+     - About 39 uA
+   * - MREF
+     - ``nfet_g5v0d10v5``
+     - 1 unit of W 4 um, L 2 um
+     - 4 uA
+   * - R1, R2
+     - ``res_xhigh_po_1p41``
+     - w 1.41 um, L 37 um (54.7 kOhm at 25 °C)
+     - About 1.06 V drop
+   * - CDEC
+     - ``cap_mim_m3_1``
+     - 4 units of 11 um by 11 um, about 1 pF
+     - Gate line to ``vss``
+   * - MSER
+     - ``nfet_g5v0d10v5``
+     - W 2 um, L 0.5 um
+     - Passes the reference
+   * - MPDN
+     - ``nfet_g5v0d10v5``
+     - W 1 um, L 0.5 um
+     - Off
+   * - MPI, MNI
+     - ``pfet_g5v0d10v5``, ``nfet_g5v0d10v5``
+     - W 2 um and 1 um, L 0.5 um
+     - Inverter, no static current
+
+Each RF finger, tail unit and decoupling unit is its own instance, as the
+primitives draw them, so the schematic carries no multiplier of its own.
+MSER is 2 um wide so that a quarter of it is still a legal device (Design
+review of the architecture, R2).
+
+Schematic and testbenches
+-------------------------
+
+The schematic is typed, not drawn. ``cesprim schematic`` reads
+``data/sizing/mixer.toml`` and writes ``xschem/gilbert_mixer.sch``, its symbol
+``xschem/gilbert_mixer.sym`` and the testbenches ``xschem/tb_*.sch``, each
+headed by a note that it is generated. Every device is an instance of the
+kit's own xschem symbol with a labelled wire on each pin. The sizes are
+therefore held in one place, and after a sizing change you only rerun the
+refinement and ``cesprim schematic``. ``make test`` fails when a committed
+schematic differs from what the sizing gives.
+
+``cesprim netlist`` (or ``make netlist``) netlists the block with xschem in
+batch mode into ``build/xschem/gilbert_mixer.spice`` and each testbench into
+its deck under ``benches/``. The committed decks begin with a title line that
+names their schematic, and ``make test`` fails when a deck differs from a
+fresh netlist or when xschem writes no netlist or reports a missing symbol.
+To open a sheet as you would any kit design, run xschem from the
+``xschem`` folder with the kit's rc file::
+
+   cd xschem
+   xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc tb_conversion.sch
+
+The testbenches carry no models and no supply value, because ``signoff``
+supplies the models, the corner, the temperature and ``{vdd}``. Run a bench
+by itself with ``signoff sim signoff/gilbert_mixer.toml conversion --corner tt``.
+
+Every testbench drives the block the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Drive
+   * - ``vdd``
+     - ``{vdd}``, from 3.0 V to 3.6 V
+   * - ``ibias``
+     - An exact 4 uA source from ``vdd``, with a bench diode from ``ibias``
+       back to ``vdd`` that returns the reference when MSER is open
+   * - ``rfp``, ``rfn``
+     - 100 MHz sine, 100 mV peak differential on the 1.4 V common mode
+   * - ``lop``, ``lon``
+     - 99 MHz differential square wave between 0.94 V and 1.74 V, 0.2 ns
+       edges
+   * - ``ifp``, ``ifn``
+     - 0.5 pF each to ground
+
+The conversion testbench runs a transient from the operating point and takes
+the differential IF over exactly one IF period after 0.3 us, on a 0.05 ns grid.
+It computes the Fourier coefficients of harmonics 1 to 9 of the 1 MHz IF in
+the control block. ``gain_db`` is the first harmonic's amplitude over the
+100 mV RF amplitude, and ``thd_pct`` is the root sum of squares of harmonics
+2 to 9 over the first. The 99 MHz and 100 MHz tones are harmonics of 1 MHz,
+so they fall on their own bins. The same lines, run on a stand-in whose IF is
+a known tone with set harmonics and LO feedthrough, read the known gain and
+THD to better than 0.001 dB and 0.001 % (``tests/test_mixer_benches.py``,
+with the stand-in in ``tests/cases/``).
+
+The supply testbench runs an operating point with ``pd`` low and prints the
+supply current with the reference included (``idd_ua``) and the current that
+the block sinks at ``ibias`` (``iref_ua``), read through a 0 V source. It
+then sets ``pd`` to ``vdd`` and prints the supply current again in nA
+(``ioff_na``). The reference then circulates through the bench diode and nets
+to zero, so the figure is the block's own leakage. The same lines read a
+stand-in of known currents within 0.1 %.
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/gilbert_mixer.toml`` simulates the schematic netlist at
+the five process corners, at -40 °C, 27 °C and 125 °C and at 3.0 V and 3.6 V.
+The project adds two rows of its own to the configuration, never to the
+locked specification: ``active_current_floor`` (at least 30 uA, so that an
+opened tail fails, Design review of the architecture, R3) and
+``reference_current`` (4 uA within 1 %, R1). The worst point of each row,
+from the run of 25 December 2026 at 09:15 UTC on the refined sizing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Point
+     - Range over the 30 points
+   * - ``conversion_gain``
+     - at least 12 dB
+     - 16.24 dB
+     - fs, 125 °C, 3.0 V
+     - 16.24 dB to 20.08 dB
+   * - ``if_thd``
+     - at most 3 %
+     - 1.42 %
+     - ff, -40 °C, 3.6 V
+     - 0.57 % to 1.42 %
+   * - ``active_current``
+     - at most 60 uA
+     - 43.41 uA
+     - sf, 125 °C, 3.6 V
+     - 41.99 uA to 43.41 uA
+   * - ``off_current``
+     - at most 100 nA
+     - 5.51 nA
+     - sf, 125 °C, 3.6 V
+     - 0.048 nA to 5.51 nA
+   * - ``active_current_floor``
+     - at least 30 uA
+     - 41.99 uA
+     - fs, -40 °C, 3.0 V
+     - 41.99 uA to 43.41 uA
+   * - ``reference_current``
+     - 3.96 uA to 4.04 uA
+     - 4.0009 uA
+     - sf, 125 °C, 3.6 V
+     - 4.0000 uA to 4.0009 uA
+
+Every row is met on the schematic at all 30 points. The two testbenches take
+29 s of wall time on eight cores for the whole configuration. The rows stay
+in ``signoff/pending`` until the layout is drawn, because ``signoff`` judges
+the extracted netlist. The start-up and offset rows are not measured yet, as
+their testbenches do not exist.
+
+Note that ``signoff``'s gain at 125 °C is higher than the block will give.
+The kit's ``res_xhigh_po`` body ignores its temperature coefficients in
+ngspice, so every hot point keeps the loads at their 27 °C value, and the
+process corners hold the resistor at its typical value. The temperature
+check below covers that gap.

@@ -15,6 +15,11 @@ resistor array, the MIM decoupling capacitor array, and the substrate and
 n-well guard rings. The user guide is in `doc/primitives.rst`, and the
 benchmark against Magic's device generator in `doc/performance.rst`.
 
+The mixer's schematic, its symbol and its conversion and supply testbenches
+are typed for xschem from the committed sizing and signed off on the
+schematic at all 30 corner, temperature and supply points. `doc/mixer.rst`
+describes the circuit, the testbenches and the results.
+
 ## Set-up and test
 
 On a fresh machine these two commands are the whole set-up:
@@ -27,6 +32,8 @@ On a fresh machine these two commands are the whole set-up:
 | Stage | What it runs |
 |---|---|
 | `build` | `make primitives`, every cell of `grids/primitives.toml` into `build/primitives` |
+| `schematic` | `cesprim schematic --check`, which fails when a committed mixer schematic, symbol or testbench differs from what `data/sizing/mixer.toml` gives |
+| `netlist` | `cesprim netlist --check`, which netlists the mixer into `build/xschem/` with xschem and fails when xschem writes no netlist, reports a missing symbol, or a committed deck under `benches/` differs from a fresh netlist |
 | `pytest` | The package's tests |
 | `ring-net` | `cesprim check ring-net` on every ring-alone cell, which stands in for the LVS that `signoff` cannot run on a cell without a device |
 | `implants` | `cesprim check implants` on every grid cell that holds diffusion or a tap, which holds the implant enclosures that `signoff`'s DRC decks leave unchecked (HVNTM over thick-oxide n+ diffusion, psdm and nsdm over taps and diffusion) |
@@ -43,7 +50,8 @@ signed off, and no release is cut while `signoff/pending` holds a row.
 
 `.ci/run` is the CI entry. It installs the Debian packages `make`, `patch`,
 `python3-venv`, `python3-pip` and `rsync`, checks that the machine's tools
-below and `$PDK_ROOT/sky130A` are present, and calls `make test`.
+below (xschem among them) and `$PDK_ROOT/sky130A` are present, and calls
+`make test`.
 
 ## Tools
 
@@ -58,7 +66,7 @@ below and `$PDK_ROOT/sky130A` are present, and calls `make test`.
 | Magic | Also `make bench`, which times the kit's own device generator |
 | Magic and netgen | Extraction and LVS, run by `signoff` |
 | KLayout | The kit's DRC deck, run by `signoff` |
-| xschem | Schematics and testbench schematics of the mixer |
+| xschem | Netlisting the mixer's schematic and testbenches in batch mode, with the kit's `xschemrc` |
 
 The process kit is read from `$PDK_ROOT` (sky130A).
 
@@ -145,6 +153,23 @@ headroom over the corners, with the loads' temperature coefficient applied;
 the two, and `--refine` adjusts the sizing, within a limit of 60 runs, towards the
 transient meeting the targets at the hot and cold corners. `doc/sizing.rst` describes the tables and the sizing, and
 recomputes the reference paper's conversion gain.
+
+## Mixer schematic
+
+The mixer's sizes live in `data/sizing/mixer.toml`, which
+`cesprim size mixer --refine --write data/sizing/mixer.toml` writes. After a
+sizing change, retype the schematics and netlist them:
+
+    .venv/bin/cesprim schematic     # xschem/gilbert_mixer.sch, .sym and xschem/tb_*.sch
+    .venv/bin/cesprim netlist       # build/xschem/gilbert_mixer.spice and benches/*.sp
+
+Then run one testbench over its corners, or the whole configuration:
+
+    signoff sim signoff/gilbert_mixer.toml conversion --corner tt
+    signoff run signoff/gilbert_mixer.toml
+
+To open a sheet in xschem, start it from the `xschem` folder with
+`--rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc`.
 
 ## Studies and hand checks
 
