@@ -318,8 +318,14 @@ def netlist(name, folder=FOLDER, out=BUILD, subcircuit=False):
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile()), "-o", str(out)]
     if subcircuit:
         command += ["--tcl", "set top_is_subckt 1"]
+    # give xschem a home of its own when none is set, because it crashes without one
+    environment = dict(os.environ)
+    if "HOME" not in environment:
+        environment["HOME"] = str(out / "home")
+        (out / "home").mkdir(exist_ok=True)
     try:
-        done = subprocess.run(command + [f"{name}.sch"], cwd=folder, capture_output=True, text=True, timeout=120)
+        done = subprocess.run(command + [f"{name}.sch"], cwd=folder, capture_output=True, text=True, timeout=120,
+                              env=environment)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise NetlistFailed(f"xschem on {folder}/{name}.sch: {error}") from error
     if done.returncode != 0 or not target.exists():
