@@ -309,42 +309,54 @@ leaves out the body effect of the RF pair and the switches. The mirror ratio
 comes from the tables, scaled to 9.55 at a 0.3 V tail, tt, 27 °C, which is what
 the mirror bench reads.
 
-.. list-table:: Sizes from ``cesprim size mixer`` on 25 December 2026
+.. list-table:: Sizes from ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, which prints the table-based choice before it refines it
    :header-rows: 1
 
    * - Device
      - Architecture's starting table
      - Architecture's follow-up point
-     - Chosen
+     - Table-based choice
+     - Refined
    * - RF pair M1, M2
      - W 20 um, L 1 um, 4 fingers each
      - W 40 um
      - W 50 um, L 1 um, 10 fingers of 5 um each
+     - as the table-based choice
    * - Switches M3 to M6
      - W 4 um, L 0.5 um
      - W 8 um
      - W 16 um, L 0.5 um
+     - as the table-based choice
    * - Loads R1, R2
      - about 44 kOhm
      - 36 um, about 53 kOhm
      - 30 um, 44.4 kOhm (37.7 and 51.0 kOhm at the low and high corners)
+     - 37 um, 54.7 kOhm (46.5 and 62.9 kOhm at the low and high corners)
    * - Tail mirror
      - 1:10 of 4 um by 2 um units from 4 uA
+     - the same
      - the same
      - the same
    * - LO levels
      - 1.4 V and 2.2 V
      - 0.9 V and 1.7 V
      - 0.9 V and 1.7 V
+     - 0.94 V and 1.74 V
    * - RF common mode
      - 1.3 V
      - 1.1 V
      - 1.4 V
+     - 1.4 V
 
-The chosen sizes replace the starting table, whose gain falls under 12 dB at
-125 C with the low resistor (the architecture, Sizing targets).
+The load values are those of one load at 25 C. The refined sizes replace the
+starting table, whose gain falls under 12 dB at 125 C with the low resistor
+(the architecture, Sizing targets). They differ from the table-based choice
+only in the load length and the LO levels, which the refinement sets by
+simulation (see Refining by simulation below). The refinement writes them to
+``data/sizing/mixer.toml``, and ``cesprim schematic`` types the mixer's
+schematic, symbol and testbenches from that file.
 
-.. list-table:: Predictions at 3.0 V with the resistor corners
+.. list-table:: Predictions of the table-based choice at 3.0 V with the resistor corners, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
    :header-rows: 1
 
    * - Corner
@@ -366,16 +378,16 @@ The chosen sizes replace the starting table, whose gain falls under 12 dB at
      - 13.33
      - 1.14
 
-Every target is met in the prediction: at least 13.33 dB at the hot, low
-resistor points, at most 1.15 % THD at the cold, high resistor points,
-43.2 uA of active current with the reference, and 42.3 um2 per load against
-a floor of 32.0 um2 at the chosen drop. At -40 C, 3.0 V with the high
-resistor the smallest margins are 0.08 V across the conducting switch over
-its saturation voltage, 0.06 V across the RF pair over its saturation voltage
-plus 0.1 V, and 0.10 V on the tail, so no device leaves saturation there in
-the prediction. At some ss and fs points the RF pair's VDS falls to 0.26 V,
-under the tables' lowest 0.3 V, and its gm is then read at 0.3 V, which the
-sizing prints as a note.
+The table-based choice meets every target in the prediction, with at least
+13.33 dB at the hot, low resistor points, at most 1.15 % THD at the cold, high
+resistor points, 43.2 uA of active current with the reference, and 42.3 um2
+per load against a floor of 32.0 um2 at the chosen drop. At -40 C, 3.0 V with
+the high resistor the smallest margins are 0.08 V across the conducting switch
+over its saturation voltage, 0.06 V across the RF pair over its saturation
+voltage plus 0.1 V, and 0.10 V on the tail, so no device leaves saturation
+there in the prediction. At some ss and fs points the RF pair's VDS falls to
+0.26 V, under the tables' lowest 0.3 V, and its gm is then read at 0.3 V,
+which the sizing prints as a note.
 
 Prediction against simulation
 -----------------------------
@@ -437,16 +449,15 @@ process section. ``cesprim.sizing.compare`` holds the two within a factor of
      - 1.25
      - 0.55
 
-The last four rows are the crossing run at both temperature extremes with
-both resistor corners. The prediction agrees with the simulation within the
-factor of 2 at every point, but it reads 1.9 dB to 3.1 dB high everywhere.
-The simulated tail sits at 0.38 V at tt, 27 C against a predicted 0.55 V,
-because the tables hold the body at the source and the prediction leaves out
-the body effect and the switches' share of the RF current. At 125 C with the
-low resistor the simulation reads 11.3 dB to 11.5 dB, under the
-specification's 12 dB, so the chosen sizing does not meet the gain target in
-simulation, and ``--simulate`` exits non-zero and prints each such point as
-unmet.
+The last four rows are the crossing run at both temperature extremes with both
+resistor corners. The prediction agrees with the simulation within the factor
+of 2 at every point, but it reads 1.9 dB to 3.1 dB high everywhere. The
+simulated tail sits at 0.38 V at tt, 27 C against a predicted 0.55 V, because
+the tables hold the body at the source and the prediction leaves out the body
+effect and the switches' share of the RF current. At 125 C with the low
+resistor the simulation reads 11.3 dB to 11.5 dB, under the specification's
+12 dB, so the table-based choice does not meet the gain target in simulation,
+and ``--simulate`` exits non-zero and prints each such point as unmet.
 
 Refining by simulation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -455,7 +466,9 @@ Because the prediction reads high, the table-based choice is only a starting
 point. ``cesprim size mixer --refine`` (which implies ``--simulate``) checks
 each candidate with the same schematic transient, one thread per ngspice run,
 at most three runs at once, each point in its own folder under
-``build/sizing/refine/``. A candidate is judged at these points, all at 3.0 V:
+``build/sizing/refine/``. With ``--write FILE`` it also writes the chosen
+sizing to FILE as TOML, headed by the command and by whether every target was
+met in simulation. A candidate is judged at these points, all at 3.0 V:
 
 .. list-table::
    :header-rows: 1
@@ -510,15 +523,28 @@ move the LO levels (both by the same step, so the swing stays 0.8 V) and the
 RF common mode, in the steps -0.1 V LO, then -0.1 V on both, then -0.1 V
 common mode, and so on. A candidate that misses only the RF pair's margin
 moves the bias straight away, because the load length does not set the RF
-pair's VDS. The cold points run only once the hot points meet the
-gain, so a candidate short of gain costs six runs and a full one eleven. The
-search stops at 60 runs and never starts a batch that would pass them. A
-failed run, or one whose output cannot be read, leaves its figures missing,
-and a missing figure is unmet. It keeps the first candidate that meets every
-target, or else the one with the largest smallest margin, and exits non-zero
-when a target is unmet or the comparison fails.
+pair's VDS.
 
-.. list-table:: Candidates of ``cesprim size mixer --refine`` on 25 December 2026, with the RF pair's target
+Before those fixed steps go on, the search tries one balancing move. It is
+made when a candidate misses only the RF pair's target and the conducting
+switch holds more margin than the RF pair lacks. Both LO levels then move up
+by half the difference of the two margins, on the 0.01 V grid and by at least
+one step, and the swing stays 0.8 V. The switch sources follow the LO, so the
+RF pair's VDS gains what the conducting switch's VDS loses, volt for volt,
+and a shift of half the difference would leave the two margins equal. The
+balanced candidate starts from the shortest load length that met the gain.
+The move is made only once in a search, and the fixed steps follow if it
+does not meet every target.
+
+The cold points run only once the hot points meet the gain, so a candidate
+short of gain costs six runs and a full one eleven. The search stops at
+60 runs and never starts a batch that would pass them. A failed run, or one
+whose output cannot be read, leaves its figures missing, and a missing figure
+is unmet. It keeps the first candidate that meets every target, or else the
+one with the largest smallest margin, and exits non-zero when a target is
+unmet or the comparison fails.
+
+.. list-table:: Candidates of ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
    :header-rows: 1
 
    * - Load, LO levels, RF common mode
@@ -545,53 +571,37 @@ when a target is unmet or the comparison fails.
    * - 37 um, 0.9 V and 1.7 V, 1.4 V
      - 11
      - 13.10 dB
-     - 1.14 %
+     - 1.137 %
      - +0.069 V
      - -0.012 V
-     - RF pair short, the best candidate
-   * - 37 um, 0.8 V and 1.6 V, 1.4 V
-     - 6
-     - 12.72 dB
-     - not run
-     - not run
-     - not run
-     - gain short
-   * - 38.5 um, 0.8 V and 1.6 V, 1.4 V
+     - RF pair alone short, LO balanced next
+   * - 37 um, 0.94 V and 1.74 V, 1.4 V
      - 11
-     - 13.04 dB
-     - 1.07 %
-     - +0.082 V
-     - -0.100 V
-     - RF pair short
-   * - 37 um, 0.8 V and 1.6 V, 1.3 V
-     - 6
-     - 12.96 dB
-     - not run
-     - not run
-     - not run
-     - gain short
-   * - 37.5 um, 0.8 V and 1.6 V, 1.3 V
-     - 11
-     - 13.07 dB
-     - 1.11 %
-     - +0.145 V
-     - -0.016 V
-     - RF pair short
+     - 13.16 dB
+     - 1.120 %
+     - +0.034 V
+     - +0.021 V
+     - every target met, chosen
 
-It used 57 of the 60 runs and stopped before the next move, the RF common
-mode alone 0.1 V lower, because that candidate's eleven runs would pass the
-limit. No candidate meets every target, so the command exits non-zero. It
-keeps the one with the largest smallest margin, which is the sizing chosen
-before the RF pair became a target: only the load length changed from the
-table-based choice, from 30 um (44.4 kOhm) to 37 um (54.7 kOhm at the typical
-resistor, 46.5 and 62.9 kOhm at the low and high corners, at 25 C). The RF
-pair, the switches, the mirror, the LO levels (0.9 V and 1.7 V) and the RF
-common mode (1.4 V) stay as the table-based choice chose them. Lowering the
-LO by 0.1 V takes 0.1 V off the RF pair's VDS (-0.100 V at 38.5 um), and
-lowering both the LO and the common mode leaves it about where it was
-(-0.016 V at 37.5 um).
+The run was made on 25 December 2026 at about 10:00 UTC. It tried these four
+candidates in 34 of its 60 runs and took 3 min 21 s. The first three only
+lengthen the loads of the table-based choice. At 37 um the gain is met and
+only the RF pair is short, so the balancing move raises both LO levels by
+0.04 V, half of the 0.081 V between the two margins on the 0.01 V grid. In
+the fourth candidate the switch's margin fell by 0.035 V, the RF pair's rose
+by 0.033 V and the least gain rose by 0.06 dB. That candidate meets every
+target, so the search stops there and writes it to
+``data/sizing/mixer.toml``. Its sizes are the refined column of the sizes
+table under Mixer sizing.
 
-.. list-table:: The chosen sizing, ``cesprim size mixer --refine`` on 25 December 2026, with the RF pair's target
+The earlier refinement of the same day, made without the balancing move,
+stopped at 57 of its 60 runs with no candidate meeting every target. Its best
+candidate was the same 37 um sizing with the LO at 0.9 V and 1.7 V, with the
+RF pair 0.012 V short at fs, -40 C. Its fixed steps lowered the LO, which
+takes the RF pair's VDS down with it, and none of them met the RF pair's
+target.
+
+.. list-table:: The chosen sizing, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
    :header-rows: 1
 
    * - Point (3.0 V)
@@ -605,100 +615,100 @@ lowering both the LO and the common mode leaves it about where it was
      - Supply (uA)
    * - tt, 125 C, low
      - 15.22
-     - 13.27
-     - 1.25
-     - 0.55
-     - 0.45
-     - 2.04
-     - 1.26 / 0.16
-     - 43.2
+     - 13.32
+     - 1.246
+     - 0.552
+     - 0.453
+     - 2.037
+     - 1.225 / 0.163
+     - 43.15
    * - ss, 125 C, low
      - 15.16
-     - 13.14
-     - 1.26
-     - 0.53
-     - 0.42
-     - 2.05
-     - 1.32 / 0.17
-     - 43.0
+     - 13.19
+     - 1.254
+     - 0.532
+     - 0.425
+     - 2.044
+     - 1.280 / 0.165
+     - 42.99
    * - ff, 125 C, low
-     - 15.27
-     - 13.39
-     - 1.24
-     - 0.57
-     - 0.48
-     - 2.03
-     - 1.20 / 0.16
-     - 43.3
+     - 15.28
+     - 13.43
+     - 1.237
+     - 0.572
+     - 0.481
+     - 2.032
+     - 1.169 / 0.162
+     - 43.30
    * - sf, 125 C, low
-     - 15.30
-     - 13.41
-     - 1.24
-     - 0.56
-     - 0.51
-     - 2.03
-     - 1.16 / 0.16
-     - 43.4
+     - 15.31
+     - 13.44
+     - 1.239
+     - 0.565
+     - 0.513
+     - 2.029
+     - 1.126 / 0.162
+     - 43.42
    * - fs, 125 C, low
      - 15.15
-     - 13.10
-     - 1.27
-     - 0.53
-     - 0.39
-     - 2.05
-     - 1.36 / 0.16
-     - 42.8
+     - 13.16
+     - 1.257
+     - 0.535
+     - 0.393
+     - 2.048
+     - 1.326 / 0.164
+     - 42.81
    * - tt, -40 C, high
      - 25.67
-     - 22.44
-     - 1.45
-     - 1.12
-     - 0.33
-     - 0.89
-     - 0.285 / 0.106
-     - 42.6
+     - 22.47
+     - 1.446
+     - 1.115
+     - 0.327
+     - 0.886
+     - 0.251 / 0.107
+     - 42.57
    * - ss, -40 C, high
      - 25.61
-     - 22.33
-     - 1.46
-     - 1.08
-     - 0.30
-     - 0.91
-     - 0.347 / 0.107
-     - 42.3
+     - 22.38
+     - 1.451
+     - 1.087
+     - 0.300
+     - 0.903
+     - 0.311 / 0.107
+     - 42.33
    * - ff, -40 C, high
-     - 25.66
-     - 22.52
-     - 1.44
-     - 1.14
-     - 0.35
-     - 0.88
-     - 0.226 / 0.106
-     - 42.8
+     - 25.67
+     - 22.55
+     - 1.432
+     - 1.120
+     - 0.354
+     - 0.873
+     - 0.193 / 0.107
+     - 42.77
    * - sf, -40 C, high
      - 25.64
-     - 22.54
-     - 1.43
-     - 1.09
-     - 0.39
-     - 0.87
-     - 0.179 / 0.110
-     - 42.9
+     - 22.56
+     - 1.426
+     - 1.052
+     - 0.386
+     - 0.868
+     - 0.147 / 0.113
+     - 42.93
    * - fs, -40 C, high
      - 25.57
-     - 22.28
-     - 1.46
-     - 1.08
-     - 0.27
-     - 0.92
-     - 0.403 / 0.105
-     - 42.0
+     - 22.34
+     - 1.451
+     - 1.095
+     - 0.268
+     - 0.916
+     - 0.367 / 0.105
+     - 42.05
 
-The nominal point (tt, 27 C, 3.3 V, typical resistor) simulated 18.43 dB
-against 20.84 dB predicted (ratio 1.32) with a 1.055 V drop across each load.
-The prediction agrees with the simulation within the factor of 2 at all
-eleven points, at ratios of 1.24 to 1.46. Every target but the RF pair's is
-met in simulation:
+The nominal point (tt, 27 C, 3.3 V, typical resistor) simulated 18.46 dB
+against 20.85 dB predicted (ratio 1.317) with a 1.055 V drop across each
+load. The prediction agrees with the simulation within the factor of 2 at all
+eleven points, at ratios of 1.237 to 1.451. Every target is met in
+simulation:
 
 .. list-table::
    :header-rows: 1
@@ -707,43 +717,44 @@ met in simulation:
      - Simulated, worst point
      - Margin
    * - Gain at 125 C, 3.0 V, low resistor, at least 13 dB
-     - 13.10 dB, fs
-     - 0.10 dB
+     - 13.165 dB, fs
+     - 0.165 dB
    * - THD at -40 C, 3.0 V, high resistor, at most 1.5 %
-     - 1.14 %, ff
-     - 0.36 %
+     - 1.120 %, ff
+     - 0.380 %
    * - Conducting switch's VDS over its saturation voltage at -40 C
-     - 0.179 V against 0.110 V, sf
-     - 0.069 V
+     - 0.147 V against 0.113 V, sf
+     - 0.034 V
    * - RF pair's VDS over its saturation voltage plus 0.1 V at -40 C, away
        from the LO edges, at least 0 V
-     - 0.232 V against 0.144 V, fs
-     - -0.012 V, unmet
+     - 0.264 V against 0.143 V, fs
+     - 0.021 V
    * - Active current with the reference, at most 50 uA
-     - 43.4 uA, sf at 125 C
-     - 6.6 uA
+     - 43.423 uA, sf at 125 C
+     - 6.577 uA
    * - Load area over the offset floor
      - 52.2 um² against 48.8 um² at the 1.055 V drop
-     - 3.3 um²
+     - 3.337 um²
 
-The gain margin is small: 36.5 um fell 0.02 dB short, so the 0.5 um grid puts
-the choice one step over the edge, and the 0.1 dB left is what extraction and
-layout may take before the architecture's 13 dB budget is used up. The length
-cannot grow far either, because the area floor rises with the square of the
-drop: at the simulated drop per length it allows about 39.5 um.
+The gain margin is small. At the table-based LO levels, 36.5 um fell
+0.02 dB short, so the 0.5 um grid puts the load one step over the edge, and
+the balancing move added 0.06 dB. The margin left is what extraction and
+layout may take before the architecture's 13 dB budget is used up. The
+length cannot grow far either, because the area floor rises with the square
+of the drop. At the simulated drop per length the floor allows about 39.5 um.
 
 The tables still call the cold switch headroom unmet for this sizing (a
-margin of -0.37 V at -40 C with the high resistor, where they put the trough
+margin of -0.413 V at -40 C with the high resistor, where they put the trough
 at about 0.61 V), while the transient puts the trough at 0.87 V to 0.92 V and
-the switch 0.069 V clear of saturation at its tightest. The prediction takes
-the full predicted IF swing off the drop, and that swing is the 1.9 dB to
-3.3 dB too high that the ratios above show. ``--refine`` therefore decides by
-the simulated figures and prints the table-based targets only as the
+the switch 0.034 V clear of saturation at its tightest. The prediction takes
+the full predicted IF swing off the drop, and that swing is the 1.85 dB to
+3.23 dB too high that the ratios above show. ``--refine`` therefore decides
+by the simulated figures and prints the table-based targets only as the
 prediction. Its exit status follows the simulated targets and the comparison.
 
 The RF pair and the tail mirror of the chosen sizing, from the same run:
 
-.. list-table:: RF pair and tail mirror, ``cesprim size mixer --refine`` on 25 December 2026
+.. list-table:: RF pair and tail mirror, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
    :header-rows: 1
 
    * - Point (3.0 V)
@@ -754,88 +765,96 @@ The RF pair and the tail mirror of the chosen sizing, from the same run:
      - Tail current (uA)
      - Tail over 10 × 4 uA
    * - tt, -40 C, high
-     - 0.260 / 0.143
-     - +0.017
-     - -0.072
+     - 0.292 / 0.142
+     - +0.049
+     - -0.046
      - 0.327
      - 38.57
-     - 9.64
+     - 9.642
    * - ss, -40 C, high
-     - 0.243 / 0.145
-     - -0.002
-     - -0.090
+     - 0.275 / 0.144
+     - +0.031
+     - -0.063
      - 0.300
      - 38.33
-     - 9.58
+     - 9.582
    * - ff, -40 C, high
-     - 0.278 / 0.141
-     - +0.036
-     - -0.054
+     - 0.309 / 0.140
+     - +0.069
+     - -0.028
      - 0.354
      - 38.77
-     - 9.69
+     - 9.692
    * - sf, -40 C, high
-     - 0.287 / 0.142
-     - +0.045
-     - -0.048
+     - 0.318 / 0.141
+     - +0.076
+     - -0.023
      - 0.386
      - 38.93
-     - 9.73
+     - 9.732
    * - fs, -40 C, high
-     - 0.232 / 0.144
-     - -0.012
-     - -0.097
+     - 0.264 / 0.143
+     - +0.021
+     - -0.070
      - 0.268
-     - 38.04
-     - 9.51
+     - 38.05
+     - 9.511
    * - tt, 125 C, low
-     - 0.312 / 0.216
-     - -0.003
-     - -0.099
+     - 0.345 / 0.214
+     - +0.031
+     - -0.071
      - 0.453
      - 39.16
-     - 9.79
+     - 9.789
    * - ss, 125 C, low
-     - 0.292 / 0.219
-     - -0.028
-     - -0.120
-     - 0.424
+     - 0.324 / 0.217
+     - +0.007
+     - -0.091
+     - 0.425
      - 38.99
-     - 9.75
+     - 9.748
    * - ff, 125 C, low
-     - 0.334 / 0.212
-     - +0.022
-     - -0.078
+     - 0.366 / 0.210
+     - +0.055
+     - -0.049
      - 0.481
      - 39.30
-     - 9.83
+     - 9.826
    * - sf, 125 C, low
-     - 0.342 / 0.212
-     - +0.030
-     - -0.073
+     - 0.375 / 0.211
+     - +0.064
+     - -0.044
      - 0.513
      - 39.42
-     - 9.86
+     - 9.856
    * - fs, 125 C, low
-     - 0.281 / 0.219
-     - -0.038
-     - -0.127
+     - 0.314 / 0.216
+     - -0.003
+     - -0.097
      - 0.393
-     - 38.81
-     - 9.70
+     - 38.82
+     - 9.704
 
-The tail is the operating point's; over the IF period it dips at most
-3 mV below it. The RF pair's margin is short at ss (-0.002 V) and fs
-(-0.012 V) at -40 C, where the prediction gives 0.055 V. The prediction takes
-the saturation voltage at the quiescent current, 0.096 V at fs, while at the RF
-peak the transient reads 0.144 V. At 125 C the margin is shorter still
-(-0.038 V at fs), because the saturation voltage rises with temperature;
-the target is set at -40 C only. With the LO edges included no point keeps
-the margin.
+The tail is the operating point's. Over the IF period it dips at most 2 mV
+below it. Away from the LO edges the RF pair keeps its margin at every cold
+point, and the least is +0.021 V at fs, where the prediction gives 0.095 V.
+The prediction takes the saturation voltage at the quiescent current,
+0.096 V at fs, while at the RF peak the transient reads 0.143 V. At 125 C,
+where the target does not apply, the margin reads -0.003 V at fs, because
+the saturation voltage rises with temperature. With the LO edges included no
+point keeps the margin. The least of them, -0.097 V at fs, 125 C, still
+leaves the RF pair 0.003 V over its saturation voltage.
 
-The tail mirror reads 9.51 at fs, -40 C, the coldest and lowest tail
-(0.268 V), and 9.58 to 9.73 at the other cold corners, against the mirror
-bench's 9.51 to 9.56 at a 0.3 V tail.
+The tail mirror reads 9.511 at fs, -40 C, the lowest tail (0.268 V), and
+9.582 to 9.732 at the other cold corners, against the mirror bench's 9.51 to
+9.56 at a 0.3 V tail (Primitives, Tail mirror).
 
-Not yet checked in simulation: the 3.6 V and 27 C points other than the
-nominal one, and extraction, which comes with the layout.
+The refinement simulates only the eleven points above. The mixer's sign-off
+configuration runs the schematic typed from ``data/sizing/mixer.toml`` at
+all 30 points of the specification (the five corners at -40, 27 and 125 C,
+each at 3.0 V and 3.6 V), and ``signoff/pending`` records which
+specification rows it meets there. Those points keep the loads at the
+typical resistor, and ngspice ignores the kit's temperature coefficient of
+the load resistor, so only the refinement simulates the resistor corners
+with the coefficient applied. Extraction is not yet checked, because it
+comes with the layout.
