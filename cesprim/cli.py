@@ -53,10 +53,17 @@ def check(args):
 
 
 def size(args):
-    from cesprim.sizing import mixer, transient
+    from cesprim.sizing import mixer, prediction, transient
     if args.target != "mixer":
         print(f"cesprim: no sizing for '{args.target}', only 'mixer'", file=sys.stderr)
         return 2
+    if args.against:
+        if args.refine or args.simulate or args.follow_up or args.write:
+            print("cesprim: --against takes the sizing from --sizing and runs nothing else", file=sys.stderr)
+            return 2
+        sizing = transient.read_sizing(args.sizing)
+        print(f"sizing read from {args.sizing}: {transient.describe(sizing)}")
+        return 0 if prediction.check(sizing, args.against, args.netlist) else 1
     sizing, found = mixer.main(search_grid=not args.follow_up)
     status = 0 if all(margin >= 0 for margin in found.values()) else 1
     if args.refine:
@@ -124,6 +131,11 @@ def main(argv=None):
                               "--simulate)")
     command.add_argument("--runs", default="build/sizing", help="folder of the transient runs")
     command.add_argument("--write", help="with --refine, write the chosen sizing to this TOML file")
+    command.add_argument("--against", metavar="VALUES",
+                         help="compare the predicted gain of --sizing with signoff's values.csv at all 30 points")
+    command.add_argument("--sizing", default="data/sizing/mixer.toml", help="with --against, the sizing to predict")
+    command.add_argument("--netlist", help="with --against, the netlist column to compare, by default the only one "
+                                           "or else the one that is not the schematic")
     command.set_defaults(run=size)
 
     command = commands.add_parser("schematic", help="type the mixer's schematic, symbol and testbenches from the sizing")

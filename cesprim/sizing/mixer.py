@@ -154,9 +154,14 @@ def third_harmonic(gm_id):
     return 100 * RF_AMPLITUDE ** 2 / (32 * overdrive ** 2) / 3
 
 
-def with_load(point, sizing, vdd, resistor):
-    """The gain, distortion and headroom of a device operating point with its load"""
-    resistance = load(sizing.load_length, resistor).at(point["temp"])
+def with_load(point, sizing, vdd, resistor, coefficients=True):
+    """The gain, distortion and headroom of a device operating point with its load
+
+    Without coefficients the load keeps its nominal value at every
+    temperature, as ngspice simulates the kit's resistor.
+    """
+    chosen = load(sizing.load_length, resistor)
+    resistance = chosen.at(point["temp"]) if coefficients else chosen.nominal()
     gain = 2 / math.pi * point["gm"] * resistance
     trough = vdd - point["drain"] * resistance - gain * RF_AMPLITUDE / 2
     return {**point, "vdd": vdd, "resistor": resistor, "resistance": resistance, "gain": gain,
@@ -165,11 +170,11 @@ def with_load(point, sizing, vdd, resistor):
             "supply_current": REFERENCE + point["tail_current"]}
 
 
-def evaluate(sizing, corner, temp, vdd, resistor="typical"):
+def evaluate(sizing, corner, temp, vdd, resistor="typical", coefficients=True):
     """One point, the switch's VDS refined from its trough"""
-    point = with_load(devices(sizing, corner, temp), sizing, vdd, resistor)
+    point = with_load(devices(sizing, corner, temp), sizing, vdd, resistor, coefficients)
     for _ in range(2):
-        point = with_load(devices(sizing, corner, temp, point["switch_vds"]), sizing, vdd, resistor)
+        point = with_load(devices(sizing, corner, temp, point["switch_vds"]), sizing, vdd, resistor, coefficients)
     return point
 
 
