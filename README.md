@@ -151,7 +151,9 @@ sizes from the tables and prints its predicted gain, THD, current and
 headroom over the corners, with the loads' temperature coefficient applied;
 `--simulate` also runs the schematic transient of the sizing and compares
 the two, and `--refine` adjusts the sizing, within a limit of 60 runs, towards the
-transient meeting the targets at the hot and cold corners. `doc/sizing.rst` describes the tables and the sizing, and
+transient meeting the targets at the hot and cold corners. `--against VALUES` holds the gain predicted for
+`data/sizing/mixer.toml` to the conversion gain in signoff's `values.csv` at all 30 points, and `make test` runs
+it after the mixer's signoff. `doc/sizing.rst` describes the tables and the sizing, and
 recomputes the reference paper's conversion gain.
 
 ## Mixer schematic
