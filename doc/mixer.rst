@@ -231,3 +231,20 @@ The kit's ``res_xhigh_po`` body ignores its temperature coefficients in
 ngspice, so every hot point keeps the loads at their 27 °C value, and the
 process corners hold the resistor at its typical value. The temperature
 check below covers that gap.
+
+Predicted against simulated gain
+--------------------------------
+
+``cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv``
+predicts the conversion gain of the committed sizing, (2/π)·gm·R from the
+gm/ID tables, at the 30 points that ``signoff`` simulates, and sets it beside
+the simulated gain. The prediction keeps the resistor typical and leaves the
+load's temperature coefficient out, because ``signoff``'s runs do the same.
+The command fails when a point lies outside a factor of 2 in linear gain or
+when a point is missing, repeated or unreadable, and ``make test`` runs it
+right after the mixer's sign-off. On the schematic (the run of 25 December
+2026, 09:15 UTC) the prediction reads high at every point, by a ratio of
+1.27 to 1.44 with the widest gap at fs, -40 °C, 3.0 V, so all 30 points
+agree within the factor of 2. The prediction leaves out the body effect of
+the RF pair and the switches' share of the RF current (Sizing, Prediction
+against simulation).

@@ -852,9 +852,10 @@ The tail mirror reads 9.511 at fs, -40 C, the lowest tail (0.268 V), and
 The refinement simulates only the eleven points above. The mixer's sign-off
 configuration runs the schematic typed from ``data/sizing/mixer.toml`` at
 all 30 points of the specification (the five corners at -40, 27 and 125 C,
-each at 3.0 V and 3.6 V), and ``signoff/pending`` records which
-specification rows it meets there. Those points keep the loads at the
-typical resistor, and ngspice ignores the kit's temperature coefficient of
-the load resistor, so only the refinement simulates the resistor corners
-with the coefficient applied. Extraction is not yet checked, because it
+each at 3.0 V and 3.6 V), and every row it measures there is met
+(Gilbert-cell mixer, Results on the schematic). Those points keep the loads
+at the typical resistor, and ngspice ignores the kit's temperature
+coefficient of the load resistor, so the resistor corners with the
+coefficient applied are simulated by the refinement and by the temperature
+check of the mixer document. Extraction is not yet checked, because it
 comes with the layout.

@@ -41,6 +41,7 @@ On a fresh machine these two commands are the whole set-up:
 | `rings` | `cesprim check rings` on every MOS cell, which fails a device whose innermost guard ring of its well's kind is missing, open, of the wrong kind or more than 1.5 um from its diffusion |
 | `signoff-primitives` | `signoff run signoff/primitives.toml` |
 | `signoff-mixer` | `signoff run signoff/gilbert_mixer.toml` |
+| `mixer-prediction` | `cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv`, which fails when the sizing's predicted gain and `signoff`'s simulated gain differ by more than a factor of 2 at any of the 30 points, or a point is missing |
 | `pending` | Prints `signoff/pending` |
 
 `make test` fails when a stage fails. A `signoff run` that ends in
