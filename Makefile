@@ -46,6 +46,7 @@ test: $(VENV)/installed
 	$(STAGE) signoff-primitives signoff run signoff/primitives.toml || status=1; \
 	$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml || status=1; \
 	$(STAGE) mixer-prediction $(PY) -m cesprim.cli size mixer --against build/signoff/gilbert_mixer/spec/values.csv || status=1; \
+	$(STAGE) tempco $(PY) -m cesprim.cli check tempco build/xschem/gilbert_mixer.spice || status=1; \
 	$(STAGE) pending cat signoff/pending; \
 	exit $$status
 

@@ -40,15 +40,15 @@ def write_config(args):
 
 
 def check(args):
-    from cesprim.checks import centroid, implants, ring_net, rings
+    from cesprim.checks import centroid, implants, ring_net, rings, tempco
     checks = {"ring-net": ring_net.main, "implants": implants.main, "centroid": centroid.main,
-              "rings": rings.main}
+              "rings": rings.main, "tempco": tempco.main}
     if args.name not in checks:
         print(f"cesprim: unknown check '{args.name}'", file=sys.stderr)
         return 2
     failed = 0
-    for gds in args.gds:
-        failed |= checks[args.name]([gds])
+    for path in args.paths:
+        failed |= checks[args.name]([path])
     return 1 if failed else 0
 
 
@@ -116,9 +116,9 @@ def main(argv=None):
     command.add_argument("--check", action="store_true", help="only compare with the committed file")
     command.set_defaults(run=write_config)
 
-    command = commands.add_parser("check", help="run an own layout check")
-    command.add_argument("name", help="ring-net, implants, centroid or rings")
-    command.add_argument("gds", nargs="+")
+    command = commands.add_parser("check", help="run an own layout or netlist check")
+    command.add_argument("name", help="ring-net, implants, centroid or rings on GDS files, or tempco on a netlist")
+    command.add_argument("paths", nargs="+", metavar="FILE", help="GDS files, or the mixer's netlist for tempco")
     command.set_defaults(run=check)
 
     command = commands.add_parser("size", help="size the mixer and predict its gain")

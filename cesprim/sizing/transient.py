@@ -141,9 +141,12 @@ def read_nodes(path):
     return read_nodes_text(Path(path).read_text(), path)
 
 
-def read_nodes_text(text, path="wrdata output"):
-    """The saved vectors after the settling time, one list a vector, and their times"""
-    names = saved_vectors()
+def read_nodes_text(text, path="wrdata output", names=None):
+    """The saved vectors after the settling time, one list a vector, and their times
+
+    names are the vectors in the order wrdata wrote them, the transient's own by default.
+    """
+    names = saved_vectors() if names is None else names
     times, columns = [], {name: [] for name in names}
     for line in text.splitlines():
         words = line.split()

@@ -42,6 +42,7 @@ On a fresh machine these two commands are the whole set-up:
 | `signoff-primitives` | `signoff run signoff/primitives.toml` |
 | `signoff-mixer` | `signoff run signoff/gilbert_mixer.toml` |
 | `mixer-prediction` | `cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv`, which fails when the sizing's predicted gain and `signoff`'s simulated gain differ by more than a factor of 2 at any of the 30 points, or a point is missing |
+| `tempco` | `cesprim check tempco` on the mixer's schematic netlist, which scales each `res_xhigh_po` load's length by its body's temperature coefficient (ngspice leaves the coefficient out) and runs the conversion bench at the five process corners at -40 C with the high resistor corner and at 125 C with the low one, at 3.0 V and 3.6 V, under the specification's gain and THD limits |
 | `pending` | Prints `signoff/pending` |
 
 `make test` fails when a stage fails. A `signoff run` that ends in
