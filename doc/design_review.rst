@@ -131,8 +131,14 @@ the findings that need them are still open.
        with the low resistor and 1.5 % THD at -40 °C with the high one at
        all five process corners (Sizing, Refining by simulation). A
        crossing run at both temperature extremes with both resistor corners
-       is recorded there. The own check on the netlist is not built yet
-       and is held by the ``tool:`` row ``cesprim:check:tempco``.
+       is recorded there. ``cesprim check tempco`` scales the loads on the
+       mixer's netlist and runs the conversion testbench at -40 °C with the
+       high resistor and 125 °C with the low one, at all five corners and
+       both supplies. On the schematic it reads at least 13.05 dB and at
+       most 1.32 % THD (Gilbert-cell mixer, Loads and temperature). Its
+       tests fail a netlist with no load and a coefficient of the wrong
+       sign before any run. It runs in ``make test`` and stays the ``tool:``
+       row ``cesprim:check:tempco`` until it runs on the extracted netlist.
    * - R8
      - A floor of 20 um² per load gives a true 3 sigma of 38.7 mV. A design
        near that value reads above 40 mV about half the time over 30
@@ -157,11 +163,11 @@ the findings that need them are still open.
        runs every 125 °C point with the kit's low resistor corner and every
        -40 °C point with its high corner, under the same limits, so the
        least gain and the least cold headroom are both judged.
-     - Not built yet. The rule is part of the description of the ``tool:``
-       row ``cesprim:check:tempco``, and the test with a sizing that fails
-       only at the low resistor corner is held by
-       ``cesprim:test:tempco_resistor_corner``. No simulation was run for
-       this case, because neither the mixer nor the check exists yet.
+     - Fixed in ``cesprim check tempco``, which runs every 125 °C point with
+       the low resistor corner and every -40 °C point with the high one. The
+       case holds for the plan. In the check's test, loads of 30 um read
+       12.66 dB at tt, 125 °C, 3.0 V with the typical resistor and 11.46 dB
+       with the low one, and the check fails them.
 
 Review of the first cells
 -------------------------

@@ -228,9 +228,74 @@ their testbenches do not exist.
 
 Note that ``signoff``'s gain at 125 °C is higher than the block will give.
 The kit's ``res_xhigh_po`` body ignores its temperature coefficients in
-ngspice, so every hot point keeps the loads at their 27 °C value, and the
+ngspice, so every hot point keeps the loads at their 25 °C value, and the
 process corners hold the resistor at its typical value. The temperature
 check below covers that gap.
+
+Loads and temperature
+---------------------
+
+``cesprim check tempco NETLIST`` copies the netlist and scales the body
+length of every ``res_xhigh_po`` load by the coefficient at the point's
+temperature, with tc1 and tc2 read from the kit's model card. It then runs
+the committed conversion testbench at the five process corners at 3.0 V and
+3.6 V, with every -40 °C point at the kit's high resistor corner and every
+125 °C point at its low one, because those give the least cold headroom and
+the least gain. It prints the gain, the THD and the sizing's headroom figures
+at each point, and fails when a point falls outside the specification's gain
+or THD limit or when a run cannot be read. It also fails before any run when
+the card's coefficients would make the body rise with temperature, or when a
+scaled length moves the wrong way. ``make test`` runs it on the schematic
+netlist.
+
+On the schematic (``cesprim check tempco build/xschem/gilbert_mixer.spice``,
+25 December 2026, 20 runs in 113 s with two at once) every point passes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Point
+   * - Gain, 125 °C, low resistor
+     - at least 12 dB
+     - 13.05 dB
+     - fs, 3.0 V
+   * - Gain, -40 °C, high resistor
+     - at least 12 dB
+     - 22.15 dB
+     - fs, 3.0 V
+   * - THD, -40 °C, high resistor
+     - at most 3 %
+     - 1.32 %
+     - ff, 3.6 V
+   * - Conducting switch's VDS over its saturation voltage, -40 °C
+     - printed
+     - +0.046 V
+     - sf, 3.0 V
+   * - RF pair's VDS over its saturation voltage plus 0.1 V, -40 °C
+     - printed
+     - +0.021 V
+     - fs, 3.0 V
+
+At 125 °C the RF pair's margin reads -0.006 V at fs, 3.0 V, still 0.094 V
+over its saturation voltage, where the sizing sets no target. The gain at
+fs, 125 °C, 3.0 V with the low resistor agrees with the refinement's own
+transient of the same point, 13.16 dB (Sizing, Refining by simulation), to
+0.11 dB. The schematic adds the enable path, the decoupling and the kit's
+drain and source areas, which the refinement's netlist leaves out. The same
+schematic point reads 16.24 dB in ``signoff``, so the coefficient and the
+resistor corner together take 3.2 dB.
+
+The check's tests include the case of the second reading of the plan: with
+both loads drawn at 30 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
+resistor, which would pass, and 11.46 dB with the low one, which the check
+fails.
+
+The check stands in for ``signoff`` on this point and stays in
+``signoff/pending`` as a ``tool:`` row until it also runs on the extracted
+netlist.
 
 Predicted against simulated gain
 --------------------------------
