@@ -1,15 +1,15 @@
 * conversion testbench, netlisted by xschem from xschem/tb_conversion.sch
 **.subckt tb_conversion
 xdut vdd 0 0 ibias rfp rfn lop lon ifp ifn gilbert_mixer
-Vdd vdd 0 {vdd}
 Iref vdd ibias 4e-06
 Dbench ibias vdd benchdiode area=1
-Vrfp rfp 0 SIN(1.4 0.05 1e+08)
-Vrfn rfn 0 SIN(1.4 -0.05 1e+08)
-Vlop lop 0 PULSE(0.94 1.74 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
-Vlon lon 0 PULSE(1.74 0.94 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
 Cifp ifp 0 5e-13 m=1
 Cifn ifn 0 5e-13 m=1
+Vrfp rfp 0 SIN(1.4 0.05 1e+08)
+Vrfn rfn 0 SIN(1.4 -0.05 1e+08)
+Vdd vdd 0 {vdd}
+Vlop lop 0 PULSE(0.94 1.74 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
+Vlon lon 0 PULSE(1.74 0.94 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
 **** begin user architecture code
 
 .model benchdiode d

@@ -17,6 +17,8 @@ FIGURE = "settle_us"
 # One period of the 2 MHz residual that unequal instances leave on the
 # envelope, so the final value's mean holds none of it.
 FINAL_WINDOW = 0.5e-6
+# an envelope that still moves by more than this between the last two windows has not settled
+DRIFT_DB = 0.1
 
 # The trapezoid average over one LO period only nulls the ripple while each
 # ripple period holds many samples, so a deck with a loose maximum step fails.
@@ -162,6 +164,17 @@ def measure(times, vi, vq, pd):
     final = integral.mean(settled, times[-1])
     if not final > 0:
         raise SettleError(f"the final envelope is {final:g} V, not positive")
+
+    # refuse an envelope still drifting at the end, which would stay inside the band around its own mean
+    before = settled - FINAL_WINDOW
+    if before < enabled:
+        raise SettleError(f"the record leaves no {FINAL_WINDOW * 1e6:g} us window between pd's 50 % point and "
+                          f"the final window, so the drift cannot be judged")
+    previous = integral.mean(before, settled)
+    drift = 20 * math.log10(final / previous) if previous > 0 else math.inf
+    if not abs(drift) <= DRIFT_DB:
+        raise SettleError(f"not settled by the end: the envelope moves {drift:+.3f} dB between the last two "
+                          f"{FINAL_WINDOW * 1e6:g} us windows, more than {DRIFT_DB:g} dB")
     lower, upper = final * 10 ** (-BAND_DB / 20), final * 10 ** (BAND_DB / 20)
 
     # read the last exit from the band

@@ -1,15 +1,15 @@
 * supply testbench, netlisted by xschem from xschem/tb_supply.sch
 **.subckt tb_supply
 xdut vdd 0 pd ibias rfp rfn lop lon ifp ifn gilbert_mixer
-Vdd vdd 0 {vdd}
 Iref vdd feed 4e-06
 Dbench feed vdd benchdiode area=1
-Vrfp rfp 0 SIN(1.4 0.05 1e+08)
-Vrfn rfn 0 SIN(1.4 -0.05 1e+08)
-Vlop lop 0 PULSE(0.94 1.74 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
-Vlon lon 0 PULSE(1.74 0.94 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
 Cifp ifp 0 5e-13 m=1
 Cifn ifn 0 5e-13 m=1
+Vrfp rfp 0 SIN(1.4 0.05 1e+08)
+Vrfn rfn 0 SIN(1.4 -0.05 1e+08)
+Vdd vdd 0 {vdd}
+Vlop lop 0 PULSE(0.94 1.74 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
+Vlon lon 0 PULSE(1.74 0.94 0 2e-10 2e-10 4.85051e-09 1.0101e-08)
 Viref feed ibias 0
 Vpd pd 0 0
 **** begin user architecture code

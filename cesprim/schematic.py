@@ -28,6 +28,7 @@ DECAP_UNITS = 4
 
 # drive, the architecture's Benches
 EDGE = transient.EDGE
+STARTUP_EDGE_TIME = 0.5e-6
 IF_LOAD = transient.IF_LOAD
 
 # placement grid of the typed schematics
@@ -212,28 +213,44 @@ def source(name, plus, minus, value, column, row):
     return Instance("vsource.sym", name, {"p": plus, "m": minus}, f"value=\"{escape(value)}\"", column, row)
 
 
-def bench_instances(sizing, pd="0"):
-    """The block, its supply, reference, RF and LO drive and IF loads, as every testbench has them"""
+def rf_sine(sizing, sign, phase=0):
+    swing = mixer.RF_AMPLITUDE / 2
+    delay = f" 0 0 {number(phase)}" if phase else ""
+    return f"SIN({number(sizing.common_mode)} {number(sign * swing)} {number(transient.RF_FREQUENCY)}{delay})"
+
+
+def lo_pulse(sizing, first, second):
     period = 1 / transient.LO_FREQUENCY
     high = period / 2 - EDGE
-    swing = transient.mixer.RF_AMPLITUDE / 2
-    nets = {"vdd": "vdd", "vss": "0", "pd": pd, "ibias": "ibias", "rfp": "rfp", "rfn": "rfn", "lop": "lop",
-            "lon": "lon", "ifp": "ifp", "ifn": "ifn"}
-    return [
-        Instance("gilbert_mixer.sym", "xdut", nets, "", 2, 2),
+    return f"PULSE({number(first)} {number(second)} 0 {number(EDGE)} {number(EDGE)} {high:.6g} {period:.6g})"
+
+
+def block(sizing, pd="0", suffix="", phase=0, row=0, rf=True):
+    """One instance of the block with its own reference, RF drive and IF loads"""
+    nets = {"vdd": "vdd", "vss": "0", "pd": pd, "ibias": f"ibias{suffix}", "rfp": f"rfp{suffix}",
+            "rfn": f"rfn{suffix}", "lop": "lop", "lon": "lon", "ifp": f"ifp{suffix}", "ifn": f"ifn{suffix}"}
+    name = "xquad" if suffix else "xdut"
+    cells = [Instance("gilbert_mixer.sym", name, nets, "", 2, 2 + row),
+             Instance("isource.sym", f"Iref{suffix}", {"p": "vdd", "m": f"ibias{suffix}"},
+                      f"value={number(mixer.REFERENCE)}", 1, row),
+             Instance("diode.sym", f"Dbench{suffix}", {"p": f"ibias{suffix}", "m": "vdd"}, "model=benchdiode area=1",
+                      2, row),
+             Instance("capa.sym", f"Cifp{suffix}", {"p": f"ifp{suffix}", "m": "0"}, f"value={number(IF_LOAD)} m=1",
+                      4, 1 + row),
+             Instance("capa.sym", f"Cifn{suffix}", {"p": f"ifn{suffix}", "m": "0"}, f"value={number(IF_LOAD)} m=1",
+                      4, 2 + row)]
+    if rf:
+        cells += [source(f"Vrfp{suffix}", f"rfp{suffix}", "0", rf_sine(sizing, 1, phase), 3, 3 + row),
+                  source(f"Vrfn{suffix}", f"rfn{suffix}", "0", rf_sine(sizing, -1, phase), 3, 4 + row)]
+    return cells
+
+
+def bench_instances(sizing, pd="0"):
+    """The block, its supply, reference, RF and LO drive and IF loads, as every testbench has them"""
+    return block(sizing, pd) + [
         source("Vdd", "vdd", "0", "{vdd}", 0, 0),
-        Instance("isource.sym", "Iref", {"p": "vdd", "m": "ibias"}, f"value={number(mixer.REFERENCE)}", 1, 0),
-        Instance("diode.sym", "Dbench", {"p": "ibias", "m": "vdd"}, "model=benchdiode area=1", 2, 0),
-        source("Vrfp", "rfp", "0", f"SIN({number(sizing.common_mode)} {number(swing)} "
-               f"{number(transient.RF_FREQUENCY)})", 0, 1),
-        source("Vrfn", "rfn", "0", f"SIN({number(sizing.common_mode)} {number(-swing)} "
-               f"{number(transient.RF_FREQUENCY)})", 0, 2),
-        source("Vlop", "lop", "0", f"PULSE({number(sizing.lo_low)} {number(sizing.lo_high)} 0 {number(EDGE)} "
-               f"{number(EDGE)} {high:.6g} {period:.6g})", 0, 3),
-        source("Vlon", "lon", "0", f"PULSE({number(sizing.lo_high)} {number(sizing.lo_low)} 0 {number(EDGE)} "
-               f"{number(EDGE)} {high:.6g} {period:.6g})", 0, 4),
-        Instance("capa.sym", "Cifp", {"p": "ifp", "m": "0"}, f"value={number(IF_LOAD)} m=1", 4, 1),
-        Instance("capa.sym", "Cifn", {"p": "ifn", "m": "0"}, f"value={number(IF_LOAD)} m=1", 4, 2),
+        source("Vlop", "lop", "0", lo_pulse(sizing, sizing.lo_low, sizing.lo_high), 0, 3),
+        source("Vlon", "lon", "0", lo_pulse(sizing, sizing.lo_high, sizing.lo_low), 0, 4),
     ]
 
 
@@ -244,8 +261,12 @@ def code(name, text, column=6, row=0):
 
 
 def control(name):
+    """A bench's control lines; xschem cuts a shown code block at a double quote, so none may appear"""
     path = CONTROL_FOLDER / f"{name}.spice"
-    return path.read_text()
+    text = path.read_text()
+    if '"' in text:
+        raise ValueError(f"{path}: a double quote would cut the code block short in xschem's netlist")
+    return text
 
 
 def conversion_bench(sizing, note, typed):
@@ -264,7 +285,37 @@ def supply_bench(sizing, note, typed):
     return document(place(cells, typed=typed) + code("CONTROL", control("supply")), note)
 
 
-BENCHES = {"tb_conversion": conversion_bench, "tb_supply": supply_bench}
+def startup_bench(sizing, note, typed):
+    """Two blocks with their RF drives 90 degrees apart, so their IF outputs give the envelope"""
+    cells = bench_instances(sizing, pd="pd") + block(sizing, pd="pd", suffix="q", phase=90, row=6)
+    cells.append(source("Vpd", "pd", "0", f"PULSE({{vdd}} 0 {number(STARTUP_EDGE_TIME)} 1n 1n 10u 20u)", 1, 2))
+    return document(place(cells, typed=typed) + code("CONTROL", control("startup")), note)
+
+
+def offset_bench(sizing, note, typed):
+    cells = bench_instances(sizing)
+    for cell in cells:
+        if cell.name in ("Vrfp", "Vrfn"):
+            cell.attributes = f"value=\"{number(sizing.common_mode)}\""
+    return document(place(cells, typed=typed) + code("CONTROL", control("offset")), note)
+
+
+def noise_bench(sizing, note, typed):
+    """The LO held static, lop high, and one input source split into the two RF inputs"""
+    cells = block(sizing, rf=False) + [
+        source("Vdd", "vdd", "0", "{vdd}", 0, 0),
+        source("Vlop", "lop", "0", number(sizing.lo_high), 0, 3),
+        source("Vlon", "lon", "0", number(sizing.lo_low), 0, 4),
+        source("Vcm", "cm", "0", number(sizing.common_mode), 0, 5),
+        source("Vin", "in", "0", "dc 0 ac 1", 0, 6),
+        Instance("vcvs.sym", "Erfp", {"p": "rfp", "m": "cm", "cp": "in", "cm": "0"}, "value=0.5", 3, 3),
+        Instance("vcvs.sym", "Erfn", {"p": "rfn", "m": "cm", "cp": "in", "cm": "0"}, "value=-0.5", 3, 4),
+    ]
+    return document(place(cells, typed=typed) + code("CONTROL", control("noise")), note)
+
+
+BENCHES = {"tb_conversion": conversion_bench, "tb_supply": supply_bench, "tb_startup": startup_bench,
+           "tb_offset": offset_bench, "tb_noise": noise_bench}
 
 
 def generate(sizing_file=SIZING_FILE, folder=FOLDER):

@@ -323,16 +323,45 @@ def test_unjudgeable_record_fails_without_a_figure(tmp_path, capsys, case):
     assert err.count("\n") == 1 and reason in err
 
 
-@pytest.mark.xfail(strict=True, reason="an envelope still rising by less than 2 dB across the final window stays "
-                   "inside the band around its own mean, so the design's final-window rule passes it: tau 2 us "
-                   "reads 1.84 us against 4.44 us after pd")
 def test_envelope_still_rising_at_the_end_fails(tmp_path, capsys):
     print("exponential rise, tau 2 us, 1 dB short of its final value at the end of the record")
     path = write(tmp_path, record(rising(2e-6)))
+    capsys.readouterr()
     status = settle.main([str(path)])
     out, err = capsys.readouterr()
     print(f"exit {status}, out {out.strip()!r}, err {err.strip()!r}")
-    assert status != 0 and out == ""
+    assert status != 0 and out == "" and "not settled by the end" in err
+
+
+def drifting(drift_db):
+    """A fast rise, then a straight ramp over the last 1 us whose two 0.5 us window means differ by drift_db"""
+    ratio = 10 ** (drift_db / 20)
+    slope = (ratio - 1) / (0.75e-6 - 0.25e-6 * ratio)
+    start = STOP - 1e-6
+    base = rising(50e-9)
+    return lambda moment: base(moment) * (1 + slope * max(moment - start, 0.0))
+
+
+@pytest.mark.parametrize("drift_db, passes", [(0.09, True), (0.11, False), (-0.09, True), (-0.11, False)],
+                         ids=["rising_just_under", "rising_just_past", "falling_just_under", "falling_just_past"])
+def test_drift_limit_between_the_last_two_windows(tmp_path, capsys, drift_db, passes):
+    print(f"envelope drifting {drift_db:+.2f} dB between the last two windows, limit {settle.DRIFT_DB} dB")
+    capsys.readouterr()
+    status = settle.main([str(write(tmp_path, record(drifting(drift_db))))])
+    out, err = capsys.readouterr()
+    print(f"exit {status}, out {out.strip()!r}, err {err.strip()!r}")
+    assert (status == 0) is passes
+    if not passes:
+        assert "not settled by the end" in err and out == ""
+
+
+def test_record_too_short_to_judge_the_drift_fails(tmp_path, capsys):
+    print("pd falls 0.8 us before the end, leaving no window before the final one")
+    capsys.readouterr()
+    status = settle.main([str(write(tmp_path, record(rising(50e-9), stop=EDGE + 0.8e-6)))])
+    out, err = capsys.readouterr()
+    print(f"exit {status}, err {err.strip()!r}")
+    assert status != 0 and out == "" and "drift cannot be judged" in err
 
 
 def test_binary_file_fails(tmp_path, capsys):
