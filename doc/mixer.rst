@@ -162,6 +162,37 @@ a known tone with set harmonics and LO feedthrough, read the known gain and
 THD to better than 0.001 dB and 0.001 % (``tests/test_mixer_benches.py``,
 with the stand-in in ``tests/cases/``).
 
+The start-up testbench holds two blocks whose RF drives are 90° apart, so
+their differential IF outputs are the in-phase and quadrature parts of one
+IF, and their magnitude is the IF envelope with no need for peaks. ``pd``
+starts at ``vdd`` and falls at 0.5 us, a fixed IF phase, with a 1 ns edge, and
+the transient runs to 3 us with a 0.1 ns maximum step. The control block
+writes both IF differences and ``pd`` to a file, and the post script
+``benches/settle.py`` reads it. The script averages the envelope over one LO
+period on a 1 ns grid, takes the final value as its mean over the last
+0.5 us, and prints ``settle_us``, the time from the 50 % point of ``pd``
+falling to the envelope's last exit from ±1 dB of that value. It refuses a
+record whose envelope still moves by more than 0.1 dB between the last two
+0.5 us windows, because such an envelope would stay inside the band around
+its own mean. Its tests read synthetic envelopes of known settling within
+2 % (``tests/test_settle.py``).
+
+The offset testbench holds the RF inputs at the common mode and averages
+the differential IF over exactly 50 LO periods after 0.5 us. ngspice's
+``meas`` quietly shortens its window when the run ends early, so the control
+block prints ``vos_mv`` only when the run reached the window's end. On a
+stand-in with a known offset under LO-rate ripple it reads the offset within
+0.01 mV. The sign-off runs it over 30 fixed-seed mismatch samples at tt.
+
+The noise testbench holds the LO static, ``lop`` at 1.74 V and ``lon`` at
+0.94 V, and drives ``rfp`` and ``rfn`` from one source split by two
+controlled sources. ``vn_nv`` is the input-referred density at 1 MHz. The
+deck prints the LO levels that it used, and prints no figure when the
+density is not positive, so a negative or nan density fails the run. At
+these levels the noise of every device is positive at all five corners
+(``tests/test_mixer_benches.py`` reads each device's share). MSER is the
+only fully-on NMOS, and its share is 15 orders below the total.
+
 The supply testbench runs an operating point with ``pd`` low and prints the
 supply current with the reference included (``idd_ua``) and the current that
 the block sinks at ``ibias`` (``iref_ua``), read through a 0 V source. It
@@ -179,7 +210,7 @@ The project adds two rows of its own to the configuration, never to the
 locked specification: ``active_current_floor`` (at least 30 uA, so that an
 opened tail fails, Design review of the architecture, R3) and
 ``reference_current`` (4 uA within 1 %, R1). The worst point of each row,
-from the run of 25 December 2026 at 09:15 UTC on the refined sizing:
+from the run of 25 December 2026 at 09:42 UTC on the refined sizing:
 
 .. list-table::
    :header-rows: 1
@@ -219,12 +250,36 @@ from the run of 25 December 2026 at 09:15 UTC on the refined sizing:
      - 4.0009 uA
      - sf, 125 °C, 3.6 V
      - 4.0000 uA to 4.0009 uA
+   * - ``startup_time``
+     - at most 2 us
+     - 0.400 us
+     - fs, -40 °C, 3.6 V
+     - 0.340 us to 0.400 us
+   * - ``if_offset``
+     - -40 mV to 40 mV
+     - 21.4 mV
+     - tt, mean plus 3 s of 30 samples
+     - -19.3 mV to 21.4 mV
+   * - ``input_noise`` (stretch)
+     - at most 30 nV/√Hz
+     - 17.64 nV/√Hz
+     - sf, 27 °C, 3.3 V
+     - 17.55 nV/√Hz to 17.64 nV/√Hz
 
-Every row is met on the schematic at all 30 points. The two testbenches take
-29 s of wall time on eight cores for the whole configuration. The rows stay
-in ``signoff/pending`` until the layout is drawn, because ``signoff`` judges
-the extracted netlist. The start-up and offset rows are not measured yet, as
-their testbenches do not exist.
+Every row is met on the schematic at all 30 points. That run of all five
+testbenches took 2 min 20 s of wall time on eight cores and 15 CPU minutes.
+The conversion and supply rows read the same in the run of 09:15 UTC, made
+before the other three testbenches existed. The rows stay in
+``signoff/pending`` until the layout is drawn, because ``signoff`` judges
+the extracted netlist.
+
+Note that the noise figure reads low by about 1.3 %. The kit writes the
+``res_xhigh_po`` body as a voltage-dependent resistor, and ngspice gives such
+a resistor no thermal noise, so only the two heads of each load are noisy.
+With both loads replaced by plain 54.7 kOhm resistors, the tt point reads
+17.83 nV/√Hz against 17.60 nV/√Hz, which agrees with the hand figure of
+17.83 nV/√Hz from the two bodies' 4kTR added to the simulated output noise.
+The row is a stretch row, and both figures are well inside it.
 
 Note that ``signoff``'s gain at 125 °C is higher than the block will give.
 The kit's ``res_xhigh_po`` body ignores its temperature coefficients in
