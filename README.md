@@ -15,10 +15,10 @@ resistor array, the MIM decoupling capacitor array, and the substrate and
 n-well guard rings. The user guide is in `doc/primitives.rst`, and the
 benchmark against Magic's device generator in `doc/performance.rst`.
 
-The mixer's schematic, its symbol and its conversion and supply testbenches
-are typed for xschem from the committed sizing and signed off on the
-schematic at all 30 corner, temperature and supply points. `doc/mixer.rst`
-describes the circuit, the testbenches and the results.
+The mixer's schematic, its symbol and its five testbenches (conversion,
+supply, start-up, offset and noise) are typed for xschem from the committed
+sizing, and every row of the specification is met on the schematic at all 30
+corner, temperature and supply points. `doc/mixer.rst` describes the circuit, the testbenches and the results.
 
 ## Set-up and test
 
