@@ -17,7 +17,7 @@ benchmark against Magic's device generator in `doc/performance.rst`.
 
 The mixer's schematic, its symbol and its five testbenches (conversion,
 supply, start-up, offset and noise) are typed for xschem from the committed
-sizing, and every row of the specification is met on the schematic at all 30
+sizing, and every binding row of the specification is met on the schematic at all 30
 corner, temperature and supply points. `doc/mixer.rst` describes the circuit, the testbenches and the results.
 
 ## Set-up and test
