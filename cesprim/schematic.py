@@ -331,18 +331,19 @@ def generate(sizing_file=SIZING_FILE, folder=FOLDER):
 def main(check=False, folder=FOLDER, sizing_file=SIZING_FILE):
     """Write the schematics, or with check only compare them with the committed ones"""
     files = generate(sizing_file, folder)
-    stale = []
-    for name, text in files.items():
-        path = Path(folder) / name
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(name)
-            continue
-        path.write_text(text)
-        print(f"wrote {path}")
+    stale = [name for name, text in files.items() if not settled(Path(folder) / name, text, check)]
     for name in stale:
         print(f"cesprim schematic: {Path(folder) / name} differs from what {sizing_file} gives")
     return 1 if stale else 0
+
+
+def settled(path, text, check):
+    """Write text to path, or with check only tell whether path already holds it"""
+    if check:
+        return path.exists() and path.read_text() == text
+    path.write_text(text)
+    print(f"wrote {path}")
+    return True
 
 
 # netlisting in batch, as a designer does from the xschem folder
@@ -403,14 +404,9 @@ def netlist_all(check=False, folder=FOLDER, out=BUILD, benches=BENCH_FOLDER):
     stale = []
     for name in BENCHES:
         bench = name.removeprefix("tb_")
-        text = deck(bench, netlist(name, folder, out))
         path = Path(benches) / f"{bench}.sp"
-        if check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(path)
-            continue
-        path.write_text(text)
-        print(f"wrote {path}")
+        if not settled(path, deck(bench, netlist(name, folder, out)), check):
+            stale.append(path)
     for path in stale:
         print(f"cesprim netlist: {path} differs from a fresh netlist of {folder}/tb_{path.stem}.sch")
     return 1 if stale else 0
