@@ -1,16 +1,15 @@
 """Load temperature coefficients"""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cesprim import bench as benches
+from cesprim.bench import CheckFailed, ngspice, seconds
 from cesprim.sizing import mixer, tempco, transient
 
 BENCH = Path("benches/conversion.sp")
@@ -22,22 +21,15 @@ SUPPLIES = mixer.SUPPLIES
 POINTS = ([(process, mixer.COLD, vdd, "high") for vdd in SUPPLIES for process in mixer.CORNERS]
           + [(process, mixer.HOT, vdd, "low") for vdd in SUPPLIES for process in mixer.CORNERS])
 RUNS = 2
-TIMEOUT = 1800
 
 LOAD = re.compile(r"^sky130_fd_pr__res_xhigh_po\w*$", re.IGNORECASE)
 LENGTH = re.compile(r"(?<![\w.])(l\s*=\s*)(\S+)", re.IGNORECASE)
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-PRINTED = re.compile(r"^([a-z_]+)\s*=\s*(\S+)\s*$")
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = benches.NUMBER
 FIGURES = ["gain_db", "thd_pct"]
 NODES = {"ifp": "v(ifp)", "ifn": "v(ifn)", "lop": "v(lop)", "lon": "v(lon)",
          "sp": f"v({INSTANCE}.sp)", "sn": f"v({INSTANCE}.sn)", "tail": f"v({INSTANCE}.tail)"}
 DEVICES = [*transient.SWITCHES, *transient.PAIR]
 QUANTITIES = ["vdsat", "gm", "id"]
-
-
-class CheckFailed(Exception):
-    pass
 
 
 def statements(text):
@@ -147,13 +139,6 @@ def vectors(found):
     return names
 
 
-def seconds(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?s?", text.lower())
-    if not match:
-        raise CheckFailed(f"the bench's tran gives {text}, not a time")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 def bench(vdd, saved, path=BENCH):
     """The bench's own lines, its copy of the block cut out, with the headroom vectors saved and written
 
@@ -161,23 +146,7 @@ def bench(vdd, saved, path=BENCH):
     linearize makes a new plot that holds only the IF.
     """
     path = Path(path)
-    if not path.is_file():
-        raise CheckFailed(f"{path}: no such bench")
-
-    # cut out the bench's own copy of the block
-    lines, inside, block = [], False, False
-    for line in path.read_text().splitlines()[1:]:
-        words = line.lower().split()
-        if words[:2] == [".subckt", BLOCK]:
-            inside = block = True
-        elif not inside and words != [".end"]:
-            lines.append(line)
-        if inside and words[:1] == [".ends"]:
-            inside = False
-    if not block or inside:
-        raise CheckFailed(f"{path}: no whole .subckt {BLOCK} to cut out")
-    if not any("{vdd}" in line for line in lines):
-        raise CheckFailed(f"{path}: no {{vdd}} to set the supply")
+    lines = benches.own_lines(path, BLOCK)
 
     # save the headroom vectors around the tran
     runs = [index for index, line in enumerate(lines) if line.lower().split()[:1] == ["tran"]]
@@ -191,42 +160,13 @@ def bench(vdd, saved, path=BENCH):
 
 def deck(point, bench_lines, resistor_file):
     process, temp, vdd, resistor = point
-    head = [f"Conversion bench, {process}, {temp} C, {vdd:.1f} V, {resistor} resistor, loads scaled",
-            f".lib {tempco.combined() / 'sky130.lib.spice'} {process}",
-            f".include {resistor_file}",
-            f".temp {temp}",
-            f".include {BLOCK}.spice"]
-    return "\n".join(head + bench_lines + [".end", ""])
-
-
-def ngspice(folder):
-    """Run deck.sp in its folder with one thread; the exit status and everything it printed"""
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=TIMEOUT)
-    except FileNotFoundError as error:
-        raise CheckFailed("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CheckFailed(f"ngspice ran past {TIMEOUT} s in {folder}") from error
-    return result.returncode, result.stdout + result.stderr
+    title = f"Conversion bench, {process}, {temp} C, {vdd:.1f} V, {resistor} resistor, loads scaled"
+    return benches.deck(title, process, temp, vdd, bench_lines, [resistor_file], BLOCK)
 
 
 def figures(output):
     """gain_db and thd_pct as the bench printed them, each once and finite"""
-    printed = {}
-    for line in output.splitlines():
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            printed.setdefault(match.group(1), []).append(match.group(2))
-    found = {}
-    for name in FIGURES:
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise CheckFailed(f"{name} printed {len(values)} times, once is needed")
-        if not NUMBER.fullmatch(values[0]) or not math.isfinite(float(values[0])):
-            raise CheckFailed(f"{name} printed as {values[0]!r}, not a number")
-        found[name] = float(values[0])
-    return found
+    return benches.figures(output, FIGURES)
 
 
 def headroom(path, names, stop):
@@ -263,22 +203,9 @@ def simulate(point, text, root):
     names = vectors(devices(text))
     lines, stop = bench(vdd, list(names))
 
-    # write the run folder, clearing the last run's output
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in ("nodes.txt", "deck.log"):
-        (folder / old).unlink(missing_ok=True)
-    shutil.copy(tempco.combined() / "spinit", folder / ".spiceinit")
-    (folder / f"{BLOCK}.spice").write_text(netlist)
-    (folder / "deck.sp").write_text(deck(point, lines, transient.resistor_parameters(resistor)))
-
-    # run ngspice and read what it printed and wrote
-    status, output = ngspice(folder)
-    (folder / "deck.log").write_text(output)
-    if status != 0:
-        raise CheckFailed(f"ngspice exited {status} in {folder}")
-    errors = [line.strip() for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise CheckFailed(f"ngspice reported {errors[0]!r} in {folder}")
+    # run the bench and read what it printed and wrote
+    written = deck(point, lines, transient.resistor_parameters(resistor))
+    output = benches.run(folder, written, netlist, outputs=["nodes.txt"], runner=ngspice, block=BLOCK)
     result = figures(output)
     result.update(headroom(folder / "nodes.txt", names, stop))
     result["lengths"] = [load["scaled"] for load in found]

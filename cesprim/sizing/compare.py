@@ -28,10 +28,18 @@ def ratio(predicted_db, simulated_db):
     return linear(predicted_db) / linear(simulated_db)
 
 
+def within(predicted, simulated, factor=FACTOR):
+    """True when two positive figures lie within the factor of each other, either way round"""
+    for figure in (predicted, simulated):
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure) \
+                or not figure > 0:
+            raise ComparisonFailed(f"{figure!r} is not a positive number")
+    return 1 / factor <= predicted / simulated <= factor
+
+
 def agrees(predicted_db, simulated_db, factor=FACTOR):
     """True when the linear gains lie within the factor of each other, either way round"""
-    found = ratio(predicted_db, simulated_db)
-    return 1 / factor <= found <= factor
+    return within(linear(predicted_db), linear(simulated_db), factor)
 
 
 def simulated_gain(result):
