@@ -95,6 +95,12 @@ def netlist(args):
         return 1
 
 
+def review(args):
+    from cesprim import review as runs
+    values = Path(getattr(args, "values", runs.VALUES))
+    return runs.main(args.name, Path(args.netlist), Path(args.runs), values, getattr(args, "signoff_netlist", None))
+
+
 def sweep(args):
     from cesprim.sizing.sweep import main as run_sweep
     return run_sweep(jobs=args.jobs, out=args.out)
@@ -146,6 +152,21 @@ def main(argv=None):
     command = commands.add_parser("netlist", help="netlist the mixer and its testbenches with xschem")
     command.add_argument("--check", action="store_true", help="compare the bench decks with the committed ones")
     command.set_defaults(run=netlist)
+
+    command = commands.add_parser("review", help="the design review's runs of the mixer, outside CI")
+    names = command.add_subparsers(dest="name", required=True)
+    for name, about in (("cdec", "start-up against CDEC at 0.25 pF, 1 pF and 2 pF (R5)"),
+                        ("mser", "start-up with the clean and the quarter-width MSER (R2)"),
+                        ("short-long", "each bench's short form against its long form (R6)"),
+                        ("offset-hand", "the hand 3 sigma of the IF offset against signoff's samples (R8)")):
+        named = names.add_parser(name, help=about)
+        named.add_argument("--netlist", default="build/xschem/gilbert_mixer.spice", help="the block netlist")
+        named.add_argument("--runs", default="build/review", help="folder of the runs")
+        named.set_defaults(run=review)
+        if name == "offset-hand":
+            named.add_argument("--values", default="build/signoff/gilbert_mixer/spec/values.csv",
+                               help="signoff's values.csv holding the sampled if_offset row")
+            named.add_argument("--signoff-netlist", help="the netlist column of values.csv, by default the only one")
 
     command = commands.add_parser("sweep", help="tabulate each device's operating point in ngspice")
     command.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
