@@ -659,7 +659,7 @@ def offset_hand(netlist=NETLIST, root=ROOT, values=VALUES, sizing=SIZING, signof
             ("hand sigma, drop x sqrt(2) x load sigma", f"{hand / 3:.3f} mV"),
             ("hand 3 sigma", f"{hand:.2f} mV"),
             ("body's share of the load", f"{share * 100:.2f} %"),
-            (f"hand 3 sigma with the heads' share and {HEAD_MISMATCH} {head:.4g}", f"{refined:.2f} mV"),
+            (f"hand 3 sigma with the heads, their coefficient {head:.4g}", f"{refined:.2f} mV"),
             (f"signoff's 3 sigma of {sampled['samples']} samples, half of {sampled['low_mv']:.3f} to "
              f"{sampled['high_mv']:.3f} mV", f"{sampled['three_sigma_mv']:.2f} mV"),
             ("signoff's mean", f"{sampled['mean_mv']:+.2f} mV"),
