@@ -48,10 +48,13 @@ the findings that need them are still open.
        expected to stand as a listed miss with this analysis as its reason,
        unless a topology is found in which an enable-path device sets the
        start-up time.
-     - Not built yet. The start-up runs with the clean and the quarter-width
-       MSER at sf, -40 °C, 3.0 V and at tt, 27 °C, 3.3 V are recorded in
-       this table once they are made (``cesprim:test:mser_width``). The fault
-       entry is held by ``cesprim:fault:mser_quarter``.
+     - ``cesprim review mser`` runs the start-up testbench with MSER at
+       2 um and at 0.5 um. On 25 December 2026 at 09:55 UTC it read
+       0.3620 us and 0.3634 us at sf, -40 °C, 3.0 V, and 0.3717 us and
+       0.3734 us at tt, 27 °C, 3.3 V. The quarter width moves the figure by
+       under 2 ns, far from the 2 us limit, so the case holds for the
+       drawn design too. The fault entry comes with the layout and stays a
+       listed miss for this reason (``cesprim:fault:mser_quarter``).
    * - R3
      - An opened tail lowers the supply current to 4.0 uA at tt (4.9 uA at
        ff). The active-current row has only a 60 uA maximum, so it passes.
@@ -96,8 +99,13 @@ the findings that need them are still open.
      - Moderate
      - Start-up is measured on the IF envelope, as the last exit from ±1 dB
        of its final value. The ``pd`` edge is placed at a fixed IF phase.
-     - Not built yet. The CDEC sweep at 0.25 pF, 1 pF and 2 pF is held by
-       ``cesprim:test:cdec_sweep``. The Verilog-A model with its time
+     - The start-up testbench takes the envelope from two blocks in
+       quadrature, and ``pd`` falls at a fixed IF phase. ``cesprim review
+       cdec`` runs it at tt, 27 °C, 3.3 V with CDEC at 0.25 pF, 1 pF and
+       2 pF and fails unless the figure grows by more than 10 ns at each
+       step. On 25 December 2026 at 09:54 UTC it read 0.171 us, 0.372 us
+       and 0.652 us, against gate-line settling of 0.128 us, 0.349 us and
+       0.644 us from the same runs. The Verilog-A model with its time
        constant doubled, which must fail the comparison, is held by
        ``cesprim:view:verilog_a``.
    * - R6
@@ -110,9 +118,13 @@ the findings that need them are still open.
        uses operating points only, and ``make test`` prints the time of
        every stage.
      - Every issue that adds testbenches or faults records the time of
-       ``.ci/run`` confined to two cores in its closing note. The comparison
-       of short and long forms at tt is not built yet
-       (``cesprim:test:short_long``).
+       ``.ci/run`` confined to two cores in its closing note.
+       ``cesprim review short-long`` runs each short form against a long
+       one at tt, 27 °C, 3.3 V (conversion over four IF periods from 2 us
+       to 6 us, offset over 500 LO periods, start-up over 6 us). On
+       25 December 2026 at 09:56 UTC they differed by 0.0008 dB in gain,
+       0.011 % in THD, under 1e-9 mV in offset and 0 ns in start-up,
+       against 0.2 dB, 0.2 %, 1 mV and 20 ns.
    * - R7
      - In ngspice the kit's ``res_xhigh_po`` body ignores its tc1 and tc2.
        ``signoff`` would report 15.09 dB, while the coefficient applied gives
@@ -150,8 +162,12 @@ the findings that need them are still open.
        drop (52.2 um² against 48.8 um² for the refined 37 um loads, Sizing,
        Refining by simulation), and ``tests/test_sizing.py`` tests the
        floor's scaling. The 30-sample offset row is held by
-       ``gilbert_mixer:spec:if_offset`` and the longer run by
-       ``cesprim:study:monte_carlo``.
+       ``gilbert_mixer:spec:if_offset``, met on the schematic at 21.4 mV,
+       and ``cesprim review offset-hand`` holds it within a factor of 2 of
+       the hand figure (Gilbert-cell mixer, Offset against the hand
+       estimate). A 300-sample run of the offset testbench read a 3 sigma of
+       29.2 mV, against the 30 mV aim. The longer Monte Carlo run of the
+       extracted block is held by ``cesprim:study:monte_carlo``.
    * - Case 1 of the second reading
      - The own temperature-coefficient check ran only the five process
        corners, which hold the resistor at its typical value. By the plan's

@@ -352,6 +352,45 @@ The check stands in for ``signoff`` on this point and stays in
 ``signoff/pending`` as a ``tool:`` row until it also runs on the extracted
 netlist.
 
+Offset against the hand estimate
+--------------------------------
+
+The IF offset comes from the loads. ``cesprim review offset-hand`` takes
+the drop across a load from the supply testbench's operating point at tt,
+27 °C, 3.3 V, reads the kit's body mismatch coefficient
+(``sw_mm_sky130_fd_pr__res_xhigh_po``, 4.64 % um) and the load's w and l,
+and computes 3 × drop × √2 × coefficient / √(w·l). The kit draws each load's
+body on its own, so √2 turns one load's sigma into that of the difference.
+The command fails when this estimate and ``signoff``'s 3 sigma lie more than
+a factor of 2 apart, or when an input is missing. ``signoff``'s 3 sigma is
+half the spread between the row's two values, the mean minus and plus
+3 sigma.
+
+.. list-table:: ``cesprim review offset-hand``, 25 December 2026, against the 30 samples of the run of 09:42 UTC
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Drop across a load
+     - 1.059 V
+   * - One load's sigma
+     - 0.642 %
+   * - Hand 3 sigma
+     - 28.87 mV
+   * - ``signoff``'s 3 sigma, 30 samples
+     - 20.39 mV
+   * - Hand over ``signoff``
+     - 1.42
+
+The heads do not explain the gap, because the body is 99.75 % of the load
+and the heads' own mismatch changes the estimate to 28.80 mV. A run of 300
+samples of the same testbench (``signoff sim signoff/gilbert_mixer.toml
+offset --corner tt --samples 300``, 25 December 2026) read a sigma of
+9.75 mV, a 3 sigma of 29.2 mV, within 2 % of the hand figure. The 30 fixed
+samples therefore read low. This is the draw that the row judges, and the
+design aims at a true 3 sigma of 30 mV (Design review of the architecture,
+R8), so the row keeps its margin with a draw that reads true.
+
 Predicted against simulated gain
 --------------------------------
 
