@@ -387,9 +387,10 @@ and the heads' own mismatch changes the estimate to 28.80 mV. A run of 300
 samples of the same testbench (``signoff sim signoff/gilbert_mixer.toml
 offset --corner tt --samples 300``, 25 December 2026) read a sigma of
 9.75 mV, a 3 sigma of 29.2 mV, within 2 % of the hand figure. The 30 fixed
-samples therefore read low. This is the draw that the row judges, and the
-design aims at a true 3 sigma of 30 mV (Design review of the architecture,
-R8), so the row keeps its margin with a draw that reads true.
+samples therefore read low. They are the draw that the row judges. A draw
+that read the true sigma would give about 29 mV, still inside the 40 mV
+limit, because the design aims at a true 3 sigma of 30 mV (Design review of
+the architecture, R8).
 
 Predicted against simulated gain
 --------------------------------

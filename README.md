@@ -191,6 +191,10 @@ them.
 | `make bench` | cesprim against Magic's own device generator, 20 thick-oxide NMOS devices each |
 | `tools/offset_styles --samples 200` | The offset sigma of the three pair styles at the RF pair's size |
 | `tools/size_probe --seed N --count M` | M random transistors and pairs through `signoff`'s DRC and LVS |
+| `cesprim review cdec` | The mixer's start-up at tt with CDEC at 0.25 pF, 1 pF and 2 pF, which must grow with CDEC as the gate line settles (design review R5) |
+| `cesprim review mser` | The mixer's start-up with MSER at 2 um and at a quarter of that, at sf, -40 C, 3.0 V and tt, 27 C, 3.3 V (R2) |
+| `cesprim review short-long` | Each mixer testbench's short form against its long form at tt, within 0.2 dB, 0.2 % THD, 1 mV and 20 ns (R6) |
+| `cesprim review offset-hand` | The hand 3 sigma of the IF offset from the loads against `signoff`'s 30 samples, within a factor of 2 (R8) |
 
 ## Sign-off
 
