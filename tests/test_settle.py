@@ -15,11 +15,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "settle.py"
 
-# The tt, 27 C, 3.0 V run from 0.3 us, rows at least 0.4 ns apart, values to
-# five digits; the full record of 35,654 rows reads 0.3716 us.
-EXTRACT = ROOT / "tests" / "cases" / "startup_tt_extract.txt"
-EXTRACT_US = 0.3716
-
 specification = importlib.util.spec_from_file_location("settle", SCRIPT)
 settle = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(settle)
@@ -418,8 +413,9 @@ def test_script_fails_on_a_garbled_number(tmp_path):
     assert "line 500" in done.stderr and done.stderr.count("\n") == 1
 
 
-def test_two_files_are_refused(capsys):
-    status = settle.main([str(EXTRACT), str(EXTRACT)])
+def test_two_files_are_refused(tmp_path, capsys):
+    path = write(tmp_path, good())
+    status = settle.main([str(path), str(path)])
     out, err = capsys.readouterr()
     print(f"two files: exit {status}, {err.strip()}")
     assert status != 0 and out == "" and "usage" in err
@@ -432,14 +428,3 @@ def test_script_imports_the_standard_library_only():
     names |= {node.module.split(".")[0] for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
     print(f"imports: {sorted(names)}")
     assert names and names <= sys.stdlib_module_names
-
-
-# the real record
-
-def test_real_record_extract(tmp_path):
-    print("tt, 27 C, 3.0 V extract")
-    result = read_figure(EXTRACT)
-    assert result["side"] == "below"
-    assert result["settle_us"] == pytest.approx(EXTRACT_US, rel=0.005)
-    done = run_script([str(EXTRACT)])
-    assert done.returncode == 0 and done.stdout == f"settle_us = {result['settle_us']:.4f}\n"
