@@ -162,6 +162,14 @@ a known tone with set harmonics and LO feedthrough, read the known gain and
 THD to better than 0.001 dB and 0.001 % (``tests/test_mixer_benches.py``,
 with the stand-in in ``tests/cases/``).
 
+The supply testbench runs an operating point with ``pd`` low and prints the
+supply current with the reference included (``idd_ua``) and the current that
+the block sinks at ``ibias`` (``iref_ua``), read through a 0 V source. It
+then sets ``pd`` to ``vdd`` and prints the supply current again in nA
+(``ioff_na``). The reference then circulates through the bench diode and nets
+to zero, so the figure is the block's own leakage. The same lines read a
+stand-in of known currents within 0.1 %.
+
 The start-up testbench holds two blocks whose RF drives are 90° apart, so
 their differential IF outputs are the in-phase and quadrature parts of one
 IF, and their magnitude is the IF envelope with no need for peaks. ``pd``
@@ -191,15 +199,8 @@ deck prints the LO levels that it used, and prints no figure when the
 density is not positive, so a negative or nan density fails the run. At
 these levels the noise of every device is positive at all five corners
 (``tests/test_mixer_benches.py`` reads each device's share). MSER is the
-only fully-on NMOS, and its share is 15 orders below the total.
-
-The supply testbench runs an operating point with ``pd`` low and prints the
-supply current with the reference included (``idd_ua``) and the current that
-the block sinks at ``ibias`` (``iref_ua``), read through a 0 V source. It
-then sets ``pd`` to ``vdd`` and prints the supply current again in nA
-(``ioff_na``). The reference then circulates through the bench diode and nets
-to zero, so the figure is the block's own leakage. The same lines read a
-stand-in of known currents within 0.1 %.
+only fully-on NMOS, and its share is about 17 orders of magnitude below the
+total.
 
 Results on the schematic
 ------------------------
