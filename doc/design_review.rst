@@ -8,10 +8,15 @@ severity, the change made to the plan and the test or run that covers it.
 Where that test is not built yet, the row names the key in ``signoff/pending``
 that holds it, so you can follow the finding in the output of every CI run.
 
-The mixer's schematic and its conversion and supply testbenches are built,
-and the rows they measure are met on the schematic. The layout, the
-start-up, offset and noise testbenches and the faults are not built yet, so
+The mixer's schematic and its five testbenches are built, and every binding
+row is met on the schematic. The layout and the faults are not built yet, so
 the findings that need them are still open.
+
+The budget review left noise out of its findings and read 20.1 nV/√Hz at
+27 °C on the plan's sizing. The refined sizing reads 17.55 nV/√Hz to
+17.64 nV/√Hz at the five corners on the schematic, and about 1.3 % more with
+the loads' body noise that ngspice leaves out (Gilbert-cell mixer, Results
+on the schematic).
 
 .. list-table::
    :header-rows: 1
