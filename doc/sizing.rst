@@ -583,7 +583,7 @@ unmet or the comparison fails.
      - +0.021 V
      - every target met, chosen
 
-The run was made on 25 December 2026 at about 10:00 UTC. It tried these four
+The run was made on 25 December 2026 from 09:10 to 09:14 UTC. It tried these four
 candidates in 34 of its 60 runs and took 3 min 21 s. The first three only
 lengthen the loads of the table-based choice. At 37 um the gain is met and
 only the RF pair is short, so the balancing move raises both LO levels by
