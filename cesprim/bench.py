@@ -28,6 +28,36 @@ def seconds(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def statements(text):
+    """Each statement of a netlist as the indices of its lines, continuation lines joined"""
+    found = []
+    for index, line in enumerate(text.splitlines()):
+        if line.startswith("+") and found:
+            found[-1].append(index)
+        elif line.strip() and not line.lstrip().startswith("*"):
+            found.append([index])
+    return found
+
+
+def words_of(lines, indices):
+    """The words of one statement, with the line of each word"""
+    words = []
+    for index in indices:
+        body = lines[index][1:] if lines[index].startswith("+") else lines[index]
+        words += [(word, index) for word in body.split(";")[0].split()]
+    return words
+
+
+def subcircuit_name(words):
+    """The subcircuit an X line instantiates, the last word before the first parameter"""
+    named = []
+    for word, _ in words[1:]:
+        if "=" in word:
+            break
+        named.append(word)
+    return named[-1] if named else ""
+
+
 def own_lines(path, block=BLOCK):
     """The bench's lines after its title, with its own copy of the block and its .end cut out"""
     path = Path(path)

@@ -13,7 +13,6 @@ from pathlib import Path
 
 from cesprim import bench as benches
 from cesprim.bench import CheckFailed, seconds
-from cesprim.checks import tempco as loads_check
 from cesprim.sizing import compare, mixer, tempco, transient
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -98,7 +97,7 @@ def time_text(value):
 def instances(text):
     """The netlist's lines and each statement's first word with the indices of its lines"""
     lines = text.splitlines()
-    found = [(loads_check.words_of(lines, indices)[0][0], indices) for indices in loads_check.statements(text)]
+    found = [(benches.words_of(lines, indices)[0][0], indices) for indices in benches.statements(text)]
     return lines, found
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from cesprim.bench import own_lines
 from spice_runs import BenchFailed, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,14 +15,7 @@ CASES = ROOT / "tests" / "cases"
 
 def bench_deck(bench, stand_in, known, vdd=3.3):
     """The committed bench with the block's own subcircuit cut out and a known stand-in in its place"""
-    lines, inside = [], False
-    for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]:
-        if line.lower().startswith(".subckt gilbert_mixer"):
-            inside = True
-        if not inside and line.strip().lower() != ".end":
-            lines.append(line.replace("{vdd}", f"{vdd:g}"))
-        if inside and line.lower().startswith(".ends"):
-            inside = False
+    lines = [line.replace("{vdd}", f"{vdd:g}") for line in own_lines(ROOT / "benches" / f"{bench}.sp")]
     head = [f"Bench {bench} on a known stand-in"] + [f".param known_{name}={value!r}" for name, value in known.items()]
     return "\n".join(head + [f".include {CASES / stand_in}"] + lines + [".end", ""])
 

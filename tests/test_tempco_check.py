@@ -1,6 +1,5 @@
 """Load temperature-coefficient check"""
 
-import math
 from pathlib import Path
 
 import pytest

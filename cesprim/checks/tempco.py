@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cesprim import bench as benches
-from cesprim.bench import CheckFailed, ngspice, seconds
+from cesprim.bench import CheckFailed, ngspice, seconds, statements, subcircuit_name, words_of
 from cesprim.sizing import mixer, tempco, transient
 
 BENCH = Path("benches/conversion.sp")
@@ -30,36 +30,6 @@ NODES = {"ifp": "v(ifp)", "ifn": "v(ifn)", "lop": "v(lop)", "lon": "v(lon)",
          "sp": f"v({INSTANCE}.sp)", "sn": f"v({INSTANCE}.sn)", "tail": f"v({INSTANCE}.tail)"}
 DEVICES = [*transient.SWITCHES, *transient.PAIR]
 QUANTITIES = ["vdsat", "gm", "id"]
-
-
-def statements(text):
-    """Each statement of a netlist as the indices of its lines, continuation lines joined"""
-    found = []
-    for index, line in enumerate(text.splitlines()):
-        if line.startswith("+") and found:
-            found[-1].append(index)
-        elif line.strip() and not line.lstrip().startswith("*"):
-            found.append([index])
-    return found
-
-
-def words_of(lines, indices):
-    """The words of one statement, with the line of each word"""
-    words = []
-    for index in indices:
-        body = lines[index][1:] if lines[index].startswith("+") else lines[index]
-        words += [(word, index) for word in body.split(";")[0].split()]
-    return words
-
-
-def subcircuit_name(words):
-    """The subcircuit an X line instantiates, the last word before the first parameter"""
-    named = []
-    for word, _ in words[1:]:
-        if "=" in word:
-            break
-        named.append(word)
-    return named[-1] if named else ""
 
 
 def loads(text):
