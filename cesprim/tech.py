@@ -142,6 +142,8 @@ RULES = {
     "m4.1": 0.3,              # m4 width
     "m4.3": 0.065,            # m4 enclosure of via3
     "m4.5b": 0.4,             # m4 spacing to huge m4
+    "LU.2": 15.0,             # n+ diffusion to the centre of a p+ tap licon, Magic's latch-up rule
+    "LU.3": 15.0,             # p+ diffusion to the centre of an n+ tap licon in the n-well
 }
 
 # Model ranges of the kit's device cards

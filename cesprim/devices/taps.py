@@ -27,9 +27,8 @@ def tap_ring(draw, inner, kind="substrate", net="b"):
         (outer[0], y1, x1, y2, False),
         (x2, y1, outer[2], y2, False),
     ]
-    for *side, _ in sides:
-        for name in ("tap", "li", "met1"):
-            draw.box(name, *side)
+    for *side, horizontal in sides:
+        tap_bar(draw, side, horizontal)
 
     # add the implant, solid where its hole would be under the implant spacing
     grow = rule(KINDS[kind]["enclosure"])
@@ -41,23 +40,36 @@ def tap_ring(draw, inner, kind="substrate", net="b"):
     draw.box(implant, outer[0] - grow, y1, x1 + grow, y2)
     draw.box(implant, x2 - grow, y1, outer[2] + grow, y2)
 
-    # place licons and mcons along each side
-    inset = rule("licon.7")
-    for left, bottom, right, top, horizontal in sides:
-        for name, size, space in (("licon", rule("licon.1"), rule("licon.2")),
-                                  ("mcon", rule("ct.1"), rule("ct.2"))):
-            half = size / 2
-            if horizontal:
-                centre = snap((bottom + top) / 2)
-                for x in column(left + inset, right - inset, size, space):
-                    draw.box(name, x - half, centre - half, x + half, centre + half)
-            else:
-                centre = snap((left + right) / 2)
-                for y in column(bottom + inset, top - inset, size, space):
-                    draw.box(name, centre - half, y - half, centre + half, y + half)
-
     draw.pin(net, "met1", (outer[0], outer[1], outer[2], y1), direction="inout", net_class="supply")
     return outer
+
+
+def tap_bar(draw, box, horizontal, metal=True):
+    """Tap on li, and on m1 when metal, with a line of licons and mcons along it"""
+    left, bottom, right, top = box
+    for name in ("tap", "li") + (("met1",) if metal else ()):
+        draw.box(name, left, bottom, right, top)
+    cuts = [("licon", rule("licon.1"), rule("licon.2"))]
+    if metal:
+        cuts.append(("mcon", rule("ct.1"), rule("ct.2")))
+    inset = rule("licon.7")
+    for name, size, space in cuts:
+        half = size / 2
+        if horizontal:
+            centre = snap((bottom + top) / 2)
+            for x in column(left + inset, right - inset, size, space):
+                draw.box(name, x - half, centre - half, x + half, centre + half)
+        else:
+            centre = snap((left + right) / 2)
+            for y in column(bottom + inset, top - inset, size, space):
+                draw.box(name, centre - half, y - half, centre + half, y + half)
+
+
+def tap_implant(draw, box, kind):
+    """Implant of a ring kind's tap over box"""
+    grow = rule(KINDS[kind]["enclosure"])
+    left, bottom, right, top = box
+    draw.box(KINDS[kind]["implant"], left - grow, bottom - grow, right + grow, top + grow)
 
 
 def thick_oxide(draw, outer, kind="substrate"):

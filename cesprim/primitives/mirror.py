@@ -4,7 +4,6 @@ from cesprim import tech
 from cesprim.cell import Cell, Drawing, number
 from cesprim.devices import contacts, mos
 from cesprim.devices.contacts import TRACK, diff_contacts, m1_strip, via1
-from cesprim.primitives.pair import dummy_slot
 from cesprim.tech import rule, snap
 
 PORTS = ["in", "out", "s", "b"]
@@ -36,18 +35,16 @@ def islands(row):
     return runs
 
 
-def place(row, l):
+def breaks_of(row):
+    """Kind of slot after each gate of the row, the dummies at both ends included"""
+    inner = ["shared" if unit == following else "island" for unit, following in zip(row, row[1:])]
+    return ["island"] + inner + ["island"]
+
+
+def place(row, l, taps=()):
     """Left gate edge of each unit, and of the right dummy; the left dummy stands at 0"""
-    pitch = snap(l + mos.inner_slot())
-    gap = snap(l + dummy_slot())
-    gates = {}
-    x = gap
-    for run in islands(row):
-        for index in run:
-            gates[index] = x
-            x = snap(x + pitch)
-        x = snap(x - pitch + gap)
-    return gates, x
+    gates, _ = mos.place(l, breaks_of(row), taps)
+    return dict(enumerate(gates[1:-1])), gates[-1]
 
 
 def name_of(device, w, l, ratio):
@@ -61,12 +58,34 @@ def mirror(device="nfet_g5v0d10v5", w=4.0, l=2.0, ratio=10, kit="sky130"):
     row = pattern(ratio)
     data = tech.DEVICES[device]
     name = name_of(device, w, l, ratio)
+    breaks = breaks_of(row)
+
+    # add tap columns where the ring alone is too far from the middle of the row
+    draw, inner = draw_mirror(name, data, row, w, l, breaks)
+    left, bottom, right, top = mos.ring_lines(inner)
+    radius = mos.reach(data["ring"])
+    if not mos.covered([(0.0, w)], [bottom, top], radius):
+        x1, _, x2, _ = draw.bbox(["diff"])
+        taps = mos.plan_taps(l, breaks, x1 - left, right - x2, radius)
+        if taps:
+            draw, inner = draw_mirror(name, data, row, w, l, breaks, taps)
+    mos.check_latch_up(draw, data["ring"])
+
+    # write the subcircuit, dummies left out
+    devices = [("in", "in", "s", "b")] + [("out", "in", "s", "b")] * ratio
+    spice = mos.mos_spice(name, PORTS, devices, data["model"], w, l)
+    return Cell(draw, spice, PORTS, {"device": device, "w": w, "l": l, "ratio": ratio})
+
+
+def draw_mirror(name, data, row, w, l, breaks, taps=()):
+    """Drawing of a mirror and the inner box of its ring"""
     draw = Drawing(name)
 
     # place the units at the device's pitch, each island and dummy a wider gap away
     runs = islands(row)
-    gates, right_dummy = place(row, l)
+    gates, right_dummy = place(row, l, taps)
     left_dummy = 0.0
+    _, columns = mos.place(l, breaks, taps)
 
     # draw each island with its contacts, the outputs right of the reference as a mirror image
     out_track, s_track = mos.tracks(w / 2, 2)[::-1]
@@ -76,23 +95,25 @@ def mirror(device="nfet_g5v0d10v5", w=4.0, l=2.0, ratio=10, kit="sky130"):
     right = False
     for run in runs:
         right = right or row[run[0]] == "R"
-        slots = mos.island(draw, [gates[index] for index in run], l, 0.0, w)
-        for slot, x in enumerate(slots):
-            low, high = diff_contacts(draw, x, 0.0, w)
+        cuts = {index for index, unit in enumerate(run[:-1]) if unit + 1 in taps}
+        slots = mos.island(draw, [gates[index] for index in run], l, 0.0, w, cuts)
+        for slot, group in enumerate(slots):
             if (len(run) - slot if right and row[run[0]] == "O" else slot) % 2 == 0:
                 net = "s"
             else:
                 net = "in" if row[run[0]] == "R" else "out"
-            if net == "in":
-                reference_drain = (x, low)
-                continue
-            strip_low, strip_high = mos.strip_reach(low, high, [out_track, s_track])
-            m1_strip(draw, x, strip_low, strip_high)
-            via1(draw, x, s_track if net == "s" else out_track)
-            members[net].append(x)
+            for x in group:
+                low, high = diff_contacts(draw, x, 0.0, w)
+                if net == "in":
+                    reference_drain = (x, low)
+                    continue
+                strip_low, strip_high = mos.strip_reach(low, high, [out_track, s_track])
+                m1_strip(draw, x, strip_low, strip_high)
+                via1(draw, x, s_track if net == "s" else out_track)
+                members[net].append(x)
     for dummy in (left_dummy, right_dummy):
-        for x in mos.island(draw, [dummy], l, 0.0, w):
-            diff_contacts(draw, x, 0.0, w, metal=False)
+        for group in mos.island(draw, [dummy], l, 0.0, w):
+            diff_contacts(draw, group[0], 0.0, w, metal=False)
 
     # run the output and source tracks
     for net, y in (("out", out_track), ("s", s_track)):
@@ -127,13 +148,18 @@ def mirror(device="nfet_g5v0d10v5", w=4.0, l=2.0, ratio=10, kit="sky130"):
         contacts.poly_contacts(draw, [snap(dummy + l / 2)], y_tie, metal=False)
         draw.box("li", snap(dummy - offset - li_half), y_tie - li_half, snap(dummy + l + offset + li_half), w)
 
+    # stand the tap columns in the row
+    for x in columns:
+        mos.tap_column(draw, x, 0.0, w, data["ring"])
+
     # add implants, ring and thick-oxide marker, and tie the dummies to the ring
     inner = mos.enclose(draw, data)
-    low, high = snap(w / 2 - li_half), snap(w / 2 + li_half)
+    low = snap(w / 2 - li_half)
+    high = round(low + rule("licon.1"), 6)
     draw.box("li", inner[0], low, left_dummy, high)
     draw.box("li", right_dummy + l, low, inner[2], high)
 
-    # write the subcircuit, dummies left out
-    devices = [("in", "in", "s", "b")] + [("out", "in", "s", "b")] * ratio
-    spice = mos.mos_spice(name, PORTS, devices, data["model"], w, l)
-    return Cell(draw, spice, PORTS, {"device": device, "w": w, "l": l, "ratio": ratio})
+    # run the tap columns down to the ring
+    for x in columns:
+        mos.column_to_ring(draw, x, inner[1], 0.0, w, data["ring"])
+    return draw, inner

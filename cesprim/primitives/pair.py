@@ -4,6 +4,7 @@ from cesprim import tech
 from cesprim.cell import Cell, Drawing, number
 from cesprim.devices import contacts, mos
 from cesprim.devices.contacts import TRACK, diff_contacts, m1_strip, via1
+from cesprim.devices.taps import ring_width, tap_bar, tap_implant
 from cesprim.tech import rule, snap, snap_up
 
 STYLES = ("cc2", "cc1", "id")
@@ -69,35 +70,64 @@ def strap_pitch():
                        npc + rule("npc.2")))
 
 
-def dummy_slot():
-    """Slot between a dummy and its active neighbour
-
-    A dummy on the active island would keep a drain as one of its terminals,
-    and LVS would not drop it, so each dummy stands on its own island.
-    """
-    return snap(2 * mos.end_width() + rule("hvdifftap.15a"))
+def strip_clearance():
+    """Centre of a gate strap to the centre of a tap strip between the two rows"""
+    return snap_up(max(contacts.poly_pad_height() / 2 + rule("poly.5"),
+                       rule("licon.1") / 2 + rule("li.3"),
+                       rule("licon.1") / 2 + rule("licon.9") + rule("psd.5b")) + ring_width() / 2)
 
 
 def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky130"):
     """Differential pair with one dummy finger at each end of each row, in its own ring"""
     mos.check(device, w, l, fingers, kit)
     rows = pattern(style, fingers)
-    nets = [slot_nets(row) for row in rows]
     data = tech.DEVICES[device]
     name = name_of(style, device, w, l, fingers)
+    # Each dummy stands on its own island. A dummy that shared a drain with an
+    # active finger would keep that drain as a terminal, and LVS would not drop it.
+    breaks = ["island"] + ["shared"] * (len(rows[0]) - 1) + ["island"]
+
+    # add a tap strip between two rows, then tap columns, while the ring alone is too far
+    radius = mos.reach(data["ring"])
+    strip = False
+    draw, inner, spans, lines = draw_pair(name, data, rows, w, l, breaks, (), strip)
+    if len(rows) == 2 and not mos.covered(spans, lines, radius):
+        strip = True
+        draw, inner, spans, lines = draw_pair(name, data, rows, w, l, breaks, (), strip)
+    if not mos.covered(spans, lines, radius):
+        left, _, right, _ = mos.ring_lines(inner)
+        x1, _, x2, _ = draw.bbox(["diff"])
+        taps = mos.plan_taps(l, breaks, x1 - left, right - x2, radius)
+        if taps:
+            draw, inner, spans, lines = draw_pair(name, data, rows, w, l, breaks, taps, strip)
+    mos.check_latch_up(draw, data["ring"])
+
+    # write the subcircuit, dummies left out
+    devices = []
+    for row in rows:
+        for side in row:
+            net = "1" if side == "A" else "2"
+            devices.append((f"d{net}", f"g{net}", "s", "b"))
+    devices.sort()
+    spice = mos.mos_spice(name, PORTS, devices, data["model"], w, l)
+    return Cell(draw, spice, PORTS,
+                {"style": style, "device": device, "w": w, "l": l, "fingers": fingers})
+
+
+def draw_pair(name, data, rows, w, l, breaks, taps, strip):
+    """Drawing of a pair, the inner box of its ring, its rows' y spans and the tap lines across them"""
+    nets = [slot_nets(row) for row in rows]
     draw = Drawing(name)
 
     # place the active gates at the device's pitch, the dummies a wider gap away
-    pitch = snap(l + mos.inner_slot())
-    gap = snap(l + dummy_slot())
-    count = len(rows[0])
-    active = [snap(gap + index * pitch) for index in range(count)]
-    left_dummy, right_dummy = 0.0, snap(active[-1] + gap)
+    gates, columns = mos.place(l, breaks, taps)
+    left_dummy, active, right_dummy = gates[0], gates[1:-1], gates[-1]
+    cuts = {index - 1 for index in taps if 0 < index < len(breaks) - 1}
 
     # plan the rows and their tracks; two rows share a middle band with two straps
     reach = contacts.via1_reach()
     pad = contacts.poly_pad_height()
-    between = strap_pitch()
+    between = max(strap_pitch(), 2 * strip_clearance()) if strip else strap_pitch()
     if len(rows) == 2:
         d_tracks = mos.tracks(w / 2, 2)
         poke_track = max(0.0, d_tracks[-1] + TRACK / 2 - w)
@@ -122,15 +152,17 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     offset = mos.contact_offset()
     strips = {}
     for y0 in row_y:
-        slot_x = mos.island(draw, active, l, y0, w)
-        for x in slot_x:
-            strips.setdefault(x, []).append(diff_contacts(draw, x, y0, y0 + w))
+        slot_x = mos.island(draw, active, l, y0, w, cuts)
+        for group in slot_x:
+            for x in group:
+                strips.setdefault(x, []).append(diff_contacts(draw, x, y0, y0 + w))
         for dummy in (left_dummy, right_dummy):
-            for x in mos.island(draw, [dummy], l, y0, w):
-                diff_contacts(draw, x, y0, y0 + w, metal=False)
+            for group in mos.island(draw, [dummy], l, y0, w):
+                diff_contacts(draw, group[0], y0, y0 + w, metal=False)
+    slots = [(slot, x) for slot, group in enumerate(slot_x) for x in group]
 
     # land the m1 strips on their tracks, the sources through both rows
-    for slot, x in enumerate(slot_x):
+    for slot, x in slots:
         if len(rows) == 2 and nets[0][slot] == "s":
             m1_strip(draw, x, strips[x][1][0], strips[x][0][1])
             via1(draw, x, source_y)
@@ -146,13 +178,13 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     x_right_column = snap(right_dummy + l + mos.end_width() + 2 * COLUMN + rule("m2.2"))
     for index, row_nets in enumerate(nets):
         for net in ("d1", "d2"):
-            members = [x for slot, x in enumerate(slot_x) if row_nets[slot] == net]
+            members = [x for slot, x in slots if row_nets[slot] == net]
             y = track_y[index][net]
             if net == "d1":
                 draw.box("met2", x_left_column, y - TRACK / 2, max(members) + reach, y + TRACK / 2)
             else:
                 draw.box("met2", min(members) - reach, y - TRACK / 2, x_right_column, y + TRACK / 2)
-    sources = [x for slot, x in enumerate(slot_x) if nets[0][slot] == "s"]
+    sources = [x for slot, x in slots if nets[0][slot] == "s"]
     box = draw.box("met2", min(sources) - reach, source_y - TRACK / 2,
                    max(sources) + reach, source_y + TRACK / 2)
     draw.pin("s", "met2", box)
@@ -220,25 +252,33 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
             else:
                 draw.box("li", left, ys - li_half, right, y0 + w)
 
+    # stand the tap columns in each row
+    for x in columns:
+        for y0 in row_y:
+            mos.tap_column(draw, x, y0, y0 + w, data["ring"])
+
     # add implant, ring and thick-oxide marker
     inner = mos.enclose(draw, data)
 
     # tie the dummies to the ring on li
     for dummy, side in ((left_dummy, -1), (right_dummy, +1)):
         for y0 in row_y:
-            low, high = snap(y0 + w / 2 - li_half), snap(y0 + w / 2 + li_half)
+            low = snap(y0 + w / 2 - li_half)
+            high = round(low + rule("licon.1"), 6)
             if side < 0:
                 draw.box("li", inner[0], low, dummy, high)
             else:
                 draw.box("li", dummy + l, low, inner[2], high)
 
-    # write the subcircuit, dummies left out
-    devices = []
-    for row in rows:
-        for side in row:
-            net = "1" if side == "A" else "2"
-            devices.append((f"d{net}", f"g{net}", "s", "b"))
-    devices.sort()
-    spice = mos.mos_spice(name, PORTS, devices, data["model"], w, l)
-    return Cell(draw, spice, PORTS,
-                {"style": style, "device": device, "w": w, "l": l, "fingers": fingers})
+    # run the tap columns down to the ring, and the strip across to it
+    for x in columns:
+        mos.column_to_ring(draw, x, inner[1], row_y[-1], row_y[0] + w, data["ring"])
+    ring = mos.ring_lines(inner)
+    lines = [ring[1], ring[3]]
+    if strip:
+        width = ring_width() / 2
+        box = (inner[0], middle_y - width, inner[2], middle_y + width)
+        tap_bar(draw, box, horizontal=True, metal=False)
+        tap_implant(draw, box, data["ring"])
+        lines.append(middle_y)
+    return draw, inner, [(y0, y0 + w) for y0 in row_y], lines
