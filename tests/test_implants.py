@@ -42,6 +42,51 @@ def tap_grown(amount):
     return change
 
 
+def shifted(name, dx, dy):
+    def change(layout, top):
+        print(f"  moving {name} by ({dx}, {dy}) um")
+        replace(layout, top, name, shapes_of(layout, top, name).moved(um(dx), um(dy)))
+    return change
+
+
+def trimmed(name, side, amount):
+    """The layer cut back by amount um on one side only"""
+    steps = {"left": (amount, 0), "right": (-amount, 0), "bottom": (0, amount), "top": (0, -amount)}
+    dx, dy = steps[side]
+
+    def change(layout, top):
+        print(f"  cutting {amount} um off the {side} of {name}")
+        shapes = shapes_of(layout, top, name)
+        replace(layout, top, name, shapes & shapes.moved(um(dx), um(dy)))
+    return change
+
+
+def strap_npc_shifted(dy):
+    """The widest npc, the one over the gate strap's contacts, moved by dy um"""
+    def change(layout, top):
+        shapes = shapes_of(layout, top, "npc")
+        strap = max(shapes.each(), key=lambda polygon: polygon.bbox().width())
+        print(f"  moving the npc at {strap.bbox()} by {dy} um")
+        strap_region = db.Region(strap)
+        replace(layout, top, "npc", (shapes - strap_region) + strap_region.moved(0, um(dy)))
+    return change
+
+
+def psdm_opened_below_heads(enclosure):
+    """psdm opened across the resistors' lower heads, its edge enclosure um below them
+
+    The opening is 0.47 um tall, over psd.2, and stops 0.3 um beside the
+    outer bodies, so the ring tap keeps its own psdm enclosure.
+    """
+    def change(layout, top):
+        resistor = shapes_of(layout, top, "poly").interacting(shapes_of(layout, top, "poly_res")).bbox()
+        edge = resistor.bottom - um(enclosure)
+        opening = db.Box(resistor.left - um(0.3), edge - um(0.47), resistor.right + um(0.3), edge)
+        print(f"  opening psdm over {opening}")
+        replace(layout, top, "psdm", shapes_of(layout, top, "psdm") - db.Region(opening))
+    return change
+
+
 def drawn(path, boxes):
     """One-cell layout of boxes given per layer in um"""
     layout = db.Layout()
@@ -90,17 +135,18 @@ def n_tap(nsdm=0.125):
 
 
 def tap_beside(gap):
-    """Thick-oxide n+ diffusion and a p+ tap gap um right of its hvntm"""
+    """Thick-oxide n+ diffusion and a p+ tap gap um right of its hvntm, both in hvi"""
     left = tech.snap(DIFF[2] + tech.rule("hvntm.3") + gap)
     tap = (left, 0.0, left + 0.5, 1.0)
-    return n_diffusion() + [("tap", tap), ("psdm", around(tap, 0.125))]
+    return n_diffusion() + [("tap", tap), ("psdm", around(tap, 0.125)), ("hvi", around(tap, 0.18))]
 
 
 def tap_at_corner(step):
     """Thick-oxide n+ diffusion and a p+ tap off the hvntm's upper right corner by step um each way"""
     corner = tech.snap(tech.rule("hvntm.3") + step)
     tap = (DIFF[2] + corner, DIFF[3] + corner, DIFF[2] + corner + 0.5, DIFF[3] + corner + 0.5)
-    return n_diffusion() + [("tap", tuple(tech.snap(value) for value in tap)), ("psdm", around(tap, 0.125))]
+    tap = tuple(tech.snap(value) for value in tap)
+    return n_diffusion() + [("tap", tap), ("psdm", around(tap, 0.125)), ("hvi", around(tap, 0.18))]
 
 
 def pmos(tap_implant=True):
@@ -111,6 +157,38 @@ def pmos(tap_implant=True):
              ("poly", (0.75, -0.2, 1.25, 1.2)), ("tap", tap), ("hvi", (-1.2, -1.2, 4.7, 2.2))]
     if tap_implant:
         boxes.append(("nsdm", around(tap, 0.125)))
+    return boxes
+
+
+def thick_tap(hvi=0.18):
+    tap = (0.0, 0.0, 0.5, 2.0)
+    return [("tap", tap), ("psdm", around(tap, 0.125)), ("hvi", around(tap, hvi))]
+
+
+# one p+ tap in thin oxide, beside the poly and resistor shapes
+THIN_TAP = [("tap", (-2.0, 0.0, -1.5, 2.0)), ("psdm", (-2.125, -0.125, -1.375, 2.125))]
+
+# one contact on a poly stripe
+LICON = (3.165, 0.415, 3.335, 0.585)
+
+
+def poly_contact(npc=0.10):
+    boxes = THIN_TAP + [("poly", (3.0, 0.0, 3.5, 1.0)), ("licon", LICON)]
+    if npc is not None:
+        boxes.append(("npc", around(LICON, npc)))
+    return boxes
+
+
+# one res_xhigh_po_1p41 body and its heads
+RESISTOR = (0.0, -2.08, 1.41, 16.94)
+BODY = (0.0, 0.0, 1.41, 14.86)
+
+
+def resistor(urpm=0.20, psdm=0.11, npc=0.095):
+    boxes = THIN_TAP + [("poly", RESISTOR), ("poly_res", BODY)]
+    for name, grow in (("urpm", urpm), ("psdm", psdm), ("npc", npc)):
+        if grow is not None:
+            boxes.append((name, around(RESISTOR, grow)))
     return boxes
 
 
@@ -157,6 +235,40 @@ def test_broken_cell_fails(tmp_path, kind, change, expected):
     assert named(problems, expected), f"no problem names {expected}"
 
 
+RESISTORS = "res_w1p41_l14p86_s2_n2"
+PAIR = "pair_id_n_w5_l1_f4"
+MIRROR = "mirror_p_w4_l2_r4"
+
+FRONT_END = [
+    pytest.param(RESISTORS, shifted("urpm", -0.185, 0.0), "rpm.3", id="urpm moved left 0.185 on res"),
+    pytest.param(RESISTORS, shifted("npc", 0.21, 0.0), "rpm.5", id="npc moved right 0.21 on res"),
+    pytest.param(RESISTORS, trimmed("npc", "right", 0.05), "rpm.5", id="npc cut 0.05 on the right of res"),
+    pytest.param(RESISTORS, psdm_opened_below_heads(0.05), "rpm.4", id="psdm 0.05 below the heads of res"),
+    pytest.param(RESISTORS, psdm_opened_below_heads(-0.03), "rpm.4", id="psdm edge across the heads of res"),
+    pytest.param(RESISTORS, delete("urpm"), "rpm.3", id="urpm deleted from res"),
+    pytest.param(RESISTORS, delete("npc"), "rpm.5", id="npc deleted from res"),
+    pytest.param(PAIR, trimmed("hvi", "top", 0.085), "hvdifftap.22", id="hvi cut 0.085 at the top of pair"),
+    pytest.param(MIRROR, strap_npc_shifted(-0.1), "licon.15", id="strap npc moved down 0.1 on mirror"),
+    pytest.param(MIRROR, strap_npc_shifted(-0.2), "licon.15", id="strap npc half off the contacts of mirror"),
+]
+
+
+@pytest.mark.parametrize("name", [RESISTORS, PAIR, MIRROR])
+def test_front_end_cell_passes(tmp_path, name):
+    gds = grid.build(name).write(tmp_path)
+    print(f"built {name}")
+    assert run(gds) == []
+
+
+@pytest.mark.parametrize("name, change, expected", FRONT_END)
+def test_front_end_cut_fails(tmp_path, name, change, expected):
+    gds = grid.build(name).write(tmp_path)
+    print(f"built {name}")
+    broken = edit(gds, tmp_path, change)
+    problems = run(broken)
+    assert named(problems, expected), f"no problem names {expected}"
+
+
 LIMITS = [
     pytest.param(n_diffusion(hvntm=0.180), "hvntm.3", id="hvntm enclosure 0.180"),
     pytest.param(n_diffusion(hvntm=0.185), None, id="hvntm enclosure 0.185"),
@@ -177,6 +289,36 @@ LIMITS = [
     pytest.param(two_diffusions(), "hvntm.3", id="hvntm on one of two diffusions"),
     pytest.param([("diff", DIFF), ("nsdm", (1.0, -0.125, 2.125, 1.125))], "nsd.5a",
                  id="nsdm over half the diffusion"),
+    pytest.param(thick_tap(hvi=0.175), "hvdifftap.22", id="hvi on tap 0.175"),
+    pytest.param(thick_tap(hvi=0.18), None, id="hvi on tap 0.18"),
+    pytest.param(thick_tap() + [("tap", (3.0, 0.0, 3.5, 2.0)), ("psdm", (2.875, -0.125, 3.625, 2.125))],
+                 None, id="thin tap beside hvi"),
+    pytest.param([("tap", (0.0, 0.0, 0.5, 2.0)), ("psdm", (-0.125, -0.125, 0.625, 2.125)),
+                  ("hvi", (-0.18, 1.0, 0.68, 2.18))], "hvdifftap.22", id="hvi over half the tap"),
+    pytest.param([("diff", DIFF), ("nsdm", around(DIFF, 0.125)), ("hvntm", around(DIFF, 0.185)),
+                  ("hvi", (-0.5, -0.5, 1.0, 1.5))], "hvdifftap.22", id="hvi over half the diffusion"),
+    pytest.param(poly_contact(npc=0.095), "licon.15", id="npc on poly contact 0.095"),
+    pytest.param(poly_contact(npc=0.10), None, id="npc on poly contact 0.10"),
+    pytest.param(poly_contact(npc=None), "licon.15", id="no npc on poly contact"),
+    pytest.param(poly_contact(npc=None) + [("npc", (3.065, 0.315, 3.435, 0.5))], "licon.15",
+                 id="npc over half the poly contact"),
+    pytest.param(poly_contact(npc=None) + [("licon", (-1.835, 0.5, -1.665, 0.67))], "licon.15",
+                 id="no npc on poly contact beside a tap contact"),
+    pytest.param(THIN_TAP + [("licon", (-1.835, 0.5, -1.665, 0.67)), ("poly", (3.0, 0.0, 3.5, 1.0))],
+                 None, id="tap contact without npc"),
+    pytest.param(resistor(urpm=0.195), "rpm.3", id="urpm on resistor 0.195"),
+    pytest.param(resistor(urpm=0.20), None, id="urpm on resistor 0.20"),
+    pytest.param(resistor(psdm=0.105), "rpm.4", id="psdm on resistor 0.105"),
+    pytest.param(resistor(psdm=0.11), None, id="psdm on resistor 0.11"),
+    pytest.param(resistor(npc=0.09), "rpm.5", id="npc on resistor 0.090"),
+    pytest.param(resistor(npc=0.095), None, id="npc on resistor 0.095"),
+    pytest.param(resistor(urpm=None), "rpm.3", id="no urpm on resistor"),
+    pytest.param(resistor(psdm=None), "rpm.4", id="no psdm on resistor"),
+    pytest.param(resistor(npc=None), "rpm.5", id="no npc on resistor"),
+    pytest.param(resistor(urpm=None) + [("urpm", around(BODY, 0.2))], "rpm.3", id="urpm over the body, not the heads"),
+    pytest.param(resistor(npc=None) + [("npc", (-0.095, -2.175, 0.7, 17.035))], "rpm.5",
+                 id="npc over half the resistor"),
+    pytest.param(THIN_TAP + [("poly_res", BODY)], "poly_res", id="resistor marker over no poly"),
 ]
 
 

@@ -46,10 +46,11 @@ def report(layout, name, failing, total, text):
 
 
 def check(gds):
-    """Implant problems of the diffusion and taps; empty when there is none"""
+    """Implant problems of the diffusion, taps, poly contacts and resistors; empty when there is none"""
     layout, cell = read(gds)
     layers = {name: region(layout, cell, name)
-              for name in ("nwell", "diff", "tap", "nsdm", "psdm", "hvi", "hvntm")}
+              for name in ("nwell", "diff", "tap", "nsdm", "psdm", "hvi", "hvntm",
+                           "poly", "poly_res", "licon", "npc", "urpm")}
     if layers["diff"].is_empty() and layers["tap"].is_empty():
         return ["diff, tap: none drawn, nothing to judge"]
 
@@ -61,6 +62,17 @@ def check(gds):
     n_tap = layers["tap"] & nwell
     thick_n_diff = n_diff.interacting(layers["hvi"])
 
+    # diffusion and taps in hvi are thick oxide, the rest is not judged by hvdifftap.22
+    diff_tap = layers["diff"] | layers["tap"]
+    thick_diff_tap = diff_tap.interacting(layers["hvi"])
+
+    # contacts on poly off the diffusion and taps
+    poly_licon = layers["licon"].interacting(layers["poly"]).not_interacting(diff_tap)
+
+    # precision resistors, heads included
+    resistor = layers["poly"].interacting(layers["poly_res"])
+    stray_marker = layers["poly_res"].not_interacting(layers["poly"])
+
     # check each enclosure
     problems = []
     for name, shapes, implant, text in (
@@ -68,7 +80,12 @@ def check(gds):
             ("psd.5a", p_diff, "psdm", "p+ diffusions"),
             ("psd.5b", p_tap, "psdm", "p+ taps"),
             ("nsd.5b", n_tap, "nsdm", "n+ taps"),
-            ("hvntm.3", thick_n_diff, "hvntm", "thick-oxide n+ diffusions")):
+            ("hvntm.3", thick_n_diff, "hvntm", "thick-oxide n+ diffusions"),
+            ("hvdifftap.22", thick_diff_tap, "hvi", "thick-oxide diffusions and taps"),
+            ("licon.15", poly_licon, "npc", "poly contacts"),
+            ("rpm.3", resistor, "urpm", "precision resistors"),
+            ("rpm.4", resistor, "psdm", "precision resistors"),
+            ("rpm.5", resistor, "npc", "precision resistors")):
         failing = not_enclosed(shapes, layers[implant], distance(layout, name))
         problems += report(layout, name, failing, shapes,
                            f"{text} not enclosed by {implant} by {decimal(rule(name))} um")
@@ -77,6 +94,10 @@ def check(gds):
     failing = too_close(p_tap, layers["hvntm"], distance(layout, "hvntm.6a"))
     problems += report(layout, "hvntm.6a", failing, p_tap,
                        f"p+ taps closer than {decimal(rule('hvntm.6a'))} um to hvntm")
+
+    # refuse a resistor marker with no poly under it
+    problems += report(layout, "poly_res", stray_marker, layers["poly_res"],
+                       "resistor markers over no poly, nothing to judge")
     return problems
 
 
