@@ -31,3 +31,11 @@ def replace(layout, top, name, region):
     index = layout.layer(*tech.LAYERS[name])
     top.shapes(index).clear()
     top.shapes(index).insert(region)
+
+
+def renamed(name):
+    """Change that renames the top cell"""
+    def change(layout, top):
+        print(f"  renaming the top cell to {name}")
+        top.name = name
+    return change

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from layouts import edit, replace, shapes_of, um
+from layouts import edit, renamed, replace, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import centroid
@@ -178,13 +178,6 @@ def g1_shorted(target):
         half = um(tech.rule("m1.1"))
         top.shapes(layout.layer(*tech.LAYERS["met1"])).insert(
             db.Box(min(label.x, end), label.y - half, max(label.x, end), label.y + half))
-    return change
-
-
-def renamed(name):
-    def change(layout, top):
-        print(f"  renaming the top cell to {name}")
-        top.name = name
     return change
 
 

@@ -6,13 +6,15 @@ import klayout.db as db
 import pytest
 
 from cesprim import cli, tech
-from cesprim.checks import centroid, implants, ring_net, rings
+from cesprim.checks import centroid, dummies, implants, pins, ring_net, rings
 
 CASES = Path(__file__).resolve().parent / "cases"
 CHECKS = [pytest.param(ring_net, "ring-net", id="ring-net"),
           pytest.param(implants, "implants", id="implants"),
           pytest.param(centroid, "centroid", id="centroid"),
-          pytest.param(rings, "rings", id="rings")]
+          pytest.param(rings, "rings", id="rings"),
+          pytest.param(dummies, "dummies", id="dummies"),
+          pytest.param(pins, "pins", id="pins")]
 
 
 def two_tops(path):
