@@ -42,6 +42,9 @@ test: $(VENV)/installed
 	@$(STAGE) centroid $(PY) -m cesprim.cli check centroid build/primitives/pair_*.gds build/primitives/res_*.gds
 	@$(STAGE) rings $(PY) -m cesprim.cli check rings build/primitives/nfet5_*.gds build/primitives/pfet5_*.gds \
 		build/primitives/pair_*.gds build/primitives/mirror_*.gds
+	@$(STAGE) dummies $(PY) -m cesprim.cli check dummies build/primitives/pair_*.gds build/primitives/mirror_*.gds \
+		build/primitives/res_*.gds
+	@$(STAGE) pins $(PY) -m cesprim.cli check pins build/primitives/*.gds
 	@status=0; \
 	$(STAGE) signoff-primitives signoff run signoff/primitives.toml || status=1; \
 	$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml || status=1; \
@@ -50,9 +53,13 @@ test: $(VENV)/installed
 	$(STAGE) pending cat signoff/pending; \
 	exit $$status
 
-signoff:
-	signoff run signoff/primitives.toml
-	signoff run signoff/gilbert_mixer.toml
+# Run both configurations even when the first fails. The mixer's reads the
+# netlist of its schematic, so netlist it first.
+signoff: primitives
+	@status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	{ $(PY) -m cesprim.cli netlist && signoff run signoff/gilbert_mixer.toml; } || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import time
 from pathlib import Path
 
 from cesprim import config, grid
@@ -11,13 +10,13 @@ from cesprim import config, grid
 def build(args):
     out = Path(args.out)
     if args.target == "primitives":
-        entries = grid.read_grid(args.grid)
-        print(f"building {len(entries)} cells of {args.grid} into {out}")
-        for kind, parameters in entries:
-            start = time.monotonic()
-            cell = grid.BUILDERS[kind](**parameters)
+        # build every cell before writing any, so a bad entry leaves out untouched
+        print(f"building the cells of {args.grid}")
+        built = grid.cells(args.grid, lambda cell, seconds: print(f"  {cell.name}: {cell.area_um2():.2f} um2, "
+                                                                   f"{seconds:.2f} s"))
+        for cell in built:
             cell.write(out)
-            print(f"  {cell.name}: {cell.area_um2():.2f} um2, {time.monotonic() - start:.2f} s")
+        print(f"wrote {len(built)} cells into {out}")
         return 0
     cell = grid.build(args.target)
     cell.write(out)
@@ -40,9 +39,9 @@ def write_config(args):
 
 
 def check(args):
-    from cesprim.checks import centroid, implants, ring_net, rings, tempco
+    from cesprim.checks import centroid, dummies, implants, pins, ring_net, rings, tempco
     checks = {"ring-net": ring_net.main, "implants": implants.main, "centroid": centroid.main,
-              "rings": rings.main, "tempco": tempco.main}
+              "rings": rings.main, "dummies": dummies.main, "pins": pins.main, "tempco": tempco.main}
     if args.name not in checks:
         print(f"cesprim: unknown check '{args.name}'", file=sys.stderr)
         return 2
@@ -64,7 +63,13 @@ def size(args):
         sizing = transient.read_sizing(args.sizing)
         print(f"sizing read from {args.sizing}: {transient.describe(sizing)}")
         return 0 if prediction.check(sizing, args.against, args.netlist) else 1
-    sizing, found = mixer.main(search_grid=not args.follow_up)
+    # show the committed sizing beside the table-based choice; a first refinement has none yet
+    committed = None
+    if Path(args.sizing).exists():
+        committed = (args.sizing, transient.read_sizing(args.sizing))
+    else:
+        print(f"no committed sizing at {args.sizing}; only the table-based figures follow")
+    sizing, found = mixer.main(search_grid=not args.follow_up, committed=committed)
     status = 0 if all(margin >= 0 for margin in found.values()) else 1
     if args.refine:
         print("")
@@ -112,40 +117,48 @@ def main(argv=None):
 
     command = commands.add_parser("build", help="draw the size grid or one named cell")
     command.add_argument("target", help="'primitives' or a cell name such as pair_cc2_n_w5_l1_f4")
-    command.add_argument("--out", default="build/primitives")
-    command.add_argument("--grid", default=str(grid.GRID_FILE))
+    command.add_argument("--out", default="build/primitives",
+                         help="folder that receives NAME.gds, NAME.spice and NAME.pins.json (default: %(default)s)")
+    command.add_argument("--grid", default=str(grid.GRID_FILE),
+                         help="size grid that 'primitives' builds (default: %(default)s)")
     command.set_defaults(run=build)
 
     command = commands.add_parser("config", help="write the signoff cell list from the size grid")
-    command.add_argument("--grid", default=str(grid.GRID_FILE))
-    command.add_argument("--output", default=str(config.CELLS_FILE))
+    command.add_argument("--grid", default=str(grid.GRID_FILE), help="size grid to read (default: %(default)s)")
+    command.add_argument("--output", default=str(config.CELLS_FILE),
+                         help="signoff cell list to write or compare (default: %(default)s)")
     command.add_argument("--check", action="store_true", help="only compare with the committed file")
     command.set_defaults(run=write_config)
 
     command = commands.add_parser("check", help="run an own layout or netlist check")
-    command.add_argument("name", help="ring-net, implants, centroid or rings on GDS files, or tempco on a netlist")
+    command.add_argument("name", help="ring-net, implants, centroid, rings, dummies or pins on GDS files, "
+                                          "or tempco on a netlist")
     command.add_argument("paths", nargs="+", metavar="FILE", help="GDS files, or the mixer's netlist for tempco")
     command.set_defaults(run=check)
 
     command = commands.add_parser("size", help="size the mixer and predict its gain")
     command.add_argument("target", help="'mixer'")
     command.add_argument("--follow-up", action="store_true",
-                         help="report the architecture's follow-up point instead of searching")
+                         help="report the follow-up point (Sizing, Mixer sizing) instead of searching "
+                              "the tables")
     command.add_argument("--simulate", action="store_true", help="also run the schematic transients and compare")
     command.add_argument("--refine", action="store_true",
                          help="refine the choice by the schematic transient until it meets the targets (implies "
                               "--simulate)")
-    command.add_argument("--runs", default="build/sizing", help="folder of the transient runs")
+    command.add_argument("--runs", default="build/sizing", help="folder of the transient runs (default: %(default)s)")
     command.add_argument("--write", help="with --refine, write the chosen sizing to this TOML file")
     command.add_argument("--against", metavar="VALUES",
                          help="compare the predicted gain of --sizing with signoff's values.csv at all 30 points")
-    command.add_argument("--sizing", default="data/sizing/mixer.toml", help="with --against, the sizing to predict")
+    command.add_argument("--sizing", default="data/sizing/mixer.toml",
+                         help="the committed sizing, printed beside the table-based choice, and with --against the "
+                              "sizing to predict (default: %(default)s)")
     command.add_argument("--netlist", help="with --against, the netlist column to compare, by default the only one "
                                            "or else the one that is not the schematic")
     command.set_defaults(run=size)
 
     command = commands.add_parser("schematic", help="type the mixer's schematic, symbol and testbenches from the sizing")
-    command.add_argument("--sizing", default="data/sizing/mixer.toml")
+    command.add_argument("--sizing", default="data/sizing/mixer.toml",
+                         help="sizing that the sheets are typed from (default: %(default)s)")
     command.add_argument("--check", action="store_true", help="only compare with the committed files")
     command.set_defaults(run=draw_schematic)
 
@@ -160,17 +173,18 @@ def main(argv=None):
                         ("short-long", "each bench's short form against its long form (R6)"),
                         ("offset-hand", "the hand 3 sigma of the IF offset against signoff's samples (R8)")):
         named = names.add_parser(name, help=about)
-        named.add_argument("--netlist", default="build/xschem/gilbert_mixer.spice", help="the block netlist")
-        named.add_argument("--runs", default="build/review", help="folder of the runs")
+        named.add_argument("--netlist", default="build/xschem/gilbert_mixer.spice",
+                           help="the block netlist (default: %(default)s)")
+        named.add_argument("--runs", default="build/review", help="folder of the runs (default: %(default)s)")
         named.set_defaults(run=review)
         if name == "offset-hand":
             named.add_argument("--values", default="build/signoff/gilbert_mixer/spec/values.csv",
-                               help="signoff's values.csv holding the sampled if_offset row")
+                               help="signoff's values.csv holding the sampled if_offset row (default: %(default)s)")
             named.add_argument("--signoff-netlist", help="the netlist column of values.csv, by default the only one")
 
     command = commands.add_parser("sweep", help="tabulate each device's operating point in ngspice")
-    command.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
-    command.add_argument("--out", default="data/gmid")
+    command.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default: %(default)s)")
+    command.add_argument("--out", default="data/gmid", help="folder of the tables (default: %(default)s)")
     command.set_defaults(run=sweep)
 
     args = parser.parse_args(argv)

@@ -2,11 +2,12 @@
 
 import inspect
 import re
+import time
 import tomllib
 from pathlib import Path
 
 from cesprim import tech
-from cesprim.devices import mos
+from cesprim.devices import capacitor, mos, resistor
 from cesprim.devices.taps import KINDS
 from cesprim.primitives import decap, mirror, pair, resistors, ring
 
@@ -25,6 +26,46 @@ SIZE = r"(\d+(?:p\d+)?)"
 
 def size(text):
     return float(text.replace("p", "."))
+
+
+def forms():
+    """Each kind's name form with an example, as (kind, form, example)"""
+    def choice(words):
+        return "<" + "|".join(words) + ">"
+
+    letters = choice(LETTER_DEVICES)
+    return [("device", f"{choice(SHORT_DEVICES)}_w<W>_l<L>_f<fingers>", "nfet5_w0p42_l0p5_f2"),
+            ("pair", f"pair_{choice(pair.STYLES)}_{letters}_w<W>_l<L>_f<fingers a side>", "pair_cc2_n_w5_l1_f4"),
+            ("mirror", f"mirror_{letters}_w<W>_l<L>_r<ratio>", "mirror_n_w4_l2_r10"),
+            ("ring", f"ring_{choice(RING_KINDS)}_w<width>_h<height>", "ring_n_w10_h10"),
+            ("decap", "decap_w<W>_l<L>_c<columns>_r<rows>", "decap_w11_l11_c2_r2"),
+            ("resistors", f"res_w<W>_l<L>_{choice(CONNECTION_LETTERS)}<units>_n<resistors>",
+             "res_w1p41_l14p86_s2_n2")]
+
+
+def check_entry(kind, p):
+    """Run the builder's own checks on an entry's values and return its cell name"""
+    for key in ("device", "style", "kind", "connection", "kit"):
+        if key in p and not isinstance(p[key], str):
+            raise ValueError(f"{key}: {p[key]!r} is not a name")
+    kit = p.get("kit", tech.KIT)
+    if kind == "device":
+        mos.check(p["device"], p["w"], p["l"], p["fingers"], kit)
+    elif kind == "pair":
+        mos.check(p["device"], p["w"], p["l"], p["fingers"], kit)
+        pair.pattern(p["style"], p["fingers"])
+    elif kind == "mirror":
+        mos.check(p["device"], p["w"], p["l"], 1, kit)
+        mirror.check_ratio(p["ratio"])
+    elif kind == "ring":
+        tech.check_kit(kit)
+        for label in ("width", "height"):
+            tech.check_size(label, p[label])
+    elif kind == "decap":
+        capacitor.check(p["w"], p["l"], kit)
+    else:
+        resistor.check(p["w"], p["l"], kit)
+    return name_of(kind, p)
 
 
 def read_grid(path=GRID_FILE):
@@ -55,15 +96,34 @@ def read_grid(path=GRID_FILE):
             if missing:
                 raise ValueError(f"grid: entry {number} of [[{kind}]] in {path} lacks "
                                  f"{', '.join(missing)}")
+
+            # refuse a wrong value before any cell is built
+            try:
+                check_entry(kind, row)
+            except (ValueError, TypeError) as error:
+                raise ValueError(f"grid: entry {number} of [[{kind}]] in {path}: {error}") from error
             entries.append((kind, dict(row)))
     if not entries:
         raise ValueError(f"grid: {path} lists no cell")
     return entries
 
 
-def cells(path=GRID_FILE):
-    """Build every cell of the grid"""
-    return [BUILDERS[kind](**parameters) for kind, parameters in read_grid(path)]
+def cells(path=GRID_FILE, progress=None):
+    """Build every cell of the grid in memory, naming the entry whose build fails"""
+    built = []
+    numbers = {}
+    for kind, parameters in read_grid(path):
+        numbers[kind] = numbers.get(kind, 0) + 1
+        start = time.monotonic()
+        try:
+            cell = BUILDERS[kind](**parameters)
+        except ValueError as error:
+            raise ValueError(f"grid: entry {numbers[kind]} of [[{kind}]] in {path} "
+                             f"({name_of(kind, parameters)}): {error}") from error
+        if progress:
+            progress(cell, time.monotonic() - start)
+        built.append(cell)
+    return built
 
 
 def names(path=GRID_FILE):
@@ -115,7 +175,10 @@ def parse(name):
         return "resistors", {"w": size(match.group(1)), "l": size(match.group(2)),
                              "units": int(match.group(4)), "connection": CONNECTION_LETTERS[match.group(3)],
                              "resistors": int(match.group(5))}
-    raise ValueError(f"name: '{name}' is not a cell name that cesprim can draw")
+    labels = {"resistors": "resistor array"}
+    listed = "\n".join(f"  {labels.get(kind, kind):15} {form:52} {example}" for kind, form, example in forms())
+    raise ValueError(f"name: '{name}' is not a cell name that cesprim can draw. A name takes one of these "
+                     f"forms, with sizes in um and p for a decimal point:\n{listed}")
 
 
 def build(name):

@@ -378,7 +378,7 @@ def shown(number, width=9, digits=4):
     return f"{number if round(number, digits) else 0.0:>{width}.{digits}f}"
 
 
-# R5: CDEC sweep
+# CDEC sweep, Design review, R5
 
 def growing(figures, resolution=RESOLUTION_US):
     """Problems unless each figure exceeds the one before by more than the resolution"""
@@ -431,7 +431,7 @@ def cdec(netlist=NETLIST, root=ROOT, units=CDEC_UNITS, out=print):
     return not found, results
 
 
-# R2: MSER width
+# MSER width, Design review, R2
 
 def startup_limit(path=LIMITS):
     """The start-up row's maximum from the specification"""
@@ -494,7 +494,7 @@ def mser(netlist=NETLIST, root=ROOT, points=(COLD_SLOW, NOMINAL), out=print):
     return not found, results
 
 
-# R6: short and long forms
+# short and long forms, Design review, R6
 
 def agreement(short, long, tolerances=TOLERANCES):
     """Each figure's short and long values and their difference; the problems found"""
@@ -549,7 +549,7 @@ def short_long(netlist=NETLIST, root=ROOT, out=print):
     return not found, results
 
 
-# R8: hand estimate of the offset
+# hand estimate of the offset, Design review, R8
 
 def kit_parameter(name, path=None):
     """A parameter the kit's global models file sets, once, as a positive number"""

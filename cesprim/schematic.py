@@ -17,7 +17,7 @@ GENERATOR = "cesprim schematic"
 PINS = [("vdd", "inout"), ("vss", "inout"), ("pd", "in"), ("ibias", "in"), ("rfp", "in"), ("rfn", "in"),
         ("lop", "in"), ("lon", "in"), ("ifp", "out"), ("ifn", "out")]
 
-# enable path and decoupling, the architecture's Circuit
+# enable path and decoupling, Gilbert-cell mixer, Sizes
 SERIES_WIDTH = 2.0
 PULL_DOWN_WIDTH = 1.0
 INVERTER_NMOS_WIDTH = 1.0
@@ -26,7 +26,7 @@ ENABLE_LENGTH = 0.5
 DECAP_SIDE = 11.0
 DECAP_UNITS = 4
 
-# drive, the architecture's Benches
+# drive, Gilbert-cell mixer, Schematic and testbenches
 EDGE = transient.EDGE
 STARTUP_EDGE_TIME = 0.5e-6
 IF_LOAD = transient.IF_LOAD
@@ -52,9 +52,14 @@ class Instance:
     row: int = 0
 
 
+def kit_folder():
+    """The kit's xschem folder under PDK_ROOT, /opt/pdk when PDK_ROOT is unset"""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
+
+
 def library_paths():
     """Where xschem finds the kit's symbols, its own devices and the project's"""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
+    kit = kit_folder()
     share = Path(os.environ.get("XSCHEM_SHAREDIR", "/usr/local/share/xschem")) / "xschem_library"
     return [FOLDER, kit, share / "devices", share]
 
@@ -357,11 +362,21 @@ class NetlistFailed(Exception):
 
 
 def rcfile():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
+    return kit_folder() / "xschemrc"
+
+
+def check_kit():
+    """Name the kit's rc file or symbol folder when it is missing"""
+    root = f"PDK_ROOT={os.environ['PDK_ROOT']}" if "PDK_ROOT" in os.environ else "PDK_ROOT unset, so /opt/pdk"
+    for about, path in (("rc file", rcfile()), ("symbol folder", kit_folder() / "sky130_fd_pr")):
+        if not path.exists():
+            raise NetlistFailed(f"the kit's xschem {about} {path} is missing ({root}); "
+                                f"point PDK_ROOT at the folder that holds sky130A")
 
 
 def netlist(name, folder=FOLDER, out=BUILD, subcircuit=False):
     """Netlist one schematic with xschem into out, and return the text; anything xschem could not write fails"""
+    check_kit()
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     target = out / f"{name}.spice"

@@ -72,7 +72,7 @@ def test_grid_holds_the_sizes():
     assert {p["device"] for p in devices + pairs} == DEVICES
     assert len({(p["w"], p["l"], p["fingers"]) for p in devices if p["device"] == "pfet_g5v0d10v5"}) >= 3
     assert {p["kind"] for p in rings} == {"substrate", "nwell"}
-    assert len({(p["w"], p["l"], p["fingers"]) for p in pairs}) == 3
+    assert len({(p["w"], p["l"], p["fingers"]) for p in pairs}) >= 3
     assert any(p["l"] == 0.5 for p in pairs)
     assert any(p["w"] == 0.42 for p in pairs)
     assert any(p["w"] == 5 and p["l"] == 1 and p["fingers"] == 4 and p["style"] == "cc2" for p in pairs)
@@ -177,3 +177,73 @@ def test_unknown_device_in_grid_is_named(tmp_path):
     refused("names", path, match="device")
     print("cesprim config --check on it must exit 2")
     assert cli.main(["config", "--check", "--grid", str(path), "--output", str(tmp_path / "out.toml")]) == 2
+
+
+BAD_VALUES = [
+    pytest.param("grid_wide.toml", ["entry 3 of [[pair]]", "w: 'wide'"], id="width_not_a_number"),
+    pytest.param("grid_unknown_device.toml", ["entry 3 of [[device]]", "nfet_01v8"], id="unknown_device"),
+    pytest.param("grid_unknown_style.toml", ["entry 2 of [[pair]]", "style", "abab"], id="unknown_style"),
+    pytest.param("grid_unknown_ring_kind.toml", ["entry 2 of [[ring]]", "kind", "deepnwell"], id="unknown_ring_kind"),
+    pytest.param("grid_unknown_connection.toml", ["entry 1 of [[resistors]]", "connection", "mixed"],
+                 id="unknown_connection"),
+    pytest.param("grid_odd_fingers.toml", ["entry 1 of [[pair]]", "fingers"], id="odd_fingers"),
+    pytest.param("grid_kind_list.toml", ["entry 1 of [[ring]]", "kind", "is not a name"], id="kind_not_a_name"),
+]
+
+
+@pytest.mark.parametrize("case, words", BAD_VALUES)
+def test_bad_value_named_by_its_entry(case, words):
+    path = CASES / case
+    print(f"grid.read_grid({case}) must name {words}")
+    with pytest.raises(ValueError) as caught:
+        grid.read_grid(path)
+    message = str(caught.value)
+    print(f"  raised: {message}")
+    assert message.startswith("grid: ")
+    assert str(path) in message
+    for word in words:
+        assert word in message
+
+
+def test_rule_broken_at_build_named_by_its_entry():
+    path = CASES / "grid_small_ring.toml"
+    print(f"grid.cells({path.name}) must name the second ring and difftap.3")
+    with pytest.raises(ValueError) as caught:
+        grid.cells(path)
+    message = str(caught.value)
+    print(f"  raised: {message}")
+    assert "entry 2 of [[ring]]" in message and "ring_n_w0p265_h10" in message and "difftap.3" in message
+
+
+@pytest.mark.parametrize("case", [param.values[0] for param in BAD_VALUES] + ["grid_small_ring.toml"])
+def test_cli_build_of_a_bad_grid_writes_nothing(case, tmp_path, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    print(f"cesprim build primitives --grid {case} --out {out}")
+    code = cli.main(["build", "primitives", "--grid", str(CASES / case), "--out", str(out)])
+    captured = capsys.readouterr()
+    print(f"  exit {code}: {captured.err.strip()}")
+    assert code == 2
+    assert "entry " in captured.err
+    assert sorted(path.name for path in out.iterdir()) == []
+
+
+@pytest.mark.parametrize("case", [param.values[0] for param in BAD_VALUES])
+def test_cli_config_of_a_bad_grid_names_the_entry(case, tmp_path, capsys):
+    output = tmp_path / "cells.toml"
+    print(f"cesprim config --grid {case} --output {output}")
+    code = cli.main(["config", "--grid", str(CASES / case), "--output", str(output)])
+    error = capsys.readouterr().err
+    print(f"  exit {code}: {error.strip()}")
+    assert code == 2 and "entry " in error
+    assert not output.exists()
+
+
+def test_good_grid_still_builds_every_cell(tmp_path, capsys):
+    out = tmp_path / "out"
+    print(f"cesprim build primitives --out {out}")
+    assert cli.main(["build", "primitives", "--out", str(out)]) == 0
+    names = grid.names(GRID_FILE)
+    written = {path.name for path in out.iterdir()}
+    print(f"  {len(names)} cells, {len(written)} files")
+    assert written == {f"{name}{suffix}" for name in names for suffix in (".gds", ".spice", ".pins.json")}

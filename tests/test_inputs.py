@@ -271,3 +271,22 @@ def test_cli_refuses_bad_resistor_names(name, tmp_path):
     print(f"cesprim build {name} must exit 2 and write nothing")
     assert cli.main(["build", name, "--out", str(out)]) == 2
     assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.mark.parametrize("command, defaults", [
+    (["build"], {"--out": "build/primitives", "--grid": "grids/primitives.toml"}),
+    (["config"], {"--grid": "grids/primitives.toml", "--output": "signoff/primitives.cells.toml"}),
+    (["sweep"], {"--out": "data/gmid", "--jobs": "2"}),
+    (["schematic"], {"--sizing": "data/sizing/mixer.toml"}),
+    (["size"], {"--sizing": "data/sizing/mixer.toml", "--runs": "build/sizing"}),
+], ids=["build", "config", "sweep", "schematic", "size"])
+def test_help_gives_each_default(command, defaults, capsys):
+    print(f"cesprim {' '.join(command)} --help")
+    with pytest.raises(SystemExit) as caught:
+        cli.main(command + ["--help"])
+    assert caught.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    for option, default in defaults.items():
+        described = re.search(rf"{re.escape(option)} [A-Z]+ ([^()\[\]]*\(default: {re.escape(default)}\))", text)
+        print(f"  {option}: {described.group(1) if described else 'no default given'}")
+        assert described, f"{option} shows no default of {default}"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cesprim import grid
+from cesprim import cli, grid
 from cesprim.devices import mos
 from cesprim.primitives import decap, pair, resistors, ring
 
@@ -114,3 +114,30 @@ def test_unequal_parameters_give_unequal_names():
                                                                                       count)
     print(f"{len(names)} parameter sets, {len(set(names.values()))} names")
     assert len(set(names.values())) == len(names)
+
+
+@pytest.mark.parametrize("kind, form, example", grid.forms(), ids=[entry[0] for entry in grid.forms()])
+def test_each_name_form_example_builds(kind, form, example):
+    print(f"{kind}: {form}, for example {example}")
+    parsed_kind, parameters = grid.parse(example)
+    assert parsed_kind == kind
+    assert grid.build(example).name == example
+
+
+LABELS = ["device", "pair", "mirror", "ring", "decap", "resistor array"]
+
+
+def test_misspelt_name_lists_the_name_forms(tmp_path, capsys):
+    out = tmp_path / "out"
+    print(f"cesprim build pari_cc2_n_w5_l1_f4 --out {out}")
+    code = cli.main(["build", "pari_cc2_n_w5_l1_f4", "--out", str(out)])
+    error = capsys.readouterr().err
+    print(f"  exit {code}:\n{error}")
+    assert code == 2
+    assert not out.exists()
+    assert "'pari_cc2_n_w5_l1_f4' is not a cell name" in error
+    for label, (kind, form, example) in zip(LABELS, grid.forms()):
+        line = next((line for line in error.splitlines() if line.strip().startswith(label + " ")), "")
+        print(f"  {kind}: {line.strip()}")
+        assert form in line and example in line, f"no line for the {label} form"
+    assert "p for a decimal point" in error

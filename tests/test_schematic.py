@@ -2,10 +2,11 @@
 
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
-from cesprim import schematic
+from cesprim import cli, schematic
 from cesprim.sizing import mixer, transient
 
 SIZING = transient.read_sizing(schematic.SIZING_FILE)
@@ -181,3 +182,31 @@ def test_netlists_without_a_home(tmp_path, monkeypatch):
     text = schematic.netlist(schematic.TOP, out=tmp_path / "out", subcircuit=True)
     print(f"{len(text.splitlines())} lines with HOME unset")
     assert ".subckt gilbert_mixer" in text
+
+
+def test_empty_kit_folder_is_named(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    print(f"cesprim netlist --check with PDK_ROOT={tmp_path}, which holds no kit")
+    status = cli.main(["netlist", "--check"])
+    error = capsys.readouterr().err
+    print(f"  exit {status}: {error.strip()}")
+    assert status == 1
+    assert str(tmp_path / "sky130A/libs.tech/xschem/xschemrc") in error
+
+
+def test_kit_without_symbols_is_named(tmp_path, monkeypatch):
+    kit = tmp_path / "sky130A/libs.tech/xschem"
+    kit.mkdir(parents=True)
+    shutil.copy(schematic.rcfile(), kit / "xschemrc")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    print(f"netlisting with an xschemrc but no sky130_fd_pr folder under {kit}")
+    with pytest.raises(schematic.NetlistFailed) as error:
+        schematic.netlist(schematic.TOP, out=tmp_path / "out", subcircuit=True)
+    print(error.value)
+    assert str(kit / "sky130_fd_pr") in str(error.value)
+
+
+def test_kit_read_from_opt_pdk_when_pdk_root_is_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    print(f"PDK_ROOT unset: rc file {schematic.rcfile()}")
+    assert schematic.rcfile() == Path("/opt/pdk/sky130A/libs.tech/xschem/xschemrc")

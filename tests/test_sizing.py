@@ -4,11 +4,12 @@ import math
 
 import pytest
 
+from cesprim import cli
 from cesprim.sizing import compare, gmid, mixer, tempco, transient
 
-# the body's coefficients, the architecture's Loads and temperature
-ARCHITECTURE_TC1 = -2.47e-3
-ARCHITECTURE_TC2 = 2.7e-6
+# the body's coefficients at the typical resistor, from the kit's model card
+CARD_TC1 = -2.47e-3
+CARD_TC2 = 2.7e-6
 
 
 @pytest.mark.parametrize("predicted_db, simulated_db, expected", [
@@ -69,8 +70,8 @@ def test_failed_ngspice_run_fails(tmp_path):
 def test_coefficients_read_from_the_model_card():
     tc1, tc2, tnom = tempco.coefficients("typical")
     print(f"model card: tc1 {tc1:.4g}/K, tc2 {tc2:.4g}/K2, tnom {tnom:g} C")
-    assert tc1 == pytest.approx(ARCHITECTURE_TC1, rel=1e-3)
-    assert tc2 == pytest.approx(ARCHITECTURE_TC2, rel=1e-3)
+    assert tc1 == pytest.approx(CARD_TC1, rel=1e-3)
+    assert tc2 == pytest.approx(CARD_TC2, rel=1e-3)
     hot = tempco.temperature_factor(125, tc1, tc2, tnom)
     cold = tempco.temperature_factor(-40, tc1, tc2, tnom)
     print(f"load at 125 C: {hot:.3f} of its 25 C value, at -40 C: {cold:.3f}")
@@ -79,9 +80,9 @@ def test_coefficients_read_from_the_model_card():
 
 
 def coefficient_check(tc1, tc2):
-    """The architecture's check: a hot load below, a cold load above its 25 C value"""
+    """A hot load below, a cold load above its 25 C value, and tc1 near the card's"""
     return (tempco.temperature_factor(125, tc1, tc2) < 1 < tempco.temperature_factor(-40, tc1, tc2)
-            and tc1 == pytest.approx(ARCHITECTURE_TC1, rel=0.1))
+            and tc1 == pytest.approx(CARD_TC1, rel=0.1))
 
 
 def test_wrong_sign_coefficient_is_caught():
@@ -392,3 +393,62 @@ def test_balance_only_when_the_rf_pair_alone_is_short(other):
     got = transient.balance(found_with(-0.012, 0.069, **{other: -0.01}))
     print(f"{other} also short: LO shift {got}")
     assert got is None
+
+
+COMMITTED = "data/sizing/mixer.toml"
+
+
+def size_report(arguments, monkeypatch, capsys):
+    """Run cesprim size mixer with the table search stubbed to the table-based choice, START"""
+    monkeypatch.setattr(mixer, "search", lambda progress=print: START)
+    print(f"cesprim size mixer {' '.join(arguments)}")
+    status = cli.main(["size", "mixer"] + arguments)
+    captured = capsys.readouterr()
+    print(captured.out[:1500])
+    print(f"exit {status}")
+    return status, captured
+
+
+def row(printed, label):
+    return next(line for line in printed.splitlines() if line.startswith(label)).split()[len(label.split()):]
+
+
+def test_size_prints_the_committed_sizing_beside_the_table_based_choice(monkeypatch, capsys):
+    committed = transient.read_sizing(COMMITTED)
+    status, captured = size_report([], monkeypatch, capsys)
+    printed = captured.out
+    assert status == 0
+    header = next(line for line in printed.splitlines() if "table-based" in line and "committed" in line)
+    assert header.split() == ["table-based", "follow-up", "committed"]
+    assert row(printed, "load length (um)") == [f"{START.load_length:g}", f"{mixer.FOLLOW_UP.load_length:g}",
+                                                f"{committed.load_length:g}"]
+    assert row(printed, "LO high (V)") == [f"{START.lo_high:g}", f"{mixer.FOLLOW_UP.lo_high:g}",
+                                           f"{committed.lo_high:g}"]
+    assert "starting point of --refine" in printed
+    assert f"committed sizing is {COMMITTED}" in printed and "schematic and its testbenches use" in printed
+    assert "figures below are those of the table-based column" in printed
+
+
+def test_size_follow_up_keeps_its_unmet_status(monkeypatch, capsys):
+    status, captured = size_report(["--follow-up"], monkeypatch, capsys)
+    header = next(line for line in captured.out.splitlines() if "follow-up" in line and "committed" in line)
+    assert header.split() == ["follow-up", "committed"]
+    assert "UNMET" in captured.out
+    assert status == 1
+
+
+def test_size_without_a_committed_sizing_says_so(tmp_path, monkeypatch, capsys):
+    absent = tmp_path / "absent.toml"
+    status, captured = size_report(["--sizing", str(absent)], monkeypatch, capsys)
+    assert status == 0
+    assert f"no committed sizing at {absent}" in captured.out
+    assert "committed" not in next(line for line in captured.out.splitlines() if "table-based" in line
+                                   and "follow-up" in line and not line.startswith("The"))
+
+
+def test_size_with_a_garbled_committed_sizing_fails(tmp_path, monkeypatch, capsys):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("pair_width = [\n")
+    status, captured = size_report(["--sizing", str(garbled)], monkeypatch, capsys)
+    print(captured.err)
+    assert status == 2 and str(garbled) in captured.err

@@ -232,9 +232,9 @@ def test_worst_point_picked_in_either_order(order):
 
 # length scaling
 
-@pytest.mark.parametrize("temp, resistor, architecture", [(mixer.HOT, "low", None), (mixer.COLD, "high", None),
-                                                          (mixer.HOT, "typical", 0.78), (mixer.COLD, "typical", 1.17)])
-def test_every_load_scaled_by_the_card(temp, resistor, architecture):
+@pytest.mark.parametrize("temp, resistor, expected", [(mixer.HOT, "low", None), (mixer.COLD, "high", None),
+                                                      (mixer.HOT, "typical", 0.78), (mixer.COLD, "typical", 1.17)])
+def test_every_load_scaled_by_the_card(temp, resistor, expected):
     tc1, tc2, tnom = tempco.coefficients(resistor)
     assert tnom == tempco.NOMINAL == 25
     step = temp - tnom
@@ -243,8 +243,8 @@ def test_every_load_scaled_by_the_card(temp, resistor, architecture):
     netlist, found = check.scaled(text, temp, resistor)
     print(f"{temp} C, {resistor} resistor: factor {factor:.4f}, "
           f"{[(load['name'], load['length'], round(load['scaled'], 4)) for load in found]}")
-    if architecture:
-        assert factor == pytest.approx(architecture, abs=0.005)
+    if expected:
+        assert factor == pytest.approx(expected, abs=0.005)
     assert [load["name"] for load in found] == ["XR1", "xr2", "XR3"]
     for load in found:
         leff = tempco.Load(1.41, load["length"], resistor).leff

@@ -13,11 +13,11 @@ SUPPLIES = [3.0, 3.6]
 HOT, COLD, LOW_SUPPLY = 125, -40, 3.0
 TABLE_VDS = (0.3, 2.0)
 
-# current budget, the architecture's Budgets
+# current budget, Gilbert-cell mixer, Budgets
 CURRENT_LIMIT = 50e-6
 REFERENCE = 4e-6
 
-# tail mirror, the architecture's Circuit
+# tail mirror, Gilbert-cell mixer, Sizes
 MIRROR_UNITS = 10
 MIRROR_WIDTH = 4.0
 MIRROR_LENGTH = 2.0
@@ -26,22 +26,22 @@ MIRROR_LENGTH = 2.0
 BENCH_RATIO = 9.55
 BENCH_TAIL = 0.3
 
-# offset floor of each load, the architecture's Budgets
+# offset floor of each load, Gilbert-cell mixer, Budgets
 AREA_FLOOR = 34.0
 AREA_DROP = 0.88
 
-# load resistor, the architecture's Circuit
+# load resistor, Gilbert-cell mixer, Sizes
 LOAD_WIDTH = 1.41
 
-# drive, the architecture's Benches
+# drive, Gilbert-cell mixer, Schematic and testbenches
 RF_AMPLITUDE = 0.1
 
-# targets with the coefficients applied, the architecture's Budgets and Headroom at 3.0 V
+# targets with the coefficients applied, Gilbert-cell mixer, Budgets
 GAIN_TARGET_DB = 13.0
 THD_TARGET_PCT = 1.5
 PAIR_MARGIN = 0.1
 
-# search grid about the follow-up point of the architecture's Loads and temperature
+# search grid about the follow-up point, Sizing, Mixer sizing
 PAIR_WIDTHS = [30.0, 40.0, 50.0, 60.0]
 PAIR_LENGTH = 1.0
 FINGER_WIDTH = 5.0
@@ -248,16 +248,22 @@ def table_points(sizing):
             for vdd in SUPPLIES]
 
 
-def report(sizing, out=print):
-    """Print the sizes, the predicted gain and every target against its figure"""
-    out("Chosen sizes, against the follow-up point of the architecture's Loads and temperature")
-    out(f"{'':22} {'chosen':>16} {'follow-up':>16}")
+def report(sizing, out=print, columns=None):
+    """Print the sizes, the predicted gain and every target against its figure
+
+    columns holds (heading, sizing) pairs printed beside the sizes, the evaluated sizing first.
+    """
+    columns = columns or [("evaluated", sizing), ("follow-up", FOLLOW_UP)]
+    out("Sizes")
+    out(f"{'':22}" + "".join(f" {heading:>16}" for heading, _ in columns))
     rows = [("RF pair W (um)", "pair_width"), ("RF pair L (um)", "pair_length"), ("RF pair fingers", "pair_fingers"),
             ("switch W (um)", "switch_width"), ("switch L (um)", "switch_length"),
             ("load length (um)", "load_length"), ("LO high (V)", "lo_high"), ("LO low (V)", "lo_low"),
             ("RF common mode (V)", "common_mode")]
     for label, name in rows:
-        out(f"{label:22} {getattr(sizing, name):>16g} {getattr(FOLLOW_UP, name):>16g}")
+        out(f"{label:22}" + "".join(f" {getattr(column, name):>16g}" for _, column in columns))
+    out("")
+    out(f"The figures below are those of the {columns[0][0]} column.")
     for resistor in ("typical", "low", "high"):
         out(f"one load at 25 C, {resistor} resistor: {load(sizing.load_length, resistor).nominal() / 1e3:.2f} kOhm")
     out(f"tail mirror: {MIRROR_UNITS} units of W {MIRROR_WIDTH:g} um, L {MIRROR_LENGTH:g} um from one unit, "
@@ -315,7 +321,21 @@ def report(sizing, out=print):
     return found
 
 
-def main(search_grid=True, out=print):
-    sizing = search(out) if search_grid else FOLLOW_UP
-    found = report(sizing, out)
+def main(search_grid=True, out=print, committed=None):
+    """Search the tables, or take the follow-up point, and report it beside the committed sizing"""
+    if search_grid:
+        sizing = search(out)
+        columns = [("table-based", sizing), ("follow-up", FOLLOW_UP)]
+        out("The table-based choice is the search's best sizing over the operating-point tables, and the "
+            "starting point of --refine.")
+    else:
+        sizing = FOLLOW_UP
+        columns = [("follow-up", FOLLOW_UP)]
+    out("The follow-up point is where the search is centred (Sizing, Mixer sizing).")
+    if committed is not None:
+        path, committed_sizing = committed
+        columns.append(("committed", committed_sizing))
+        out(f"The committed sizing is {path}, the refined sizing that the schematic and its testbenches use.")
+    out("")
+    found = report(sizing, out, columns)
     return sizing, found

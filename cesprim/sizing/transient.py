@@ -394,7 +394,7 @@ def figure(results, name, pick):
 
 
 def area_floor(drop):
-    """The offset floor of w*l at a drop across a load, the architecture's Budgets"""
+    """The offset floor of w*l at a drop across a load, Gilbert-cell mixer, Budgets"""
     return mixer.AREA_FLOOR * (drop / mixer.AREA_DROP) ** 2
 
 
@@ -631,7 +631,7 @@ def report_refined(outcome, out=print):
     out("")
     out(f"Chosen sizing ({'meets every target in simulation' if met(found) else 'the best, not every target met'})"
         f", as cesprim size mixer prints it from the tables")
-    mixer.report(sizing, out)
+    mixer.report(sizing, out, [("refined", sizing), ("follow-up", mixer.FOLLOW_UP)])
 
     out("")
     out("Prediction against the transient of the chosen sizing, load length scaled by the body's coefficient")
