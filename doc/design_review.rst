@@ -1,10 +1,12 @@
 Design review
 =============
 
-The mixer's plan was checked once before any design work, and the findings are
-listed as R1 to R8 in *Design review of the architecture*. The table below
-tracks each finding through the project. It gives the case that failed, its
-severity, the change made to the plan and the test or run that covers it.
+The mixer's design was reviewed once before any design work began. The
+review ran concrete cases on the schematic with the kit's models and raised
+eight findings, R1 to R8, and a second reading of the design added one more
+case. This document is the project's record of them. The table below tracks
+each finding through the project. It gives the case that failed, its
+severity, the change made to the design and the test or run that covers it.
 Where that test is not built yet, the row names the key in ``signoff/pending``
 that holds it, so you can follow the finding in the output of every CI run.
 
@@ -12,11 +14,13 @@ The mixer's schematic and its five testbenches are built, and every binding
 row is met on the schematic. The layout and the faults are not built yet, so
 the findings that need them are still open.
 
-The budget review left noise out of its findings and read 20.1 nV/√Hz at
-27 °C on the plan's sizing. The refined sizing reads 17.55 nV/√Hz to
-17.64 nV/√Hz at the five corners on the schematic, and about 1.3 % more with
-the loads' body noise that ngspice leaves out (Gilbert-cell mixer, Results
-on the schematic).
+The review's budget findings left noise out. Its schematic run of the
+starting sizing (Sizing, Mixer sizing) read 20.1 nV/√Hz at 27 °C. The refined
+sizing reads 17.55 nV/√Hz to 17.64 nV/√Hz at the five corners on the
+schematic, and about 1.3 % more with the loads' body noise that ngspice
+leaves out. A hand estimate that includes the RF pair's flicker noise reads
+0.970 times the testbench's figure at tt (Gilbert-cell mixer, Noise against
+the hand estimate).
 
 .. list-table::
    :header-rows: 1
@@ -49,10 +53,9 @@ on the schematic).
        quarter-width fault cannot fail the start-up row.
      - Serious
      - MSER is drawn at least 2 um wide, so a quarter of it still builds. The
-       fault entry is kept as the plan's fault table names it and is
-       expected to stand as a listed miss with this analysis as its reason,
-       unless a topology is found in which an enable-path device sets the
-       start-up time.
+       fault entry is kept and is expected to stand as a listed miss with
+       this analysis as its reason, unless a topology is found in which an
+       enable-path device sets the start-up time.
      - ``cesprim review mser`` runs the start-up testbench with MSER at
        2 um and at 0.5 um. On 25 December 2026 at 09:55 UTC it read
        0.3620 us and 0.3634 us at sf, -40 °C, 3.0 V, and 0.3717 us and
@@ -67,10 +70,9 @@ on the schematic).
      - The project adds its own row ``active_current_floor`` (minimum 30 uA on
        ``supply.idd_ua``) to the mixer's configuration, and the tail-open
        fault names it. The locked row is unchanged. The finding also
-       proposes a second entry on ``spec:conversion_gain``, while R6 and the
-       architecture's fault table let the fault name the floor alone, so
-       that it needs operating points only. The choice is made when the
-       fault is built.
+       proposes a second entry on ``spec:conversion_gain``, while R6 lets
+       the fault name the floor alone, so that it needs operating points
+       only. The choice is made when the fault is built.
      - The floor row is in the mixer's configuration and reads 41.99 uA
        to 43.41 uA on the schematic at all 30 points (same run). It waits in
        ``signoff/pending`` for the extracted netlist. The fault comes with
@@ -86,11 +88,12 @@ on the schematic).
        expected rings is taken from the generator.
      - ``cesprim check rings`` reads the layout alone and takes no list of
        rings. Each device's innermost ring of its kind must lie within
-       1.5 um of its diffusion (the grid's farthest is 0.825 um). Its tests
-       place an NMOS pair and a PMOS device in one layout inside an outer p+
-       ring, and deleting the pair's ring or the PMOS ring must fail, the
-       pair's because the outer ring is too far and the PMOS's because the
-       outer ring is of the wrong kind. A ring with a gap, a ring of the
+       1.5 um of its diffusion (the grid's farthest is 0.825 um, Primitives,
+       Ring-enclosure check). Its tests place an NMOS pair and a PMOS
+       device in one layout inside an outer p+ ring, and deleting the
+       pair's ring or the PMOS ring must fail, the pair's because the outer
+       ring is too far and the PMOS's because the outer ring is of the
+       wrong kind. A ring with a gap, a ring of the
        wrong kind and a ring one grid step past the limit fail too. The
        fault ``guard_ring_deleted`` removes the pair's ring in the generator
        and must be caught by the check on the RF pair, which ``signoff``
@@ -132,15 +135,19 @@ on the schematic).
        against 0.2 dB, 0.2 %, 1 mV and 20 ns.
    * - R7
      - In ngspice the kit's ``res_xhigh_po`` body ignores its tc1 and tc2.
-       ``signoff`` would report 15.09 dB, while the coefficient applied gives
-       13.07 dB at tt, 125 °C, 3.0 V and 11.63 dB to 11.73 dB with the low
-       resistor corner.
+       On the starting sizing (Sizing, Mixer sizing) ``signoff`` would
+       report 15.09 dB, while the coefficient applied gives 13.07 dB at tt,
+       125 °C, 3.0 V and 11.63 dB to 11.73 dB with the low resistor
+       corner.
      - Serious
      - The sizing applies the coefficients and aims at 13 dB after
        extraction at 125 °C with the low resistor corner. THD is held at
        -40 °C with the high corner by choosing the LO levels and the RF
-       common mode with the device sizes. An own check scales the load
-       lengths with temperature on the extracted netlist.
+       common mode with the device sizes. A follow-up schematic sweep of
+       the review found such a point, the follow-up point (RF pair 40 um,
+       switches 8 um, loads 36 um, LO at 0.9 V and 1.7 V, RF common mode
+       1.1 V), on which the sizing's search is centred. An own check scales
+       the load lengths with temperature on the extracted netlist.
      - The sizing (``cesprim size mixer``) reads tc1 and tc2 from the
        kit's model card, and its tests catch a coefficient of the wrong
        sign. ``cesprim size mixer --refine`` scales the load length with
@@ -175,10 +182,10 @@ on the schematic).
        extracted block is held by ``cesprim:study:monte_carlo``.
    * - Case 1 of the second reading
      - The own temperature-coefficient check ran only the five process
-       corners, which hold the resistor at its typical value. By the plan's
-       own figures the starting sizing reads 13.1 dB at tt, 125 °C, 3.0 V
-       with the typical resistor and 11.6 dB with the low one, so the check
-       would have passed a block under the 12 dB limit.
+       corners, which hold the resistor at its typical value. By the
+       review's own runs the starting sizing reads 13.1 dB at tt, 125 °C,
+       3.0 V with the typical resistor and 11.6 dB with the low one, so the
+       check would have passed a block under the 12 dB limit.
      - Serious
      - The resistor corner is separate from the process corner. The check
        runs every 125 °C point with the kit's low resistor corner and every
@@ -186,9 +193,9 @@ on the schematic).
        least gain and the least cold headroom are both judged.
      - Fixed in ``cesprim check tempco``, which runs every 125 °C point with
        the low resistor corner and every -40 °C point with the high one. The
-       case holds for the plan. In the check's test, loads of 30 um read
-       12.66 dB at tt, 125 °C, 3.0 V with the typical resistor and 11.46 dB
-       with the low one, and the check fails them.
+       case holds for the starting sizing. In the check's test, loads of
+       30 um read 12.66 dB at tt, 125 °C, 3.0 V with the typical resistor and
+       11.46 dB with the low one, and the check fails them.
 
 Review of the first cells
 -------------------------

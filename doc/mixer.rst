@@ -53,7 +53,9 @@ The RF pair, the switches, the loads, the LO levels and the RF common mode
 are the refined sizing of ``cesprim size mixer --refine`` (Sizing, Refining by
 simulation), which writes them to ``data/sizing/mixer.toml``. The mirror, the
 decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
-``cesprim/schematic.py``.
+``cesprim/schematic.py``. The operating point is the supply testbench's
+enabled ``op`` at tt, 27 °C, 3.3 V, run in ngspice-45 with the kit's models
+on 25 December 2026 (commit 1fcf5c5), with each device's ``[id]`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +67,7 @@ decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
    * - M1, M2
      - ``nfet_g5v0d10v5``
      - 5 fingers of W 5 um, L 1 um each
-     - About 19 uA each
+     - 19.40 uA each
    * - M3 to M6
      - ``nfet_g5v0d10v5``
      - W 16 um, L 0.5 um
@@ -73,7 +75,7 @@ decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
    * - MTAIL
      - ``nfet_g5v0d10v5``
      - 10 units of W 4 um, L 2 um
-     - About 39 uA
+     - 38.80 uA
    * - MREF
      - ``nfet_g5v0d10v5``
      - 1 unit of W 4 um, L 2 um
@@ -81,7 +83,7 @@ decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
    * - R1, R2
      - ``res_xhigh_po_1p41``
      - w 1.41 um, L 37 um (54.7 kOhm at 25 °C)
-     - About 1.06 V drop
+     - 1.059 V drop at 19.40 uA
    * - CDEC
      - ``cap_mim_m3_1``
      - 4 units of 11 um by 11 um, about 1 pF
@@ -102,7 +104,97 @@ decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
 Each RF finger, tail unit and decoupling unit is its own instance, as the
 primitives draw them, so the schematic carries no multiplier of its own.
 MSER is 2 um wide so that a quarter of it is still a legal device (Design
-review of the architecture, R2).
+review, R2).
+
+Budgets
+-------
+
+The limits are the specification's. The sizing, the project's checks and the
+other documents hold the block to the tighter budgets below, so that the
+layout and extraction have room inside each limit. This section is the only
+place where they are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Figure
+     - Limit
+     - Budget
+   * - Active supply current, reference included
+     - at most 60 uA
+     - 40 uA of tail and 4 uA of reference, 44 uA in all. The sizing
+       holds the supply current to at most 50 uA at every point it
+       simulates. The tail follows ``ibias``, so a reference 10 % high
+       costs 4.4 uA.
+   * - Conversion gain
+     - at least 12 dB
+     - At least 13 dB at 125 °C and 3.0 V with the loads' temperature
+       coefficient applied and the resistor at its low corner, so that
+       extraction may take up to 1 dB. The gain is (2/π)·(gm/ID)·V(load),
+       so it follows the drop across a load. At 125 °C the coefficient
+       takes 2.2 dB (0.78 times the 25 °C load) and the low resistor corner
+       1.4 dB more (46.5 kOhm against 54.7 kOhm), on top of the fall of
+       gm/ID with temperature.
+   * - THD at 100 mV peak
+     - at most 3 %
+     - At most 1.5 % at -40 °C and 3.0 V with the high resistor corner.
+       The RF pair's third harmonic, A²/(32·Vov²), is under 1 % at an
+       overdrive near 0.2 V, and the square-wave LO passes a third of it
+       to the IF.
+   * - IF offset, mean ±3 s over 30 samples
+     - within ±40 mV
+     - A true 3 sigma of 30 mV, because the row reads 30 fixed samples and
+       a block with a true 3 sigma of 38.6 mV would read over 40 mV about
+       half the time (Design review, R8). The loads set the offset, so the
+       w·l of each load must be at least 34 um² at a 0.88 V drop, scaled by
+       the square of the drop. The RF pair's threshold mismatch is chopped
+       to the LO frequency, and the quad's moves only the LO crossing.
+   * - Off current
+     - at most 100 nA
+     - Leakage of the thick-oxide devices alone, with the reference path
+       open and MTAIL's gate at ``vss``.
+   * - Start-up time
+     - at most 2 us
+     - The reference charging the gate line, (CDEC + mirror gates)·VGS /
+       I(ref), plus the IF's R·C of 54.6 kOhm by 0.5 pF, 27 ns. At tt this
+       is (1 pF + 11 × 8 um² × 2.98 fF/um²) × 0.98 V / 4 uA, about
+       0.31 us.
+   * - Area (stretch)
+     - at most 4000 um²
+     - RF pair 400 um², quad 400 um², mirror 600 um², loads 500 um², CDEC
+       500 um², enable path 200 um², rings and wiring the remaining
+       1400 um².
+   * - Input noise at 1 MHz (stretch)
+     - at most 30 nV/√Hz
+     - No budget of its own. See Noise against the hand estimate.
+
+The gain and THD budgets are judged with the loads' temperature coefficient
+applied, because ngspice leaves it out (see Loads and temperature). The
+resistor corner is taken apart from the process corner, so every 125 °C
+point runs with the kit's low resistor corner and every -40 °C point with
+its high one. These give the least gain and the least cold headroom.
+
+The cold end also sets the headroom rule. At -40 °C and 3.0 V with the high
+resistor corner the loads are about 1.17 times their 25 °C value, and the
+IF trough comes down towards the switch sources. At that point the sizing
+requires two margins, each against a saturation voltage taken as the larger
+of the model's vdsat and 2·ID/gm:
+
+* The conducting switch's VDS at the IF trough must be at least its
+  saturation voltage.
+* The RF pair's VDS must be at least its saturation voltage plus 0.1 V, away
+  from the LO edges.
+
+The LO levels and the RF common mode are therefore outputs of the sizing and
+not fixed inputs. Lowering the LO moves the switch sources down and gives the
+IF room, as long as the RF pair keeps its margin.
+
+The start-up figures come from ``tools/hand_decap`` (CDEC), the mirror's
+W·L·Cox with Cox from ``tools/hand_cgate``, and the reference's VGS of
+0.981 V in ``tools/hand_mirror``'s operating point (25 December 2026).
+``signoff`` reads 0.340 us to 0.400 us on the schematic (Results on the
+schematic).
 
 Schematic and testbenches
 -------------------------
@@ -199,8 +291,10 @@ deck prints the LO levels that it used, and prints no figure when the
 density is not positive, so a negative or nan density fails the run. At
 these levels the noise of every device is positive at all five corners
 (``tests/test_mixer_benches.py`` reads each device's share). MSER is the
-only fully-on NMOS, and its share is about 17 orders of magnitude below the
-total.
+only fully-on NMOS, and its density at the output lies 16.3 to 17.2 orders
+of magnitude below the total over the five corners at 27 °C and 3.3 V (the
+testbench with every contribution printed, run in ngspice-45 on
+25 December 2026, commit 1fcf5c5).
 
 Results on the schematic
 ------------------------
@@ -209,7 +303,7 @@ Results on the schematic
 the five process corners, at -40 °C, 27 °C and 125 °C and at 3.0 V and 3.6 V.
 The project adds two rows of its own to the configuration, never to the
 locked specification: ``active_current_floor`` (at least 30 uA, so that an
-opened tail fails, Design review of the architecture, R3) and
+opened tail fails, Design review, R3) and
 ``reference_current`` (4 uA within 1 %, R1). The worst point of each row,
 from the run of 25 December 2026 at 09:42 UTC on the refined sizing:
 
@@ -274,13 +368,8 @@ before the other three testbenches existed. The rows stay in
 ``signoff/pending`` until the layout is drawn, because ``signoff`` judges
 the extracted netlist.
 
-Note that the noise figure reads low by about 1.3 %. The kit writes the
-``res_xhigh_po`` body as a voltage-dependent resistor, and ngspice gives such
-a resistor no thermal noise, so only the two heads of each load are noisy.
-With both loads replaced by plain 54.7 kOhm resistors, the tt point reads
-17.83 nV/√Hz against 17.60 nV/√Hz, which agrees with the hand figure of
-17.83 nV/√Hz from the two bodies' 4kTR added to the simulated output noise.
-The row is a stretch row, and both figures are well inside it.
+Note that the noise figure reads low by about 1.3 %, because ngspice gives
+the loads' bodies no noise (see Noise against the hand estimate).
 
 Note that ``signoff``'s gain at 125 °C is higher than the block will give.
 The kit's ``res_xhigh_po`` body ignores its temperature coefficients in
@@ -344,8 +433,8 @@ drain and source areas, which the refinement's netlist leaves out. The same
 schematic point reads 16.24 dB in ``signoff``, so the coefficient and the
 resistor corner together take 3.2 dB.
 
-The check's tests include the case of the second reading of the plan: with
-both loads drawn at 30 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
+The check's tests include the resistor-corner case of the design review
+(Design review, Case 1 of the second reading): with both loads drawn at 30 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
 resistor, which would pass, and 11.46 dB with the low one, which the check
 fails.
 
@@ -390,8 +479,143 @@ offset --corner tt --samples 300``, 25 December 2026) read a sigma of
 9.75 mV, a 3 sigma of 29.2 mV, within 2 % of the hand figure. The 30 fixed
 samples therefore read low. They are the draw that the row judges. A draw
 that read the true sigma would give about 29 mV, still inside the 40 mV
-limit, because the design aims at a true 3 sigma of 30 mV (Design review of
-the architecture, R8).
+limit, because the design aims at a true 3 sigma of 30 mV (see Budgets, and
+Design review, R8).
+
+Noise against the hand estimate
+-------------------------------
+
+With the LO held static, one switch of each pair conducts, and the noise
+testbench sees an RF pair whose drain currents reach the loads through a
+cascode. Almost all of the noise at 1 MHz is the RF pair's own, in two
+nearly equal parts, its flicker noise and its channel noise. The tail and
+the bias path move both sides together and cancel in the differential IF.
+
+.. list-table:: Contributions at 1 MHz, tt, 27 °C, 3.3 V, from ``tools/hand_noise tt 27 3.3`` on 25 December 2026, commit 1fcf5c5
+   :header-rows: 1
+
+   * - Source
+     - Input-referred (nV/√Hz)
+     - Share of the noise power
+   * - RF pair, flicker, ten fingers
+     - 12.70
+     - 52.13 %
+   * - RF pair, channel
+     - 12.17
+     - 47.84 %
+   * - Switches
+     - 0.235
+     - 0.018 %
+   * - Loads' heads
+     - 0.144
+     - 0.007 %
+   * - RF pair, drain, source and body resistances
+     - 0.134
+     - 0.006 %
+   * - Tail
+     - 5e-12
+     - under 1e-20 %
+   * - Others (reference path, enable path, bench diode)
+     - 2e-11
+     - under 1e-20 %
+   * - Total, ``vn_nv``
+     - 17.60
+     - 100 %
+
+``signoff sim`` of the noise testbench on a fresh netlist of the same commit
+reads the same 17.595 nV/√Hz at tt, and 17.546 nV/√Hz to 17.641 nV/√Hz over
+the five corners (25 December 2026).
+
+``tools/hand_noise CORNER TEMP VDD`` runs the committed noise testbench at
+one point with the operating point of every RF finger and switch printed
+after its ``op`` and every contribution printed after its ``noise``. It
+reads the card that each device size bins to from the kit's
+``models_fet.spice`` and checks that ngspice binds the same card. It then
+sums four hand terms of the input-referred density, each referred through gm
+of one RF side. The loads' noise and the signal current meet the same
+impedance at the IF, so the 0.5 pF loads drop out. The command fails when
+the card lies outside the hand forms (a flicker model other than ``fnoimod``
+1 with NOIA alone, or a thermal model other than ``tnoimod`` 1), when a
+figure is missing, or when the hand total and ``vn_nv`` lie more than a
+factor of 1.3 apart.
+
+.. list-table:: Hand terms at 1 MHz, tt, 27 °C, 3.3 V, the same run
+   :header-rows: 1
+   :widths: 16 44 12 12 10
+
+   * - Term
+     - Hand form
+     - Hand (nV/√Hz)
+     - Testbench (nV/√Hz)
+     - Hand over testbench
+   * - RF pair, flicker
+     - q²·kT·NOIA / (10¹⁰·Cox²·Weff·Leff·f^EF) at the gate of each
+       finger, times gm² of the finger, summed over the ten fingers
+     - 11.66
+     - 12.70
+     - 0.92
+   * - RF pair, channel
+     - 4kT·γ·gm of each finger, summed, γ from the card's thermal model
+     - 12.13
+     - 12.17
+     - 1.00
+   * - Switches
+     - The conducting switches' channel and flicker noise, attenuated by
+       the RF side's gds over the switch's gm + gmbs + gds
+     - 0.18
+     - 0.24
+     - 0.75
+   * - Loads
+     - 4kT/R of each load, R = 54.60 kOhm from the drop over the current,
+       body included
+     - 2.87
+     - 0.14, heads only
+     - not compared
+   * - Total
+     - Sum of the terms in power
+     - 17.07
+     - 17.60
+     - 0.970
+
+Each sum is divided by gm² of one RF side, 271.78 uS. Every finger's drain
+current reaches the differential IF whole, because the balanced pair sends
+half of it through each side.
+
+The flicker term comes from the card's own flicker model. The card
+``nhv_model.25`` (W 5 um, L 1 um) has ``fnoimod`` 1 with NOIA 2.6e41 and
+NOIB and NOIC zero, EF 0.89, toxe 11.6 nm and epsrox 3.9, so Cox is
+2.977 fF/um². With NOIA alone the model reduces in weak inversion to the
+gate density above, the number-fluctuation form. The fingers run with
+Weff 4.957 um and Leff 0.847 um at 3.880 uA and a gm/ID of 14.0 1/V, in
+moderate inversion, where the model's strong-inversion and length-modulation
+parts take over. The hand term reads 8 % low there. Note that KF is 0 in the
+card, but KF and AF apply only to ``fnoimod`` 0, so they do not mean that the
+device has no flicker noise.
+
+The channel term takes its excess factor from the card's thermal model,
+``tnoimod`` 1, at the operating point: γ =
+((β·(gm + gmbs) + gds)² − θ²·(gm + gmbs + gds)²)·Vdseff / (ID·gm), with
+β = rnoia = 0.794 and θ = rnoib = 0.38. A finger's gm of 54.36 uS, gmbs of
+16.83 uS, gds of 0.478 uS and Vdseff of 0.1015 V give γ = 1.206. The model's
+small rise of β and θ with (Vgsteff/EsatL)² is left out.
+
+The hand total reads 0.970 times the testbench's 17.60 nV/√Hz, so the two
+agree within 3 %. Without the flicker term, and with the long-channel γ of
+2/3 in place of 1.206, the channel term would fall to 9.02 nV/√Hz and the
+hand sum with the loads to 9.5 nV/√Hz, about half the testbench's figure in
+density. The factor of 1.3 catches such an error. At other points the same
+command reads 0.975 at ss, 27 °C, 3.3 V, 0.992 at ff, 125 °C, 3.6 V and
+0.939 at sf, -40 °C, 3.0 V (25 December 2026).
+
+Note that the testbench reads low by about 1.3 %. The kit writes the
+``res_xhigh_po`` body as a voltage-dependent resistor, and ngspice gives such
+a resistor no thermal noise, so only the two heads of each load are noisy.
+They give 0.144 nV/√Hz at the input, where the whole loads give 2.87 nV/√Hz
+in the hand estimate. With both loads replaced by plain 54.7 kOhm resistors,
+the tt point reads 17.83 nV/√Hz against 17.60 nV/√Hz (the noise testbench so
+changed, ngspice-45 on 25 December 2026). This agrees with 17.83 nV/√Hz, the
+testbench's figure with the bodies' 2.86 nV/√Hz added in power. The row is a
+stretch row, and both figures are well inside it.
 
 Predicted against simulated gain
 --------------------------------

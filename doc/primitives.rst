@@ -51,6 +51,13 @@ poly strap with a contact on every finger, on li1 and metal 1. A single
 finger's gate pad is widened to 0.37 um so that its metal 1 holds the
 0.083 um2 of m1.6. The cell name is ``nfet5_wW_lL_fF`` or ``pfet5_wW_lL_fF``.
 
+The tracks are placed from one origin, snapped to the grid once, and stepped
+in whole pitches of 0.39 um. The row's centre lies halfway between two grid
+points when W is an odd multiple of 5 nm, and tracks snapped one by one there
+once rounded in opposite directions and stood 0.385 um or 0.395 um apart,
+which broke m2.2. The dummy tie strips of the pair and the mirror are drawn
+the same way, one edge snapped and the strip 0.17 um (li.1) wide from it.
+
 .. list-table::
    :header-rows: 1
 
@@ -325,8 +332,9 @@ li1 to the ring, so LVS drops it. The cell name is ``res_wW_lL_sU_nN`` in
 series or ``res_wW_lL_pU_nN`` in parallel, for U units per resistor and N
 resistors. The mixer's loads are ``res_w1p41_l14p86_s2_n2``: two resistors of
 two 14.86 um units in series, 44.0 kOhm each, with w·l of 41.9 um2 per
-resistor, above the 34 um2 that the offset budget asks at a 0.88 V drop. Two
-units a resistor is the least count that ABBA allows.
+resistor, above the 34 um2 that the offset budget asks at a 0.88 V drop
+(Gilbert-cell mixer, Budgets). Two units a resistor is the least count that
+ABBA allows.
 
 .. list-table::
    :header-rows: 1
@@ -487,40 +495,151 @@ stands in. It passes when tap, li1 and metal 1 each form one closed ring,
 licons and mcons join them and lie on the ring, and the only label is ``b``
 on the metal 1 ring. The gap is listed in ``signoff/pending``.
 
+Latch-up taps
+-------------
+
+Magic's latch-up rules, which ``signoff`` runs, ask every n+ diffusion to lie
+within 15 um of the centre of a p+ tap contact (LU.2) and every p+ diffusion
+within 15 um of an n+ tap contact in its n-well (LU.3). Magic grows the tap
+contacts by that distance in square steps, so the distance is the larger of
+the x and y distances. The ring alone reaches the whole row only while the
+row is short. A one-row cell fails from a finger width near 28 um, and a
+two-row pair near 14 um, where the inner edges of the rows lie far from the
+ring.
+
+A MOS cell is therefore drawn once with its ring alone, and the generator
+then adds taps where the ring does not reach:
+
+* The two rows of a ``cc2`` pair get a tap strip in the band between them,
+  on li1, joined to the ring at both ends. The two inner gate straps move
+  apart to 1.05 um so that the strip keeps poly.5, li.3 and licon.9 from
+  them.
+* A row that is still too tall gets tap columns, each 0.41 um wide with its
+  contacts on li1 and metal 1, joined to the ring below the row on metal 1.
+  A column stands in a slot between two gates, which then becomes the ends
+  of two islands 0.37 um from the tap on each side (hvdifftap.15b), or in the
+  gap beside a dummy. Columns are added one more at a time, spread along the
+  row, and every column has its mirror image about the row's middle, so a
+  pair keeps its common centroid and its two dummies stand alike.
+
+The plan keeps 0.5 um of margin. The finished drawing is then checked
+exactly: every diffusion must lie inside the tap contacts grown by the rule's
+distance, and a cell that does not is refused with a ``ValueError`` that
+names LU.2 or LU.3. With a column in every slot each diffusion lies beside a
+tap, so no size in the builder's range has been refused.
+
+.. list-table:: Cells that ``signoff``'s DRC once failed on LU.2 or LU.3, as now drawn (``tests/test_latchup.py``, 25 December 2026)
+   :header-rows: 1
+
+   * - Cell
+     - Taps added
+     - Farthest diffusion from a tap contact (um)
+   * - ``nfet5_w28p5_l1_f40``
+     - 1 column
+     - 13.50
+   * - ``nfet5_w39p36_l12p315_f9``
+     - 4 columns
+     - 13.30
+   * - ``pfet5_w94p03_l15p015_f3``
+     - 2 columns
+     - 8.35
+   * - ``pair_cc2_n_w14_l2_f10``
+     - strip
+     - 8.03
+   * - ``pair_cc2_n_w16p71_l18p02_f10``
+     - strip
+     - 9.38
+   * - ``pair_cc2_p_w95p745_l20_f8``
+     - strip and 9 columns in each row
+     - 11.02
+   * - ``pair_cc1_n_w77p45_l4p005_f10``
+     - 3 columns
+     - 13.55
+   * - ``pair_id_n_w76p17_l17p66_f2``
+     - 5 columns
+     - 9.86
+   * - ``pair_id_p_w89p855_l13p11_f10``
+     - 14 columns
+     - 14.09
+   * - ``mirror_p_w89p155_l10p665_r11``
+     - 6 columns
+     - 11.77
+
+Each of these cells, with the twelve odd-step widths of the track repair,
+was clean in ``signoff``'s DRC and LVS (``signoff run --only drc,lvs`` on a
+configuration of the 22 cells, 25 December 2026). The grid holds
+``nfet5_w28p5_l1_f40``, ``pfet5_w94p03_l15p015_f3`` and
+``pair_cc2_n_w14_l2_f10``, so the columns and the strip are signed off in CI.
+The cells that need no taps are drawn exactly as before, except that a
+``cc2`` pair's implant now covers each row on its own instead of the band
+between them.
+
 Size grid
 ---------
 
-The grid in ``grids/primitives.toml`` holds the thick-oxide NMOS at five
+The grid in ``grids/primitives.toml`` holds the thick-oxide NMOS at seven
 sizes, two of them single-finger (the smallest, W 0.42 um and L 0.5 um, and
-W 18.9 um with L 3 um), the PMOS at three sizes, each NMOS pair style at three
-sizes and one PMOS pair, four mirrors (the mixer's 1:10 tail mirror, a 1:1, a
-1:4 and a PMOS 1:4), five resistor arrays (the mixer's loads, the narrowest
-and shortest unit, three resistors, a parallel array and the widest unit
-alone), five decoupling capacitors (the mixer's 1 pF and the smallest unit
-among them), and each ring kind alone at three sizes, the smallest of which
-has the smallest inner box that the rules allow. It includes the shortest gate (0.5 um), the narrowest thick-oxide
-finger (0.42 um) and the mixer's RF pair, ``pair_cc2_n_w5_l1_f4``. ``make``
-draws every grid cell into ``build/primitives``, and
-``signoff/primitives.cells.toml`` is generated from the same grid.
+W 18.9 um with L 3 um), the PMOS at four sizes, the NMOS pair in ``cc2`` at
+five sizes and in ``cc1`` and ``id`` at three, one PMOS pair, six mirrors (the
+mixer's 1:10 tail mirror, a 1:1, a 1:4, a PMOS 1:4 and two 1:1 at odd-step
+widths), five resistor arrays (the mixer's loads, the narrowest and shortest
+unit, three resistors, a parallel array and the widest unit alone), five
+decoupling capacitors (the mixer's 1 pF and the smallest unit among them),
+and each ring kind alone at three sizes, the smallest of which has the
+smallest inner box that the rules allow. It includes the shortest gate
+(0.5 um), the narrowest thick-oxide finger (0.42 um), the mixer's RF pair
+``pair_cc2_n_w5_l1_f4``, three cells that need latch-up taps and four widths
+that are odd multiples of the grid step. ``make`` draws every grid cell into
+``build/primitives``, and ``signoff/primitives.cells.toml`` is generated from
+the same grid.
 
 Sizes off the grid are drawn by the same code. ``tools/size_probe --seed N
---count M`` draws M random transistors and pairs of all three styles (finger
-widths from 0.42 um to 18.9 um, lengths from 0.5 um to 4 um, 1 to 8 fingers)
-and runs ``signoff``'s DRC and LVS on them at the primitives' three corners.
-With seeds 1, 2 and 3 and 30 cells each, on 25 December 2026, every cell was
-clean in both. ``cesprim check implants`` passed on the 89 distinct cells
-of the three draws, and ``cesprim check centroid`` on their 53 pairs, 34 of
-them one-row pairs. The probe is a study and gates
-nothing.
+--count M`` draws M random transistors, pairs of all three styles and
+mirrors, NMOS and PMOS, with widths and lengths on the 5 nm grid, odd
+multiples included, drawn log-uniformly up to the builder's bounds (W 0.42 um
+to 100 um, L 0.5 um to 20 um, up to 12 fingers or units), a third of them
+at the small end (W and L at most 1 um). It runs ``signoff``'s DRC and LVS on
+them at the primitives' three corners, and then the own layout checks
+(``implants``, ``rings``, ``pins``, and ``dummies`` and ``centroid`` where
+they apply). The probe is a study and gates nothing.
+
+.. list-table:: Random sizes, ``tools/size_probe --count 30``, 25 December 2026
+   :header-rows: 1
+
+   * - Seed
+     - Cells
+     - Clean in DRC and LVS
+     - Pass the own checks
+   * - 27
+     - 30
+     - 30
+     - 30
+   * - 28
+     - 30
+     - 30
+     - 30
+   * - 29
+     - 30
+     - 30
+     - 30
+
+Before the repair, every cell in the latch-up table above failed LU.2 or
+LU.3 in ``signoff``'s DRC, and thirteen odd-step widths, the PMOS mirror of
+that table among them, failed m2.2 or li.1 (``signoff run --only drc,lvs``
+on the 22 cells, 25 December 2026, commit 1fcf5c5). The earlier probe of
+seeds 1 to 3 drew W up to 18.9 um in even multiples of the grid step only,
+so it could reach neither defect.
 
 Implant check
 -------------
 
-``signoff``'s DRC decks check the tip implant for width and spacing only, and
-neither checks a tap's implant enclosure, so a cell without ``hvntm`` or with
-its ring's ``psdm`` cut back would pass them. ``cesprim check implants GDS``
-reads the layout alone and holds these rules, with every distance taken from
-``cesprim/tech.py``.
+``signoff``'s DRC decks leave several front-end enclosures unchecked. The
+KLayout deck checks the tip implant for width and spacing only, Magic checks
+its own derived tip implant, and neither checks the implant over a tap, the
+thick-oxide marker over diffusion, the nitride poly cut over a poly contact,
+or the 2 kOhm implant over ``res_xhigh_po`` (the deck writes rpm.3 for
+``rpm`` only). ``cesprim check implants GDS`` reads the layout alone and holds
+these rules, with every distance taken from ``cesprim/tech.py``.
 
 .. list-table::
    :header-rows: 1
@@ -546,13 +665,37 @@ reads the layout alone and holds these rules, with every distance taken from
    * - hvntm.6a
      - p+ tap
      - at least 0.185 um from ``hvntm``
+   * - hvdifftap.22
+     - diffusion and taps that touch ``hvi``
+     - enclosed by ``hvi`` by 0.18 um
+   * - licon.15
+     - licon on poly, off diffusion and taps
+     - enclosed by ``npc`` by 0.10 um
+   * - rpm.3
+     - poly under a ``poly_res`` marker, heads included
+     - enclosed by ``urpm`` by 0.20 um
+   * - rpm.4
+     - the same poly
+     - enclosed by ``psdm`` by 0.11 um
+   * - rpm.5
+     - the same poly
+     - enclosed by ``npc`` by 0.095 um
 
 An enclosure fails when a shape reaches out of its implant or when the
 implant's edge comes closer than the rule, measured as a Euclidean distance.
 The check exits non-zero and names the rule, the count and the first places.
 It also fails on a missing or unreadable GDS, on several top cells and on a
-layout with no diffusion or tap. ``make test`` runs it on every grid cell, and
+layout with no diffusion or tap, and on a resistor marker with no ``urpm``,
+``npc`` or ``psdm`` over it. ``make test`` runs it on every grid cell, and
 the gap in ``signoff`` stands as a ``tool:`` row in ``signoff/pending``.
+
+Each rule has a test that cuts its layer on a freshly built cell and must
+fail, beside the clean cell. Eleven such cuts, from ``psdm`` cut to
+0.025 um on a pair's ring tap to ``npc`` moved 0.1 um down off a mirror's
+gate-strap contacts and ``urpm`` moved 0.185 um off a resistor array, were
+also written out and run through ``signoff run --only drc`` on 25 December
+2026. The KLayout deck reported nothing and Magic "No errors found" on
+every one, while the check fails each of them.
 
 Centroid check
 --------------
@@ -574,7 +717,7 @@ labels reach one net, or when a gate net reaches diffusion or a tap. A
 missing or unreadable GDS, or a cell that is not named as a pair, fails too.
 ``make test`` runs it on every pair of the grid.
 
-.. list-table:: Centroid distances of the grid pairs
+.. list-table:: Centroid distances of the grid pairs, ``cesprim check centroid`` on every pair of a fresh build of the grid, 25 December 2026, commit 1fcf5c5
    :header-rows: 1
 
    * - Cells
@@ -603,15 +746,95 @@ the tap lies outside the n-well under ``psdm`` and n+ when it lies inside it
 under ``nsdm``. For each device the check takes the innermost closed ring of
 its own kind around its diffusion and measures the least distance from the
 diffusion to that ring's tap. The device fails when there is no such ring or
-when the distance is over 1.5 um. The farthest in the grid is 0.825 um, from
-the active islands of the pairs, so a block's outer ring cannot stand in for
-a primitive's own. The check prints the worst distance with its device. A
-missing or unreadable GDS, or a layout without a device, fails.
+when the distance is over 1.5 um. The farthest in the grid is 0.825 um, in
+every pair and every mirror (``cesprim check rings`` on every MOS cell of a
+fresh build of the grid, 25 December 2026, commit 1fcf5c5), so a block's
+outer ring cannot stand in for a primitive's own. The check prints the worst
+distance with its device. A missing or unreadable GDS, or a layout without a
+device, fails.
 
 The fault ``guard_ring_deleted`` removes the tap, its licons and its implant
 from every pair's ring in a copy of the generator. RC extraction cannot see
 the missing ring, because the substrate is one node either way, and
 ``signoff`` reports the fault caught by the ring check on the RF pair.
+
+Dummy check
+-----------
+
+LVS drops dummies, and the centroid check counts only the fingers on the
+gate labels, so nothing else notices a dummy that is missing, shortened or
+standing on no diffusion. ``cesprim check dummies GDS`` reads a pair's,
+mirror's or resistor array's layout alone. In a MOS cell the gate fingers are
+poly over diffusion, grouped into rows, and a finger is active when its poly
+carries a gate label (``g1`` and ``g2``, or ``in``). Each row must begin and
+end with a dummy whose gate length and width are the active fingers', on an
+island of its own that reaches past the gate on both sides as far as the
+active end slots do. Every dummy must stand the same distance from its
+active neighbour, at both ends and in every row, and no farther than
+1.68 um, a dummy's island gap with one tap column in it. In a resistor array
+a dummy is a body whose heads join only the ring, and it must have the
+active bodies' width and length at the active units' pitch. Poly at a row's
+end over no diffusion is named as such. ``make test`` runs it on every pair,
+mirror and resistor array of the grid.
+
+Pin check
+---------
+
+``signoff`` reads a pin shape (datatype 16 on li1 to metal 4) as metal. A
+pin left over metal that was cut under it therefore bridges the cut in DRC,
+LVS and extraction, although the mask has no metal there.
+``cesprim check pins GDS`` fails every pin shape that is not inside the
+drawn metal of its own layer, and names its label and the part that hangs
+off. A cell without a pin shape fails too. ``make test`` runs it on every
+grid cell, and the gap in ``signoff`` stands as a ``tool:`` row in
+``signoff/pending``.
+
+Mutations
+---------
+
+The cuts below are applied by the tests to freshly built cells, and each
+fails the named own check (``pytest tests/test_implants.py
+tests/test_dummies.py tests/test_pins.py``, 25 December 2026). Written out
+and run on 25 December 2026, every one of them passed ``signoff``'s DRC, LVS
+and extraction (``signoff run --only drc,lvs,pex``) and the own checks of
+commit 1fcf5c5 that apply to it (``implants``, ``rings`` and ``centroid``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Cut
+     - Fails
+   * - ``res_w1p41_l14p86_s2_n2``
+     - ``urpm`` moved left 0.185 um, 0.015 um over the right dummy's body
+     - ``implants``, rpm.3
+   * - ``res_w1p41_l14p86_s2_n2``
+     - ``npc`` moved right 0.21 um, 0.115 um of the left dummy outside it
+     - ``implants``, rpm.5
+   * - ``res_w1p41_l14p86_s2_n2``
+     - ``npc`` shrunk 0.05 um on the right, 0.045 um of enclosure
+     - ``implants``, rpm.5
+   * - ``pair_id_n_w5_l1_f4``
+     - ``hvi`` shrunk 0.085 um at the top, 0.095 um over the ring tap
+     - ``implants``, hvdifftap.22
+   * - ``mirror_p_w4_l2_r4``
+     - the gate strap's ``npc`` moved down 0.1 um
+     - ``implants``, licon.15
+   * - ``pair_id_n_w5_l1_f4``
+     - the right dummy's poly shortened by 0.125 um (gate length 0.875 um)
+     - ``dummies``
+   * - ``mirror_p_w4_l2_r4``
+     - the left dummy's poly deleted
+     - ``dummies``
+   * - ``pair_id_n_w5_l1_f4``
+     - the right dummy's diffusion deleted, its contacts left on nothing
+     - ``dummies``
+   * - ``pair_id_n_w5_l1_f4``
+     - the ``g1`` metal 1 column cut across under its pin
+     - ``pins``
+   * - ``pair_cc1_n_w5_l1_f4``
+     - the metal 2 under the right half of the ``d2`` pin cut away
+     - ``pins``
 
 RF pair transconductance
 ------------------------
@@ -702,7 +925,7 @@ pin is driven by a 1 V AC source in series with it, and 1 F holds every other
 pin at AC ground. The capacitance into the pin is the imaginary part of that
 source's current over 2·π·f at 10 MHz, where the gate resistance changes the
 reading by about 2e-6 of itself. The bench prints ``cg1_ff``, ``cg2_ff``,
-``cd1_ff`` and ``cd2_ff``, and each imbalance as 100·|C1 - C2| over the mean
+``cd1_ff`` and ``cd2_ff``, and each imbalance as 100 times the absolute difference of C1 and C2 over the mean
 of the two. ``tests/test_pair_cap.py`` runs the same deck on a subcircuit of
 known capacitors (``tests/cases/pair_cap_known.spice``) and must read them
 within 1 %, with either side the larger.
@@ -741,7 +964,7 @@ with toxe = 11.6 nm, epsrox = 3.9 and cgso = cgdo = 2.75e-10 F/m. For one
 side, four fingers of W 5 um and L 1 um, W·L·Cox is 59.5 fF and the overlap
 2·W·cgso is 11.0 fF. It then runs the bench on the written subcircuit.
 
-.. list-table:: Gate capacitance of one side at tt, 27 C, 3.3 V
+.. list-table:: Gate capacitance of one side at tt, 27 C, 3.3 V, from ``tools/hand_cgate`` on 25 December 2026 (commit 1fcf5c5) and the extracted bench of the ``.ci/run`` of 06:10 UTC
    :header-rows: 1
 
    * - Figure
@@ -876,16 +1099,22 @@ rather than a property of the mirror.
      - 9.988
      - 9.505
 
-On the schematic ``ratio`` is exactly 10 at every corner, and the extracted
-figure is 0.12 % to 0.19 % lower. With the output at 0.3 V the output units'
-drains sit about 0.68 V below the reference's, and their output conductance
-costs about 4.5 %, so the tail takes about 38.2 uA rather than 40 uA. The
-mixer's sizing must take this into account, or a longer unit must be used.
+On the schematic ``ratio`` is exactly 10 at every corner and ``ratio_tail``
+reads 9.517 to 9.573 (the bench on the written subcircuit at the three
+corners, ``signoff sim`` with ``--schematic`` on 25 December 2026, commit
+1fcf5c5), and the extracted ``ratio`` is 0.12 % to 0.19 % lower. With the
+output at 0.3 V the output units' drains sit 0.68 V below the reference's,
+whose drain stands at its gate voltage of 0.981 V in ``tools/hand_mirror``'s
+operating point at tt. Their output conductance costs about 4.5 % at tt in
+the extracted ``ratio_tail`` of 9.546, so the tail takes about 38.2 uA rather
+than 40 uA. The mixer's sizing must take this into account, or a longer unit
+must be used.
 
 The kit applies a threshold shift only to each unit, 8.2 mV·um over the
 square root of W·L, which is 2.90 mV for a 4 um by 2 um unit.
 ``tools/hand_mirror`` takes gm/ID of the reference at 4 uA from an operating
-point on the schematic, 9.22 per volt at tt, and gives the sigma of the ratio.
+point on the schematic, 9.22 per volt at tt, and gives the sigma of the ratio
+(``tools/hand_mirror`` on 25 December 2026, commit 1fcf5c5).
 
 .. list-table:: Hand figure of the tail mirror's ratio sigma
    :header-rows: 1
@@ -916,6 +1145,6 @@ These figures are the rows of ``signoff run signoff/primitives.toml`` in the
 RF pair area
 ------------
 
-The architecture gives the RF pair 400 um2 of the mixer's area. The drawn
-``pair_cc2_n_w5_l1_f4`` with its ring measures 169.3 um2, the row
-``rf_pair_area`` of the same ``signoff`` run.
+The mixer's area budget gives the RF pair 400 um2 (Gilbert-cell mixer,
+Budgets). The drawn ``pair_cc2_n_w5_l1_f4`` with its ring measures
+169.3 um2, the row ``rf_pair_area`` of the same ``signoff`` run.

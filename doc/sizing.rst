@@ -292,8 +292,9 @@ the load length, then the LO levels and the RF common mode, until the
 schematic transient meets every target or its limit of 60 runs is reached
 (see Refining by simulation below). It takes a few minutes.
 
-The sizing searches around the follow-up point of the architecture (Loads and
-temperature): the RF pair's width, the switches' width, the RF common mode, the
+The sizing searches around the follow-up point of the design review (Design
+review, R7), which ``cesprim size mixer --follow-up`` reports without a
+search: the RF pair's width, the switches' width, the RF common mode, the
 LO high level (the LO swing stays 0.8 V) and the load length. It keeps the
 sizing whose smallest margin over the targets is largest. The load's tc1 and
 tc2 come from the kit's model card. At the typical resistor they are
@@ -313,8 +314,8 @@ the mirror bench reads.
    :header-rows: 1
 
    * - Device
-     - Architecture's starting table
-     - Architecture's follow-up point
+     - Starting sizing
+     - Follow-up point
      - Table-based choice
      - Refined
    * - RF pair M1, M2
@@ -348,9 +349,11 @@ the mirror bench reads.
      - 1.4 V
      - 1.4 V
 
-The load values are those of one load at 25 C. The refined sizes replace the
-starting table, whose gain falls under 12 dB at 125 C with the low resistor
-(the architecture, Sizing targets). They differ from the table-based choice
+The load values are those of one load at 25 C. The starting sizing is the
+block's first sizing, checked on the schematic before the sizing code
+existed, and its gain falls under 12 dB at 125 C with the low resistor once
+the loads' coefficient is applied (Design review, R7). The refined sizes
+replace it. They differ from the table-based choice
 only in the load length and the LO levels, which the refinement sets by
 simulation (see Refining by simulation below). The refinement writes them to
 ``data/sizing/mixer.toml``, and ``cesprim schematic`` types the mixer's
@@ -476,19 +479,20 @@ met in simulation. A candidate is judged at these points, all at 3.0 V:
    * - Points
      - Target
    * - The five process corners at 125 C, low resistor
-     - Gain at least 13 dB, the architecture's budget after which extraction
-       still leaves margin over the specification's 12 dB (the architecture,
-       Budgets)
+     - Gain at least 13 dB, the gain budget, which leaves extraction a
+       margin over the specification's 12 dB (Gilbert-cell mixer, Budgets)
    * - The five process corners at -40 C, high resistor
      - THD at most 1.5 %, the conducting switch's VDS at the IF trough at
        least its saturation voltage, and the RF pair's VDS at least its
-       saturation voltage plus 0.1 V (the architecture, Headroom at 3.0 V)
+       saturation voltage plus 0.1 V, the headroom rule (Gilbert-cell mixer,
+       Budgets)
    * - Every point run
      - Active current with the reference at most 50 uA, the larger of the
-       operating point's and the transient's mean supply current
+       operating point's and the transient's mean supply current (Gilbert-cell
+       mixer, Budgets)
    * - tt, 27 C, 3.3 V, typical resistor
      - Load w·l at least 34 um² scaled by the square of the simulated drop over
-       0.88 V (the architecture, Budgets)
+       0.88 V, the offset budget (Gilbert-cell mixer, Budgets)
 
 The switch headroom is read from the transient, not from the tables. ngspice
 writes the IF nodes, the switch sources, the LO and each switch's vdsat, gm
@@ -739,7 +743,7 @@ simulation:
 The gain margin is small. At the table-based LO levels, 36.5 um fell
 0.02 dB short, so the 0.5 um grid puts the load one step over the edge, and
 the balancing move added 0.06 dB. The margin left is what extraction and
-layout may take before the architecture's 13 dB budget is used up. The
+layout may take before the 13 dB gain budget is used up. The
 length cannot grow far either, because the area floor rises with the square
 of the drop. At the simulated drop per length the floor allows about 39.5 um.
 

@@ -36,9 +36,11 @@ On a fresh machine these two commands are the whole set-up:
 | `netlist` | `cesprim netlist --check`, which netlists the mixer into `build/xschem/` with xschem and fails when xschem writes no netlist, reports a missing symbol, or a committed deck under `benches/` differs from a fresh netlist |
 | `pytest` | The package's tests |
 | `ring-net` | `cesprim check ring-net` on every ring-alone cell, which stands in for the LVS that `signoff` cannot run on a cell without a device |
-| `implants` | `cesprim check implants` on every grid cell that holds diffusion or a tap, which holds the implant enclosures that `signoff`'s DRC decks leave unchecked (HVNTM over thick-oxide n+ diffusion, psdm and nsdm over taps and diffusion) |
+| `implants` | `cesprim check implants` on every grid cell that holds diffusion or a tap, which holds the front-end enclosures that `signoff`'s DRC decks leave unchecked (nsdm and psdm over diffusion and taps, HVNTM over thick-oxide n+ diffusion and clear of p+ taps, hvi over thick-oxide diffusion and taps, npc over poly contacts, and urpm, psdm and npc over each `res_xhigh_po` body with its heads) |
 | `centroid` | `cesprim check centroid` on every pair and resistor array, which finds each side's gate fingers, or each resistor's bodies, from its labels and fails a common-centroid cell whose centroids lie more than one grid step apart |
 | `rings` | `cesprim check rings` on every MOS cell, which fails a device whose innermost guard ring of its well's kind is missing, open, of the wrong kind or more than 1.5 um from its diffusion |
+| `dummies` | `cesprim check dummies` on every pair, mirror and resistor array, which fails a row that does not begin and end in a dummy, a dummy whose gate length and width, diffusion or resistor body differ from the active units', a dummy gate whose gap to its active neighbour differs between the ends and rows or is over 1.68 um (a dummy on its own island with one tap column beside it), or a resistor dummy off the active units' pitch |
+| `pins` | `cesprim check pins` on every grid cell, which fails a pin shape on li, met1, met2, met3 or met4 that hangs past the drawn metal of its own layer (`signoff` reads pin shapes as metal), or a cell with no pin shape |
 | `signoff-primitives` | `signoff run signoff/primitives.toml` |
 | `signoff-mixer` | `signoff run signoff/gilbert_mixer.toml` |
 | `mixer-prediction` | `cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv`, which fails when the sizing's predicted gain and `signoff`'s simulated gain differ by more than a factor of 2 at any of the 30 points, or a point is missing |
@@ -85,7 +87,11 @@ A cell name encodes its parameters, with `p` for a decimal point:
 
 Each build writes `NAME.gds`, `NAME.spice` and `NAME.pins.json`. A size that
 breaks a rule or the device model's range is refused with a message that
-names the rule or the parameter, and nothing is written.
+names the rule or the parameter, and nothing is written. A tall row gets tap
+columns, and the two rows of a tall common-centroid pair a tap strip between
+them, so that every diffusion lies within Magic's 15 um latch-up distance
+(LU.2 and LU.3) of a tap contact. A cell that still breaks it is refused
+naming the rule.
 
 The size grid is listed once in `grids/primitives.toml`. After you change it,
 run `.venv/bin/cesprim config` to rewrite `signoff/primitives.cells.toml`, the
@@ -100,8 +106,17 @@ cells into a folder of their own:
     .venv/bin/cesprim build pair_cc2_n_w3_l0p6_f6 --out build/mine
     .venv/bin/cesprim build nfet5_w3_l0p6_f3 --out build/mine
 
-Then write a configuration, for example `signoff/mine.toml`, that lists them
-with the three corners of the primitives:
+A bench deck instantiates its cell by name, so a bench is pointed at your
+cell by a copy of the deck with the name changed. This copy of the RF pair's
+transconductance bench measures your pair at 20 uA a side:
+
+    sed 's/pair_cc2_n_w5_l1_f4/pair_cc2_n_w3_l0p6_f6/' benches/pair_gm.sp > build/mine/pair_gm.sp
+
+Then write a configuration, for example `signoff/mine.toml`, that lists the
+cells with the three corners of the primitives, the bench and at least one
+row of the specification. A configuration without a `[[spec]]` row ends in
+`SIGNOFF FAIL`. The row's `cell` names the cell that the bench must hold, and
+its limit is yours to set:
 
     kind = "analog"
     kit = "sky130"
@@ -130,6 +145,18 @@ with the three corners of the primitives:
     vdd = 3.6
     temp = 125
 
+    [[bench]]
+    name = "pair_gm"
+    deck = "build/mine/pair_gm.sp"
+
+    [[spec]]
+    name = "pair_gm"
+    figure = "pair_gm.gm_us"
+    min = 150
+    unit = "uS"
+    about = "Transconductance of one side of the pair at 20 uA, source at 0.3 V"
+    cell = "pair_cc2_n_w3_l0p6_f6"
+
 Run the layout checks from the project's root, and the implant check beside
 them:
 
@@ -137,11 +164,21 @@ them:
     .venv/bin/cesprim check implants build/mine/*.gds
     .venv/bin/cesprim check centroid build/mine/pair_*.gds
     .venv/bin/cesprim check rings build/mine/*.gds
+    .venv/bin/cesprim check dummies build/mine/pair_*.gds
+    .venv/bin/cesprim check pins build/mine/*.gds
 
 With `--only`, `signoff` ends in `SIGNOFF PARTIAL`, which is not a sign-off.
 Each cell must read `pass` under `drc` and `lvs`, and each GDS
-`implants: PASS` and `rings: PASS` and, for a pair, `centroid: PASS`. For a sign-off of the cell, add your own benches and rows to
-the configuration and run it without `--only`.
+`implants: PASS`, `rings: PASS` and `pins: PASS` and, for a pair,
+`centroid: PASS` and `dummies: PASS`. Then run the whole configuration:
+
+    signoff run signoff/mine.toml
+
+It ends in `SIGNOFF PASS` when the layout checks, the extraction and every
+row pass at every corner. A cell that no bench measures, here the
+transistor, is noted and not failed. The run also holds the project's locked
+specification files to the shared lock, so it ends in `SIGNOFF FAIL` with
+`failed: lock` while `signoff lock` fails, even when your own rows pass.
 
 ## Sizing
 
@@ -150,7 +187,10 @@ devices over the process corners and temperatures with ngspice and writes
 the tables under `data/gmid/`, which are committed; `cesprim.sizing.gmid`
 looks values up in them. `.venv/bin/cesprim size mixer` picks the mixer's
 sizes from the tables and prints its predicted gain, THD, current and
-headroom over the corners, with the loads' temperature coefficient applied;
+headroom over the corners, with the loads' temperature coefficient applied.
+It prints the committed sizing of `data/sizing/mixer.toml` beside that
+table-based choice, because the refinement below moved the committed one
+away from it, and the predicted figures are the table-based choice's;
 `--simulate` also runs the schematic transient of the sizing and compares
 the two, and `--refine` adjusts the sizing, within a limit of 60 runs, towards the
 transient meeting the targets at the hot and cold corners. `--against VALUES` holds the gain predicted for
@@ -188,9 +228,10 @@ them.
 | `tools/hand_offset` | The Pelgrom figure of the RF pair's offset from the kit's mismatch parameters |
 | `tools/hand_resistor`, `tools/hand_decap` | The mixer's load resistance and mismatch, and the 1 pF decap's capacitance, from the kit's model files |
 | `tools/hand_mirror` | The sigma of the tail mirror's ratio from the kit's mismatch parameters (shares `tools/mismatch_inputs.sh` with `tools/hand_offset`) |
+| `tools/hand_noise CORNER TEMP VDD` | The input-referred noise at 1 MHz by hand, with the RF pair's flicker term from the kit's card, against the noise testbench's figure and each device's share, within a factor of 1.3 |
 | `make bench` | cesprim against Magic's own device generator, 20 thick-oxide NMOS devices each |
 | `tools/offset_styles --samples 200` | The offset sigma of the three pair styles at the RF pair's size |
-| `tools/size_probe --seed N --count M` | M random transistors and pairs through `signoff`'s DRC and LVS |
+| `tools/size_probe --seed N --count M` | M random transistors, pairs and mirrors, NMOS and PMOS, at sizes on the 5 nm grid up to the builder's bounds, through `signoff`'s DRC and LVS and the own layout checks |
 | `cesprim review cdec` | The mixer's start-up at tt with CDEC at 0.25 pF, 1 pF and 2 pF, which must grow with CDEC as the gate line settles (design review R5) |
 | `cesprim review mser` | The mixer's start-up with MSER at 2 um and at a quarter of that, at sf, -40 C, 3.0 V and tt, 27 C, 3.3 V (R2) |
 | `cesprim review short-long` | Each mixer testbench's short form against its long form at tt, within 0.2 dB, 0.2 % THD, 1 mV and 20 ns (R6) |
