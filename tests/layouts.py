@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cesprim import tech
+from cesprim import grid, tech
 
 
 def um(value):
@@ -39,3 +39,10 @@ def renamed(name):
         print(f"  renaming the top cell to {name}")
         top.name = name
     return change
+
+
+def built(name, folder):
+    """GDS of a grid-named cell drawn fresh into folder"""
+    gds = grid.build(name).write(folder)
+    print(f"built {name} at {gds}")
+    return gds

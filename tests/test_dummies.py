@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from layouts import edit, renamed, replace, shapes_of, um
+from layouts import built, edit, renamed, replace, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import dummies
@@ -23,12 +23,6 @@ MIRROR = "mirror_p_w4_l2_r4"
 LONG_MIRROR = "mirror_n_w4_l2_r10"
 ARRAY = "res_w1p41_l14p86_s2_n2"
 ONE_UNIT = "res_w5p73_l2_s1_n1"
-
-
-def built(name, folder):
-    gds = grid.build(name).write(folder)
-    print(f"built {name} at {gds}")
-    return gds
 
 
 def run(gds):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from layouts import edit, replace, shapes_of, um
+from layouts import built, edit, replace, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import pins
@@ -14,12 +14,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 NAMES = grid.names(ROOT / "grids" / "primitives.toml")
 
 STEP = tech.GRID
-
-
-def built(name, folder):
-    gds = grid.build(name).write(folder)
-    print(f"built {name} at {gds}")
-    return gds
 
 
 def run(gds):

@@ -83,9 +83,8 @@ def draw_mirror(name, data, row, w, l, breaks, taps=()):
 
     # place the units at the device's pitch, each island and dummy a wider gap away
     runs = islands(row)
-    gates, right_dummy = place(row, l, taps)
-    left_dummy = 0.0
-    _, columns = mos.place(l, breaks, taps)
+    placed, columns = mos.place(l, breaks, taps)
+    left_dummy, gates, right_dummy = placed[0], dict(enumerate(placed[1:-1])), placed[-1]
 
     # draw each island with its contacts, the outputs right of the reference as a mirror image
     out_track, s_track = mos.tracks(w / 2, 2)[::-1]
