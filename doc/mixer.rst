@@ -436,7 +436,11 @@ resistor corner together take 3.2 dB.
 The check's tests include the resistor-corner case of the design review
 (Design review, Case 1 of the second reading): with both loads drawn at 30 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
 resistor, which would pass, and 11.46 dB with the low one, which the check
-fails.
+fails. Run through the check's own 20 points, the same loads fail at all ten
+125 °C points, least 11.29 dB at fs, 3.0 V, and pass at every -40 °C point
+(``pytest tests/test_tempco_check.py``, 25 December 2026, 20 runs in 167 s
+with two at once). A test also reads the point list itself and fails unless
+every 125 °C point takes the low resistor and every -40 °C point the high one.
 
 The check stands in for ``signoff`` on this point and stays in
 ``signoff/pending`` as a ``tool:`` row until it also runs on the extracted

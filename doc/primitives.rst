@@ -836,6 +836,71 @@ commit 1fcf5c5 that apply to it (``implants``, ``rings`` and ``centroid``).
      - the metal 2 under the right half of the ``d2`` pin cut away
      - ``pins``
 
+Changes to the checks
+---------------------
+
+The tests also hold each own check against small changes to its code. Each
+change below was made alone in a copy of the tree, and the tests of that
+check were run on it (25 December 2026). Every one passed the tests of commit
+c8e44e9 and fails at least one test now. Each new case is written against
+fixed numbers or a hand-drawn layout, not against the check's own constants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Change
+     - Test that fails
+   * - ``implants``
+     - enclosure measured by projection instead of Euclidean distance
+     - ``nsdm`` notched 0.05 um off a diffusion corner each way, 0.071 um
+       from it against 0.125 um
+   * - ``rings``
+     - the 1.5 um limit moved to 1.505 um, or to 1.495 um
+     - rings drawn 1.5 um and 1.505 um out, given as numbers
+   * - ``rings``
+     - the tap's implant no longer read
+     - an NMOS in a ring under ``nsdm`` with no n-well, and a PMOS in an
+       n-well ring under ``psdm``
+   * - ``centroid``
+     - the y distance not judged
+     - a ``cc2`` pair with the rows AAAB over BBBA, and the mirror image,
+       1.825 um apart in y and 0 in x
+   * - ``centroid``
+     - body area of a resistor array not compared
+     - both bodies of one resistor shortened by 0.1 um at each end, 2.484 um²
+       against 2.76 um², each resistor in turn
+   * - ``ring-net``
+     - ``mcon`` between li and metal 1 not judged
+     - a metal 1 ring 0.5 um outside the li ring, its label on it
+   * - ``ring-net``
+     - piece count not judged
+     - a 1 um metal 1 square in the ring's opening
+   * - ``ring-net``
+     - cuts off the ring not judged
+     - one ``licon``, or one ``mcon``, in the ring's opening
+   * - ``tempco``
+     - the report's least gain taken as the greatest
+     - the printed report of two points of unequal gain and THD, in both
+       orders
+   * - ``tempco``
+     - the resistor corners of the points swapped
+     - the point list read against 125 °C with the low corner and -40 °C
+       with the high one, and the 30 um loads run through the default points
+   * - ``tempco``
+     - the tail's highest level reported as its lowest
+     - a tail at 0.45 V then 0.40 V, and the other way round
+   * - ``settle.py``
+     - the step limit loosened by 5 %, or the row minimum lowered by 10 %
+     - steps of 0.500 ns and 0.510 ns against 0.5051 ns, and records of
+       1000 and 999 rows
+   * - the sizing's prediction against its transient
+     - a failed transient read as a gain when it also carries one
+     - a result with both an error and a gain
+
+The fault patches are applied with ``patch --dry-run`` in the tests, which
+now also fail a patch that fits only at an offset or with fuzz.
+
 RF pair transconductance
 ------------------------
 

@@ -8,6 +8,7 @@ from layouts import edit, renamed, replace, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import centroid
+from cesprim.primitives import pair as pairs
 from cesprim.primitives.pair import pair, pattern
 from cesprim.primitives.ring import ring
 
@@ -237,6 +238,19 @@ def test_grid_step_shift(tmp_path, parameters, step, passes):
     else:
         assert result.problems == failing(result, "x distance")
         assert len(result.problems) == 1
+
+
+@pytest.mark.parametrize("rows", [["AAAB", "BBBA"], ["BBBA", "AAAB"]], ids=["A above", "B above"])
+def test_rows_centred_in_x_only_fail(tmp_path, monkeypatch, rows):
+    # three of a side's four fingers in one row put its centroid half a row pitch off the other's
+    monkeypatch.setattr(pairs, "pattern", lambda style, fingers: rows)
+    print(f"drawing {TWO_ROWS} with the rows {rows}")
+    result = measured(built(TWO_ROWS, tmp_path))
+    print("  expecting x 0 and y 1.825 um, half of the 3.65 um row pitch")
+    assert result.distance[0] == 0
+    assert result.distance[1] == pytest.approx(1.825, abs=1e-9)
+    assert result.problems == ["y distance of the centroids 1.825 um is over the 0.005 um limit of "
+                               "common-centroid style cc2"]
 
 
 @pytest.mark.parametrize("finger, more", [(3, "g2"), (2, "g1")], ids=["B one more", "A one more"])

@@ -94,6 +94,33 @@ def test_unequal_units_fail(tmp_path, number, short):
     assert any(problem.startswith("units:") for problem in result.problems)
 
 
+def bodies_shortened(numbers, trim):
+    """Markers of the bodies counted from the left cut back by trim um at each end, so each centroid stays"""
+    def change(layout, top):
+        bodies = shapes_of(layout, top, "poly_res")
+        boxes = sorted(polygon.bbox() for polygon in bodies.each())
+        cut = int(round(trim / tech.DBU))
+        for number in numbers:
+            box = boxes[number]
+            print(f"  shortening the body at x {box.left * tech.DBU:.3f} um by {trim} um at each end")
+            bodies = bodies - db.Region(box) + db.Region(db.Box(box.left, box.bottom + cut, box.right, box.top - cut))
+        replace(layout, top, "poly_res", bodies)
+    return change
+
+
+@pytest.mark.parametrize("numbers, short", [((1, 4), "r1"), ((2, 3), "r2")], ids=["r1 short", "r2 short"])
+def test_unequal_body_area_fails(tmp_path, numbers, short):
+    # bodies from the left: dummy, r1, r2, r2, r1, dummy, each 0.69 um by 2 um
+    gds = built({**TWO, "connection": "parallel"}, tmp_path)
+    result = measured(edit(gds, tmp_path, bodies_shortened(numbers, 0.1)))
+    areas = {name: float(side.area) for name, side in result.sides.items()}
+    print(f"body areas: {areas}, expecting 2.484 um2 for {short} and 2.76 um2 for the other")
+    assert areas[short] == pytest.approx(2.484)
+    assert sorted(areas.values()) == pytest.approx([2.484, 2.76])
+    assert result.distance == (0, 0)
+    assert len(result.problems) == 1 and result.problems[0].startswith("body area:")
+
+
 def test_missing_end_label_fails(tmp_path):
     gds = built(TWO, tmp_path)
 

@@ -28,3 +28,4 @@ def test_fault_applies_to_the_tree(patch):
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout.strip())
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, "the patch no longer fits the tree exactly"

@@ -134,6 +134,18 @@ def n_tap(nsdm=0.125):
     return [("nwell", around(tap, 0.5)), ("tap", tap), ("nsdm", around(tap, nsdm))]
 
 
+def notched_nsdm(step):
+    """Thick-oxide n+ diffusion under nsdm whose corner is notched to step um off the diffusion's upper right corner
+
+    The notch's edges face no edge of the diffusion, so only the Euclidean
+    distance between the two corners, step times the square root of 2, is
+    under the rule.
+    """
+    right, top = DIFF[2] + step, DIFF[3] + step
+    return [("diff", DIFF), ("nsdm", (-0.125, -0.125, 2.125, top)), ("nsdm", (-0.125, top, right, 1.125)),
+            ("hvi", around(DIFF, 0.5)), ("hvntm", around(DIFF, 0.185))]
+
+
 def tap_beside(gap):
     """Thick-oxide n+ diffusion and a p+ tap gap um right of its hvntm, both in hvi"""
     left = tech.snap(DIFF[2] + tech.rule("hvntm.3") + gap)
@@ -285,6 +297,9 @@ LIMITS = [
     pytest.param(tap_beside(-0.1), "hvntm.6a", id="hvntm over p tap"),
     pytest.param(tap_at_corner(0.125), "hvntm.6a", id="hvntm corner 0.177 from p tap"),
     pytest.param(tap_at_corner(0.135), None, id="hvntm corner 0.191 from p tap"),
+    pytest.param(notched_nsdm(0.05), "nsd.5a", id="nsdm notched 0.071 off the diffusion corner"),
+    pytest.param(notched_nsdm(0.085), "nsd.5a", id="nsdm notched 0.120 off the diffusion corner"),
+    pytest.param(notched_nsdm(0.09), None, id="nsdm notched 0.127 off the diffusion corner"),
     pytest.param(n_diffusion(hvntm=0.0), "hvntm.3", id="hvntm on the diffusion edge"),
     pytest.param(two_diffusions(), "hvntm.3", id="hvntm on one of two diffusions"),
     pytest.param([("diff", DIFF), ("nsdm", (1.0, -0.125, 2.125, 1.125))], "nsd.5a",

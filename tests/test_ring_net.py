@@ -2,7 +2,7 @@
 
 import klayout.db as db
 import pytest
-from layouts import edit, um
+from layouts import edit, replace, shapes_of, um
 
 from cesprim import cli, tech
 from cesprim.checks import ring_net
@@ -51,6 +51,30 @@ def add_label(layout, top):
     top.shapes(index).insert(db.Text("vdd", db.Trans(um(5), um(-0.2))))
 
 
+def met1_outside_li(layout, top):
+    # a metal 1 ring 0.5 um outside the li ring, its labels moved onto it
+    print("  redrawing metal 1 as a ring 0.5 um outside the li ring")
+    outer = db.Region(shapes_of(layout, top, "li").bbox())
+    replace(layout, top, "met1", outer.sized(um(1.0)) - outer.sized(um(0.5)))
+    for index in label_layers(layout):
+        for shape in [shape for shape in top.shapes(index).each() if shape.is_text()]:
+            text = shape.text_string
+            top.shapes(index).erase(shape)
+            top.shapes(index).insert(db.Text(text, db.Trans(outer.bbox().left - um(0.75), outer.bbox().center().y)))
+
+
+def met1_square_added(layout, top):
+    print("  adding a 1 um metal 1 square in the ring's opening")
+    top.shapes(layout.find_layer(*tech.LAYERS["met1"])).insert(db.Box(um(4.5), um(4.5), um(5.5), um(5.5)))
+
+
+def cut_added(name):
+    def change(layout, top):
+        print(f"  adding one {name} in the ring's opening")
+        top.shapes(layout.find_layer(*tech.LAYERS[name])).insert(db.Box(um(5), um(5), um(5.17), um(5.17)))
+    return change
+
+
 def test_clean_ring_passes(clean):
     problems = ring_net.check(str(clean))
     print(f"problems: {problems}")
@@ -65,6 +89,22 @@ BROKEN = [
     pytest.param(move_labels, "label b: not on the metal 1 ring", id="label off metal"),
     pytest.param(add_label, "label vdd:", id="other net label"),
 ]
+
+# changes that leave each layer's ring whole, with the one problem each must give
+APART = [
+    pytest.param(met1_outside_li, "mcon: nothing joins li to met1", id="met1 clear of li"),
+    pytest.param(met1_square_added, "met1: 2 separate pieces, one closed ring is needed", id="stray met1 square"),
+    pytest.param(cut_added("licon"), "licon: cuts outside the ring", id="licon outside the ring"),
+    pytest.param(cut_added("mcon"), "mcon: cuts outside the ring", id="mcon outside the ring"),
+]
+
+
+@pytest.mark.parametrize("change, expected", APART)
+def test_rings_apart_fail(clean, tmp_path, change, expected):
+    broken = edit(clean, tmp_path, change)
+    problems = ring_net.check(str(broken))
+    print(f"problems: {problems}")
+    assert problems == [expected]
 
 
 @pytest.mark.parametrize("change, expected", BROKEN)

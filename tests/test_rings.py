@@ -220,23 +220,44 @@ def test_broken_ring_fails(tmp_path, parameters, change, left, expected):
     assert said(measurement, expected), f"no problem says {expected}"
 
 
+# the limit is 1.5 um, and a grid step is 5 nm
 LIMITS = [
-    pytest.param(rings.LIMIT - tech.GRID, True, id="one step inside the limit"),
-    pytest.param(rings.LIMIT, True, id="at the limit"),
-    pytest.param(rings.LIMIT + tech.GRID, False, id="one step past the limit"),
+    pytest.param(1.495, True, id="one step inside the limit"),
+    pytest.param(1.5, True, id="at the limit"),
+    pytest.param(1.505, False, id="one step past the limit"),
 ]
 
 
 @pytest.mark.parametrize("gap, passes", LIMITS)
 def test_limit(tmp_path, gap, passes):
-    gap = tech.snap(gap)
-    print(f"drawing a small NMOS in a p+ ring {gap} um from its diffusion, limit {rings.LIMIT} um")
+    print(f"drawing a small NMOS in a p+ ring {gap} um from its diffusion, limit 1.5 um")
     measurement = run(write(tmp_path / "limit.gds", nmos_in_ring(gap)))
     assert measurement.worst.distance == pytest.approx(gap)
     if passes:
         assert measurement.problems == []
     else:
-        assert said(measurement, f"nearest ring {gap} um away, over the limit of {rings.LIMIT} um")
+        assert said(measurement, f"nearest ring {gap} um away, over the limit of 1.5 um")
+
+
+def test_n_plus_ring_in_the_substrate_fails(tmp_path):
+    print("drawing a small NMOS in a ring 0.5 um out whose tap lies under nsdm, with no nwell")
+    layers = nmos_in_ring(0.5)
+    layers["nsdm"] += layers.pop("psdm")
+    measurement = run(write(tmp_path / "n_plus.gds", layers))
+    assert closed_rings(tmp_path / "n_plus.gds") == {"NMOS": 0, "PMOS": 0}
+    assert said(measurement, "no enclosing p+ substrate ring")
+
+
+def test_p_plus_ring_in_the_well_fails(tmp_path):
+    print("drawing a small PMOS in an nwell ring 0.5 um out whose tap lies under psdm")
+    layers = nmos_in_ring(0.5)
+    layers["psdm"] += layers.pop("nsdm")
+    del layers["hvntm"]
+    layers["nwell"] = layers["tap"].sized(um(1.0))
+    measurement = run(write(tmp_path / "p_plus.gds", layers))
+    assert closed_rings(tmp_path / "p_plus.gds") == {"NMOS": 0, "PMOS": 0}
+    assert [device.kind for device in measurement.devices] == ["PMOS"]
+    assert said(measurement, "no enclosing n+ n-well ring")
 
 
 @pytest.mark.parametrize("gaps", [(1.0, 0.5), (0.5, 1.0)], ids=["farther first", "farther second"])

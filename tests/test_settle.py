@@ -233,9 +233,9 @@ def uniform(count, step=0.1e-9):
     return [k * step for k in range(count)]
 
 
-@pytest.mark.parametrize("count, passes", [(settle.MINIMUM_ROWS, True), (settle.MINIMUM_ROWS - 1, False)])
+@pytest.mark.parametrize("count, passes", [(1000, True), (999, False)])
 def test_row_count_limit(tmp_path, count, passes):
-    print(f"{count} rows, at least {settle.MINIMUM_ROWS} needed")
+    print(f"{count} rows, at least 1000 needed")
     path = write(tmp_path, record(rising(50e-9), times=uniform(count)))
     if passes:
         assert len(settle.read(path)[0]) == count
@@ -245,12 +245,12 @@ def test_row_count_limit(tmp_path, count, passes):
 
 
 @pytest.mark.parametrize("where", [10, 1500], ids=["early", "late"])
-@pytest.mark.parametrize("scale, passes", [(0.99, True), (1.01, False)])
-def test_step_limit(tmp_path, where, scale, passes):
+@pytest.mark.parametrize("wide, passes", [(0.500e-9, True), (0.510e-9, False)], ids=["0.500 ns", "0.510 ns"])
+def test_step_limit(tmp_path, where, wide, passes):
+    # a twentieth of the 99 MHz LO period is 0.5051 ns
     times = uniform(2000)
-    wide = settle.STEP_LIMIT * scale
     times = times[:where] + [moment + wide for moment in times[where - 1:-1]]
-    print(f"one step of {wide * 1e9:.4f} ns at row {where}, the limit is {settle.STEP_LIMIT * 1e9:.4f} ns")
+    print(f"one step of {wide * 1e9:.4f} ns at row {where}, the limit is 0.5051 ns")
     path = write(tmp_path, record(rising(50e-9), times=times))
     if passes:
         assert len(settle.read(path)[0]) == 2000

@@ -39,7 +39,8 @@ def test_ratio_is_linear_not_db():
     {"process": "tt", "gain_db": "garbled"},
     {"process": "tt", "gain_db": None},
     {"process": "tt", "error": "ngspice exited 1"},
-], ids=["no_gain_line", "nan", "nan_text", "garbled", "none", "failed_run"])
+    {"process": "tt", "gain_db": 13.2, "error": "ngspice exited 1"},
+], ids=["no_gain_line", "nan", "nan_text", "garbled", "none", "failed_run", "failed_run_with_gain"])
 def test_missing_simulation_fails(result):
     print(f"simulation result {result}")
     with pytest.raises(compare.ComparisonFailed):

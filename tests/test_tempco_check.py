@@ -16,8 +16,11 @@ HOT_TYPICAL = ("tt", mixer.HOT, mixer.LOW_SUPPLY, "typical")
 COLD_HIGH = ("ss", mixer.COLD, mixer.LOW_SUPPLY, "high")
 
 
-def wrdata_rows(names, stop=1.3e-6, cut=None):
-    """A wrdata file of steady figures on a 1 ns grid from 0.3 us, every vector its own pair of columns"""
+def wrdata_rows(names, stop=1.3e-6, cut=None, tail=None):
+    """A wrdata file of steady figures on a 1 ns grid from 0.3 us, every vector its own pair of columns
+
+    tail gives the tail node's level before and after the middle of the run.
+    """
     values = dict.fromkeys(names, 1.0)
     for name in names:
         if name.startswith("@m."):
@@ -29,12 +32,15 @@ def wrdata_rows(names, stop=1.3e-6, cut=None):
     steps = round((stop - 0.3e-6) / 1e-9)
     for step in range(steps + 1):
         moment = 0.3e-6 + step * 1e-9
+        if tail:
+            values["v(xdut.tail)"] = tail[0] if 2 * step < steps else tail[1]
         rows.append(" ".join(f"{moment:e} {values[name]:e}" for name in names))
     text = "\n".join(rows) + "\n"
     return text[:cut] if cut else text
 
 
-def fake_ngspice(gain="1.3e+01", thd="6.2e-01", status=0, nodes=True, stop=1.3e-6, cut=None, calls=None):
+def fake_ngspice(gain="1.3e+01", thd="6.2e-01", status=0, nodes=True, stop=1.3e-6, cut=None, calls=None,
+                 tail=None):
     """A stand-in for ngspice that prints the figures given and writes the vectors that deck.sp asks for"""
     def run(folder):
         if calls is not None:
@@ -42,7 +48,7 @@ def fake_ngspice(gain="1.3e+01", thd="6.2e-01", status=0, nodes=True, stop=1.3e-
         deck = (Path(folder) / "deck.sp").read_text()
         names = next(line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata nodes.txt"))
         if nodes:
-            (Path(folder) / "nodes.txt").write_text(wrdata_rows(names, stop, cut))
+            (Path(folder) / "nodes.txt").write_text(wrdata_rows(names, stop, cut, tail))
         printed = "".join(f"{name} = {value}\n" for name, value in (("gain_db", gain), ("thd_pct", thd))
                           if value is not None)
         return status, "Note: Simulation executed from .control section\n" + printed
@@ -66,6 +72,26 @@ def test_sizing_short_only_at_the_low_resistor_corner_fails(tmp_path):
     assert low["gain_db"] < bounds["gain_db"] < typical["gain_db"]
     assert check.problems([typical], bounds) == []
     assert [problem.split(":")[0] for problem in check.problems(results, bounds)] == [check.describe(HOT_LOW)]
+
+
+def test_short_loads_fail_at_the_default_points(tmp_path):
+    # the 30 um loads fall short only where the resistor is low and hot
+    held, results = check.check(SHORT, root=tmp_path)
+    bounds = check.limits()
+    failing = [result["point"] for result in results if check.problems([result], bounds)]
+    print(f"{len(results)} default points, failing at {failing}")
+    assert not held and failing
+    assert all(temp == 125 and resistor == "low" for _, temp, _, resistor in failing)
+
+
+def test_points_pair_each_temperature_with_its_resistor_corner():
+    print(f"points: {check.POINTS}")
+    assert len(check.POINTS) == 20
+    assert {point[1] for point in check.POINTS} == {125, -40}
+    for process, temp, vdd, resistor in check.POINTS:
+        assert resistor == {125: "low", -40: "high"}[temp], f"{process}, {temp} C, {vdd} V runs the {resistor} resistor"
+    assert sorted((point[0], point[1], point[2]) for point in check.POINTS) == sorted(
+        (process, temp, vdd) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (125, -40) for vdd in (3.0, 3.6))
 
 
 # inputs that cannot be judged
@@ -170,6 +196,15 @@ def test_clean_stand_in_run_passes(tmp_path, monkeypatch):
     assert results[0]["pair_margin"] == pytest.approx(0.8 - 0.45 - 0.1 - mixer.PAIR_MARGIN)
 
 
+@pytest.mark.parametrize("tail", [(0.45, 0.40), (0.40, 0.45)], ids=["low_last", "low_first"])
+def test_tail_lowest_level_is_read(tmp_path, monkeypatch, tail):
+    monkeypatch.setattr(check, "ngspice", fake_ngspice(tail=tail))
+    held, results = check.check(SHORT, points=[HOT_LOW], root=tmp_path)
+    print(f"tail at {tail[0]} V, then {tail[1]} V: read {results[0]['tail_low_v']} V")
+    assert held
+    assert results[0]["tail_low_v"] == pytest.approx(0.40)
+
+
 def test_one_failed_point_fails_the_check(tmp_path, monkeypatch):
     good, bad = fake_ngspice(), fake_ngspice(status=1)
     monkeypatch.setattr(check, "ngspice", lambda folder: (bad if "ss_" in Path(folder).name else good)(folder))
@@ -228,6 +263,23 @@ def test_worst_point_picked_in_either_order(order):
     assert least["point"] == HOT_LOW and most["point"] == HOT_LOW
     results[0]["thd_pct"], results[1]["thd_pct"] = results[1]["thd_pct"], results[0]["thd_pct"]
     assert check.worst(results, "thd_pct", max)["point"] == COLD_HIGH
+
+
+def full_result(point, gain, thd):
+    return {"point": point, "gain_db": gain, "thd_pct": thd, "switch_vds": 1.2, "switch_vdsat": 0.1, "pair_vds": 0.6,
+            "pair_vdsat": 0.1, "pair_margin": 0.3, "tail_low_v": 0.45, "lengths": [37.0, 37.0]}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["worst_first", "worst_last"])
+def test_report_names_the_least_gain_and_greatest_thd(order):
+    results = [full_result(("tt", 125, 3.0, "low"), 12.5, 0.6), full_result(("ss", -40, 3.6, "high"), 13.4, 1.2)]
+    results = [results[index] for index in order]
+    printed = []
+    found = check.report(results, {"gain_db": 12.0, "thd_pct": 3.0}, out=printed.append)
+    print("\n".join(printed))
+    assert found == []
+    assert "least gain 12.50 dB at tt, 125 C, 3.0 V, low resistor, limit 12 dB" in printed
+    assert "greatest THD 1.200 % at ss, -40 C, 3.6 V, high resistor, limit 3 %" in printed
 
 
 # length scaling
