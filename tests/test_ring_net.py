@@ -63,15 +63,11 @@ def met1_outside_li(layout, top):
             top.shapes(index).insert(db.Text(text, db.Trans(outer.bbox().left - um(0.75), outer.bbox().center().y)))
 
 
-def met1_square_added(layout, top):
-    print("  adding a 1 um metal 1 square in the ring's opening")
-    top.shapes(layout.find_layer(*tech.LAYERS["met1"])).insert(db.Box(um(4.5), um(4.5), um(5.5), um(5.5)))
-
-
-def cut_added(name):
+def added(name, size):
+    """A square of size um on one layer in the ring's opening"""
     def change(layout, top):
-        print(f"  adding one {name} in the ring's opening")
-        top.shapes(layout.find_layer(*tech.LAYERS[name])).insert(db.Box(um(5), um(5), um(5.17), um(5.17)))
+        print(f"  adding a {size} um {name} square in the ring's opening")
+        top.shapes(layout.find_layer(*tech.LAYERS[name])).insert(db.Box(um(5), um(5), um(5 + size), um(5 + size)))
     return change
 
 
@@ -93,9 +89,9 @@ BROKEN = [
 # changes that leave each layer's ring whole, with the one problem each must give
 APART = [
     pytest.param(met1_outside_li, "mcon: nothing joins li to met1", id="met1 clear of li"),
-    pytest.param(met1_square_added, "met1: 2 separate pieces, one closed ring is needed", id="stray met1 square"),
-    pytest.param(cut_added("licon"), "licon: cuts outside the ring", id="licon outside the ring"),
-    pytest.param(cut_added("mcon"), "mcon: cuts outside the ring", id="mcon outside the ring"),
+    pytest.param(added("met1", 1.0), "met1: 2 separate pieces, one closed ring is needed", id="stray met1 square"),
+    pytest.param(added("licon", 0.17), "licon: cuts outside the ring", id="licon outside the ring"),
+    pytest.param(added("mcon", 0.17), "mcon: cuts outside the ring", id="mcon outside the ring"),
 ]
 
 

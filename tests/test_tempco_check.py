@@ -266,8 +266,8 @@ def test_worst_point_picked_in_either_order(order):
 
 
 def full_result(point, gain, thd):
-    return {"point": point, "gain_db": gain, "thd_pct": thd, "switch_vds": 1.2, "switch_vdsat": 0.1, "pair_vds": 0.6,
-            "pair_vdsat": 0.1, "pair_margin": 0.3, "tail_low_v": 0.45, "lengths": [37.0, 37.0]}
+    return {**result(gain, thd, point), "switch_vds": 1.2, "switch_vdsat": 0.1, "pair_vds": 0.6, "pair_vdsat": 0.1,
+            "pair_margin": 0.3, "tail_low_v": 0.45, "lengths": [37.0, 37.0]}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["worst_first", "worst_last"])
