@@ -45,6 +45,7 @@ test: $(VENV)/installed
 	@$(STAGE) dummies $(PY) -m cesprim.cli check dummies build/primitives/pair_*.gds build/primitives/mirror_*.gds \
 		build/primitives/res_*.gds
 	@$(STAGE) pins $(PY) -m cesprim.cli check pins build/primitives/*.gds
+	@$(STAGE) cuts $(PY) -m cesprim.cli check cuts build/primitives/*.gds
 	@status=0; \
 	$(STAGE) signoff-primitives signoff run signoff/primitives.toml || status=1; \
 	$(STAGE) signoff-mixer signoff run signoff/gilbert_mixer.toml || status=1; \

@@ -39,9 +39,10 @@ def write_config(args):
 
 
 def check(args):
-    from cesprim.checks import centroid, dummies, implants, pins, ring_net, rings, tempco
+    from cesprim.checks import centroid, cuts, dummies, implants, pins, ring_net, rings, tempco
     checks = {"ring-net": ring_net.main, "implants": implants.main, "centroid": centroid.main,
-              "rings": rings.main, "dummies": dummies.main, "pins": pins.main, "tempco": tempco.main}
+              "rings": rings.main, "dummies": dummies.main, "pins": pins.main, "cuts": cuts.main,
+              "tempco": tempco.main}
     if args.name not in checks:
         print(f"cesprim: unknown check '{args.name}'", file=sys.stderr)
         return 2
@@ -131,7 +132,7 @@ def main(argv=None):
     command.set_defaults(run=write_config)
 
     command = commands.add_parser("check", help="run an own layout or netlist check")
-    command.add_argument("name", help="ring-net, implants, centroid, rings, dummies or pins on GDS files, "
+    command.add_argument("name", help="ring-net, implants, centroid, rings, dummies, pins or cuts on GDS files, "
                                           "or tempco on a netlist")
     command.add_argument("paths", nargs="+", metavar="FILE", help="GDS files, or the mixer's netlist for tempco")
     command.set_defaults(run=check)

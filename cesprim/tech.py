@@ -31,6 +31,7 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
@@ -38,6 +39,7 @@ LAYERS = {
     "met4": (71, 20),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    "via4": (71, 44),
     "capm": (89, 44),
     "prbndry": (235, 4),
 }
@@ -129,6 +131,7 @@ RULES = {
     "m2.4": 0.055,            # m2 enclosure of via
     "m2.5": 0.085,            # m2 enclosure of via, two adjacent edges
     "m2.6": 0.0676,           # m2 area, um2
+    "via2.1a": 0.2,           # via2 size
     "capm.1": 1.0,            # capm width
     "capm.2a": 0.84,          # capm spacing
     "capm.3": 0.14,           # m3 enclosure of capm
@@ -142,6 +145,7 @@ RULES = {
     "m4.1": 0.3,              # m4 width
     "m4.3": 0.065,            # m4 enclosure of via3
     "m4.5b": 0.4,             # m4 spacing to huge m4
+    "via4.1": 0.8,            # via4 size
     "LU.2": 15.0,             # n+ diffusion to the centre of a p+ tap licon, Magic's latch-up rule
     "LU.3": 15.0,             # p+ diffusion to the centre of an n+ tap licon in the n-well
 }

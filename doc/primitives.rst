@@ -690,12 +690,15 @@ layout with no diffusion or tap, and on a resistor marker with no ``urpm``,
 the gap in ``signoff`` stands as a ``tool:`` row in ``signoff/pending``.
 
 Each rule has a test that cuts its layer on a freshly built cell and must
-fail, beside the clean cell. Eleven such cuts, from ``psdm`` cut to
-0.025 um on a pair's ring tap to ``npc`` moved 0.1 um down off a mirror's
-gate-strap contacts and ``urpm`` moved 0.185 um off a resistor array, were
-also written out and run through ``signoff run --only drc`` on 25 December
-2026. The KLayout deck reported nothing and Magic "No errors found" on
-every one, while the check fails each of them.
+fail, beside the clean cell. The cuts of ``hvi`` on a pair and of the gate
+strap's ``npc`` on a mirror measure the enclosure on the fresh cell first and
+leave it 5 nm under the rule, so they keep their bite if a generator draws a
+wider margin. Eleven such cuts, from ``psdm`` cut to 0.025 um on a pair's
+ring tap to ``npc`` moved down to 0.095 um over a mirror's gate-strap
+contacts and ``urpm`` moved 0.185 um off a resistor array, were also written
+out and run through ``signoff run --only drc`` on 25 December 2026. The
+KLayout deck reported nothing and Magic "No errors found" on every one,
+while the check fails each of them.
 
 Centroid check
 --------------
@@ -769,9 +772,14 @@ poly over diffusion, grouped into rows, and a finger is active when its poly
 carries a gate label (``g1`` and ``g2``, or ``in``). Each row must begin and
 end with a dummy whose gate length and width are the active fingers', on an
 island of its own that reaches past the gate on both sides as far as the
-active end slots do. Every dummy must stand the same distance from its
-active neighbour, at both ends and in every row, and no farther than
-1.68 um, a dummy's island gap with one tap column in it. In a resistor array
+active end slots do. The gap from each dummy gate to its active neighbour's
+gate must be the gap that the rules give, closer than one grid step. With
+nothing between the two islands that is 0.83 um, an island end with its
+contact column on each side (licon.11, licon.1 and licon.5a) and
+hvdifftap.15a between the islands, the same gap that separates the active
+islands of a mirror. With a tap column of the ring's kind between them it is
+1.68 um, the two island ends, hvdifftap.15b on each side and the column's
+licon with its licon.7 enclosures. In a resistor array
 a dummy is a body whose heads join only the ring, and it must have the
 active bodies' width and length at the active units' pitch. Poly at a row's
 end over no diffusion is named as such. ``make test`` runs it on every pair,
@@ -780,13 +788,78 @@ mirror and resistor array of the grid.
 Pin check
 ---------
 
-``signoff`` reads a pin shape (datatype 16 on li1 to metal 4) as metal. A
-pin left over metal that was cut under it therefore bridges the cut in DRC,
-LVS and extraction, although the mask has no metal there.
+A pin shape (datatype 16 on li1 to metal 4) marks where a user of the cell
+connects, and an abstract such as a LEF pin is drawn from it. A pin shape
+that reaches past its metal points at metal that is not there.
 ``cesprim check pins GDS`` fails every pin shape that is not inside the
 drawn metal of its own layer, and names its label and the part that hangs
 off. A cell without a pin shape fails too. ``make test`` runs it on every
-grid cell, and the gap in ``signoff`` stands as a ``tool:`` row in
+grid cell.
+
+``signoff`` judges the drawn metal and not the abstract. Its LVS takes the
+label on the pin layer and not the pin shape, and its DRC checks the metal
+under the pin. In a ``signoff run --only drc,lvs`` on 25 December 2026,
+``pair_id_n_w5_l1_f4`` with its ``g1`` metal 1 column cut across for 0.3 um
+between the label and the gate contact, the pin shape still bridging the
+cut, failed LVS with "port g1 lacks 1 nfet_g5v0d10v5 gate". A 0.1 um gap
+cut under the same pin failed m1.2 in both DRC decks and LVS the same way.
+The two pin cuts in the table below pass ``signoff``, and rightly, because
+each leaves the label on the piece of metal that still reaches the devices,
+so the circuit is whole and only the pin shape is wrong.
+
+Cut check
+---------
+
+Every contact and via must be exactly the square of its rule, and every
+licon slot in a precision resistor's head exactly its width by its length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Rule
+     - Size
+   * - ``licon``
+     - licon.1
+     - 0.17 by 0.17 um
+   * - ``licon`` in a ``res_xhigh_po`` head
+     - licon.1b, licon.1c
+     - 0.19 by 2.0 um
+   * - ``mcon``
+     - ct.1
+     - 0.17 by 0.17 um
+   * - ``via``
+     - via.1a
+     - 0.15 by 0.15 um
+   * - ``via2``
+     - via2.1a
+     - 0.2 by 0.2 um
+   * - ``via3``
+     - via3.1
+     - 0.2 by 0.2 um
+   * - ``via4``
+     - via4.1
+     - 0.8 by 0.8 um
+
+``cesprim check cuts GDS`` merges each cut layer, so two cuts that overlap or
+touch are judged as the one cut that the mask holds, and fails every cut that
+is not a rectangle or not its rule's size. It names the rule, the layer, the
+cut's corners and its size. A licon counts as a slot where it touches poly
+that crosses ``poly_res`` under ``urpm``. A GDS without a cut fails, and so
+does a missing or unreadable one. ``make test`` runs it on every grid cell,
+which draws ``licon``, ``mcon``, ``via`` and ``via3``.
+
+``signoff``'s DRC catches some of these cuts and not others. In a
+``signoff run --only drc`` on 25 December 2026 the KLayout deck failed an
+``mcon`` of ``pfet5_w5_l1_f4`` widened by 5 nm (ct.1_b), a ``via`` of
+``pair_cc2_n_w5_l1_f4`` widened by 5 nm (via.1a_b) and a ``via3`` of
+``decap_w11_l11_c2_r2`` widened by 5 nm (via3.1_b), while Magic named only
+the enclosures that the wider cuts broke. Neither deck reported anything for
+a licon of ``pfet5_w5_l1_f4`` moved 0.275 um down into its neighbour, which
+leaves one cut of 0.17 by 0.235 um, or for a licon slot of
+``res_w1p41_l14p86_s2_n2`` widened by 5 nm to 0.195 um. The KLayout deck
+tests licon.1 only for a cut that is not a rectangle, and Magic's cut rules
+are least widths. The licon gap stands as a ``tool:`` row in
 ``signoff/pending``.
 
 Mutations
@@ -815,10 +888,12 @@ commit 1fcf5c5 that apply to it (``implants``, ``rings`` and ``centroid``).
      - ``npc`` shrunk 0.05 um on the right, 0.045 um of enclosure
      - ``implants``, rpm.5
    * - ``pair_id_n_w5_l1_f4``
-     - ``hvi`` shrunk 0.085 um at the top, 0.095 um over the ring tap
+     - ``hvi`` cut at the top to 0.175 um over the ring tap, 5 nm under
+       the rule
      - ``implants``, hvdifftap.22
    * - ``mirror_p_w4_l2_r4``
-     - the gate strap's ``npc`` moved down 0.1 um
+     - the gate strap's ``npc`` moved down to 0.095 um over its contacts,
+       5 nm under the rule
      - ``implants``, licon.15
    * - ``pair_id_n_w5_l1_f4``
      - the right dummy's poly shortened by 0.125 um (gate length 0.875 um)
@@ -900,6 +975,16 @@ fixed numbers or a hand-drawn layout, not against the check's own constants.
 
 The fault patches are applied with ``patch --dry-run`` in the tests, which
 now also fail a patch that fits only at an offset or with fuzz.
+
+The dummy check's gap rule and the cut check were held against seven more
+changes in the same way on 25 December 2026, and each fails at least one
+test: the cut check comparing only a cut's width, reading every resistor
+slot as a square licon, no longer failing a cut that is not a rectangle, or
+passing a GDS without a cut; the dummy check letting a gap one grid step off
+the rules pass, never seeing a tap column in a dummy gap, or seeing one in
+every gap. Before the gap rule, the dummy check held the gaps only equal to
+one another and at most 1.68 um, so both dummies of a row moved out by the
+same step passed it.
 
 RF pair transconductance
 ------------------------

@@ -11,6 +11,11 @@ def um(value):
     return int(round(value / tech.DBU))
 
 
+def said(problems, *texts):
+    """Whether one problem holds every text"""
+    return any(all(text in problem for text in texts) for problem in problems)
+
+
 def edit(gds, folder, change):
     """Copy of a GDS with change(layout, top) applied"""
     layout = db.Layout()

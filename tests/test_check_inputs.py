@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from cesprim import cli, tech
-from cesprim.checks import centroid, dummies, implants, pins, ring_net, rings
+from cesprim.checks import centroid, cuts, dummies, implants, pins, ring_net, rings
 
 CASES = Path(__file__).resolve().parent / "cases"
 CHECKS = [pytest.param(ring_net, "ring-net", id="ring-net"),
@@ -14,7 +14,8 @@ CHECKS = [pytest.param(ring_net, "ring-net", id="ring-net"),
           pytest.param(centroid, "centroid", id="centroid"),
           pytest.param(rings, "rings", id="rings"),
           pytest.param(dummies, "dummies", id="dummies"),
-          pytest.param(pins, "pins", id="pins")]
+          pytest.param(pins, "pins", id="pins"),
+          pytest.param(cuts, "cuts", id="cuts")]
 
 
 def two_tops(path):

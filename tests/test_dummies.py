@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from layouts import built, edit, renamed, replace, shapes_of, um
+from layouts import built, edit, renamed, replace, said, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import dummies
@@ -31,10 +31,6 @@ def run(gds):
         print(f"  {line}")
     print(f"  check said: {problems if problems else 'clean'}")
     return problems
-
-
-def said(problems, *texts):
-    return any(all(text in problem for text in texts) for problem in problems)
 
 
 def rows(layout, top, kind="gate"):
@@ -234,34 +230,74 @@ def test_gate_width_one_step_off_fails(tmp_path, amount, found):
     assert said(problems, "right end", f"gate width {found} um, the active fingers' 5 um")
 
 
-@pytest.mark.parametrize("end, other", [("left", "right"), ("right", "left")],
-                         ids=["left gap wider", "right gap wider"])
-def test_unequal_gaps_fail(tmp_path, end, other):
+@pytest.mark.parametrize("end, other", [("left", "right"), ("right", "left")])
+def test_one_dummy_one_step_out_fails(tmp_path, end, other):
     problems = run(edit(built(ONE_ROW, tmp_path), tmp_path, moved([end], STEP)))
-    if end == "left":
-        assert said(problems, "right end: dummy gap 0.83 um", "left end has 0.835 um")
-    else:
-        assert said(problems, "right end: dummy gap 0.835 um", "left end has 0.83 um")
-    assert not said(problems, "largest legal")
+    assert said(problems, f"{end} end: dummy gap 0.835 um, the rules give 0.83 um on its own island")
+    assert not said(problems, f"{other} end")
 
 
-def test_gaps_unequal_between_rows_fail(tmp_path):
+def test_gaps_one_step_out_on_one_row_fail(tmp_path):
     problems = run(edit(built(TWO_ROWS, tmp_path), tmp_path, moved(["left", "right"], STEP, row=1)))
-    assert said(problems, "row 2 (y 0 to 2 um), left end: dummy gap 0.835 um", "row 1")
-    assert said(problems, "row 2 (y 0 to 2 um), right end: dummy gap 0.835 um", "row 1")
+    assert said(problems, "row 2 (y 0 to 2 um), left end: dummy gap 0.835 um, the rules give 0.83 um")
+    assert said(problems, "row 2 (y 0 to 2 um), right end: dummy gap 0.835 um, the rules give 0.83 um")
+    assert not said(problems, "row 1")
 
 
-@pytest.mark.parametrize("step, passes", [(0.85, True), (0.855, False)], ids=["at the limit", "one step past"])
-def test_largest_gap(tmp_path, step, passes):
-    limit = dummies.largest_gap()
-    print(f"  largest legal gap {limit} um")
-    assert limit == pytest.approx(1.68)
-    problems = run(edit(built(ONE_ROW, tmp_path), tmp_path, moved(["left", "right"], step)))
-    if passes:
+@pytest.mark.parametrize("name", [ONE_ROW, MIRROR])
+def test_both_dummies_moved_out_fail(tmp_path, name):
+    problems = run(edit(built(name, tmp_path), tmp_path, moved(["left", "right"], 0.05)))
+    for end in ("left", "right"):
+        assert said(problems, f"{end} end: dummy gap 0.88 um, the rules give 0.83 um on its own island")
+
+
+@pytest.mark.parametrize("name", [ONE_ROW, MIRROR])
+@pytest.mark.parametrize("end, other", [("left", "right"), ("right", "left")])
+def test_one_dummy_moved_in_one_step_fails(tmp_path, name, end, other):
+    problems = run(edit(built(name, tmp_path), tmp_path, moved([end], -STEP)))
+    assert said(problems, f"{end} end: dummy gap 0.825 um, the rules give 0.83 um on its own island")
+    assert not said(problems, f"{other} end")
+
+
+def tap_in_gaps(layout, top):
+    """Draw a tap column in the middle of each dummy gap of the first row"""
+    boxes = rows(layout, top)[0]
+    width = tech.rule("licon.1") + 2 * tech.rule("licon.7")
+    for left, right in ((boxes[0], boxes[1]), (boxes[-2], boxes[-1])):
+        middle = (left.right + right.left) // 2
+        column = db.Box(middle - um(width / 2), left.bottom, middle + um(width / 2), left.top)
+        print(f"  drawing a tap column at {column}")
+        top.shapes(layout.layer(*tech.LAYERS["tap"])).insert(column)
+
+
+def moved_with_taps(step):
+    def change(layout, top):
+        moved(["left", "right"], step)(layout, top)
+        tap_in_gaps(layout, top)
+    return change
+
+
+def test_rule_gaps():
+    print(f"  island gap {dummies.island_gap():.4f} um, tap gap {dummies.tap_gap():.4f} um")
+    assert dummies.island_gap() == pytest.approx(0.83)
+    assert dummies.tap_gap() == pytest.approx(1.68)
+
+
+@pytest.mark.parametrize("step, found", [(0.85, None), (0.855, "1.685"), (0.845, "1.675")],
+                         ids=["at the tap gap", "one step wider", "one step narrower"])
+def test_gap_with_a_tap_column(tmp_path, step, found):
+    problems = run(edit(built(ONE_ROW, tmp_path), tmp_path, moved_with_taps(step)))
+    if found is None:
         assert problems == []
-    else:
-        assert said(problems, "left end: dummy gap 1.685 um is over the largest legal gap of 1.68 um")
-        assert said(problems, "right end: dummy gap 1.685 um is over the largest legal gap of 1.68 um")
+        return
+    for end in ("left", "right"):
+        assert said(problems, f"{end} end: dummy gap {found} um, the rules give 1.68 um with the tap column between")
+
+
+def test_tap_gap_without_its_column_fails(tmp_path):
+    problems = run(edit(built(ONE_ROW, tmp_path), tmp_path, moved(["left", "right"], 0.85)))
+    for end in ("left", "right"):
+        assert said(problems, f"{end} end: dummy gap 1.68 um, the rules give 0.83 um on its own island")
 
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -309,6 +345,19 @@ RESISTOR_LAYERS = ("poly", "poly_res", "licon")
 def test_resistor_dummy_off_pitch_fails(tmp_path, end):
     problems = run(edit(built(ARRAY, tmp_path), tmp_path, moved([end], STEP, RESISTOR_LAYERS, kind="body")))
     assert said(problems, f"{end} end: dummy pitch 1.625 um, the active bodies' 1.62 um")
+
+
+def test_resistor_dummies_moved_out_fail(tmp_path):
+    problems = run(edit(built(ARRAY, tmp_path), tmp_path, moved(["left", "right"], 0.05, RESISTOR_LAYERS, kind="body")))
+    for end in ("left", "right"):
+        assert said(problems, f"{end} end: dummy pitch 1.67 um, the active bodies' 1.62 um")
+
+
+@pytest.mark.parametrize("end, other", [("left", "right"), ("right", "left")])
+def test_resistor_dummy_moved_in_one_step_fails(tmp_path, end, other):
+    problems = run(edit(built(ARRAY, tmp_path), tmp_path, moved([end], -STEP, RESISTOR_LAYERS, kind="body")))
+    assert said(problems, f"{end} end: dummy pitch 1.615 um, the active bodies' 1.62 um")
+    assert not said(problems, f"{other} end")
 
 
 @pytest.mark.parametrize("step, expected", [(STEP, "5.945"), (-STEP, "5.935")], ids=["wider", "narrower"])

@@ -72,6 +72,27 @@ def strap_npc_shifted(dy):
     return change
 
 
+def hvi_top_under_rule(layout, top):
+    """hvi cut at the top to 5 nm under hvdifftap.22 over the highest diffusion or tap"""
+    hvi = shapes_of(layout, top, "hvi")
+    inside = (shapes_of(layout, top, "diff") + shapes_of(layout, top, "tap")) & hvi
+    found = hvi.bbox().top - inside.bbox().top
+    cut = found - um(tech.rule("hvdifftap.22") - tech.GRID)
+    print(f"  hvi reaches {found * tech.DBU:g} um over the highest diffusion or tap; cutting {cut * tech.DBU:g} um "
+          f"off its top")
+    replace(layout, top, "hvi", hvi & hvi.moved(0, -cut))
+
+
+def strap_npc_under_rule(layout, top):
+    """The widest npc, the one over the gate strap's contacts, moved down to 5 nm under licon.15 at their top"""
+    shapes = shapes_of(layout, top, "npc")
+    strap = db.Region(max(shapes.each(), key=lambda polygon: polygon.bbox().width()))
+    found = strap.bbox().top - shapes_of(layout, top, "licon").interacting(strap).bbox().top
+    step = found - um(tech.rule("licon.15") - tech.GRID)
+    print(f"  the strap's npc reaches {found * tech.DBU:g} um over its contacts; moving it down {step * tech.DBU:g} um")
+    replace(layout, top, "npc", (shapes - strap) + strap.moved(0, -step))
+
+
 def psdm_opened_below_heads(enclosure):
     """psdm opened across the resistors' lower heads, its edge enclosure um below them
 
@@ -259,8 +280,8 @@ FRONT_END = [
     pytest.param(RESISTORS, psdm_opened_below_heads(-0.03), "rpm.4", id="psdm edge across the heads of res"),
     pytest.param(RESISTORS, delete("urpm"), "rpm.3", id="urpm deleted from res"),
     pytest.param(RESISTORS, delete("npc"), "rpm.5", id="npc deleted from res"),
-    pytest.param(PAIR, trimmed("hvi", "top", 0.085), "hvdifftap.22", id="hvi cut 0.085 at the top of pair"),
-    pytest.param(MIRROR, strap_npc_shifted(-0.1), "licon.15", id="strap npc moved down 0.1 on mirror"),
+    pytest.param(PAIR, hvi_top_under_rule, "hvdifftap.22", id="hvi 5 nm under the rule at the top of pair"),
+    pytest.param(MIRROR, strap_npc_under_rule, "licon.15", id="strap npc 5 nm under the rule on mirror"),
     pytest.param(MIRROR, strap_npc_shifted(-0.2), "licon.15", id="strap npc half off the contacts of mirror"),
 ]
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from layouts import built, edit, replace, shapes_of, um
+from layouts import built, edit, replace, said, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import pins
@@ -20,10 +20,6 @@ def run(gds):
     count, problems = pins.measure(str(gds))
     print(f"  {count} pin shapes, check said: {problems if problems else 'clean'}")
     return problems
-
-
-def said(problems, *texts):
-    return any(all(text in problem for text in texts) for problem in problems)
 
 
 def pin_shape(layout, top, layer, name):
@@ -48,8 +44,7 @@ def metal_trimmed(layer, name, depth):
 def metal_cut_across(layer, name, low, high):
     """Cut the metal under a pin across its whole width between low and high um above the pin's bottom
 
-    The pin shape still bridges the cut, and signoff, which reads pin shapes
-    as metal, sees the column whole.
+    The pin shape still bridges the cut, so it covers metal that is not there.
     """
     def change(layout, top):
         metal = layer[:-len("_pin")]

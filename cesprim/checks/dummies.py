@@ -8,7 +8,7 @@ import klayout.db as db
 from cesprim.cell import decimal
 from cesprim.checks.centroid import extract, label_net, metal_texts, resistor_bodies
 from cesprim.checks.layout import read, region, run
-from cesprim.tech import rule, snap
+from cesprim.tech import GRID, rule, snap
 
 # gate labels of each MOS cell kind
 GATE_LABELS = {"pair": ("g1", "g2"), "mirror": ("in",)}
@@ -17,15 +17,21 @@ GATE_LABELS = {"pair": ("g1", "g2"), "mirror": ("in",)}
 RING = "b"
 
 
-def largest_gap():
-    """Widest legal edge distance in um between a dummy gate and its active neighbour
+def island_gap():
+    """Edge distance in um between a dummy gate and its active neighbour, each on its own island
 
-    The dummy stands on its own island, and a long row may hold a tap column
-    of the ring's kind in the gap as well.
+    Each side of the gap is an island end with its contact column, and the
+    islands keep hvdifftap.15a apart, as active islands of a mirror do.
     """
     end = rule("licon.11") + rule("licon.1") + rule("licon.5a")
+    return 2 * end + rule("hvdifftap.15a")
+
+
+def tap_gap():
+    """The same distance with a tap column of the ring's kind between the islands"""
+    end = rule("licon.11") + rule("licon.1") + rule("licon.5a")
     column = rule("licon.1") + 2 * rule("licon.7")
-    return snap(2 * end + 2 * rule("hvdifftap.15b") + column)
+    return 2 * end + 2 * rule("hvdifftap.15b") + column
 
 
 @dataclass
@@ -157,6 +163,7 @@ def check_mos(layout, cell, labels, lines):
         return ["no active finger: no gate finger on the nets of " + ", ".join(labels)]
 
     # judge each row's ends
+    taps = region(layout, cell, "tap")
     gaps = []
     for number, row in enumerate(rows, start=1):
         name = row.name(number, dbu)
@@ -173,22 +180,15 @@ def check_mos(layout, cell, labels, lines):
             if not unit.active:
                 problems += size_problems(row, unit, size, name, "gate", "active fingers'", dbu)
         for end in ("left", "right"):
-            line, gap = mos_end(row, end, name, dbu)
+            line, gap = mos_end(row, end, name, taps, dbu)
             problems += line
             if gap is not None:
-                gaps.append((f"{name}, {end} end", gap))
+                gaps.append(gap)
 
-    # hold every dummy gap to the first one and to the largest legal gap
-    limit = int(round(largest_gap() / dbu))
     lines.append(f"active gate length {um(size[0], dbu)}, width {um(size[1], dbu)}, dummy gaps "
-                 f"{', '.join(decimal(gap * dbu) for _, gap in gaps) or 'none'} um, largest legal {um(limit, dbu)}")
-    for place, gap in gaps:
-        if gap != gaps[0][1]:
-            problems.append(f"{place}: dummy gap {um(gap, dbu)}, {gaps[0][0]} has {um(gaps[0][1], dbu)}; "
-                            f"every dummy needs the same gap")
-        if gap > limit:
-            problems.append(f"{place}: dummy gap {um(gap, dbu)} is over the largest legal gap "
-                            f"of {um(limit, dbu)}")
+                 f"{', '.join(decimal(gap * dbu) for gap in gaps) or 'none'} um, from the rules "
+                 f"{decimal(snap(island_gap()))} um on its own island and {decimal(snap(tap_gap()))} um "
+                 f"with a tap column")
     return problems
 
 
@@ -234,7 +234,7 @@ def size_problems(row, unit, size, name, noun, owners, dbu):
     return problems
 
 
-def mos_end(row, end, name, dbu):
+def mos_end(row, end, name, taps, dbu):
     """Problems of one end of a MOS row, and the dummy's gap when it has one"""
     units = row.units if end == "left" else row.units[::-1]
     dummy = units[0]
@@ -257,11 +257,17 @@ def mos_end(row, end, name, dbu):
                 problems.append(f"{where}: the dummy's diffusion reaches {um(reach, dbu)} past its gate on the "
                                 f"{side}, the active end slot {um(slot, dbu)}")
 
-    # measure the edge distance to the active neighbour
-    if end == "left":
-        gap = neighbour.box.left - dummy.box.right
+    # hold the edge distance to the active neighbour to the rules' gap
+    left, right = sorted((dummy.box, neighbour.box), key=lambda box: box.left)
+    gap = right.left - left.right
+    between = db.Region(db.Box(left.right, row.bottom, right.left, row.top))
+    if (taps & between).is_empty():
+        expected, words = island_gap(), "on its own island"
     else:
-        gap = dummy.box.left - neighbour.box.right
+        expected, words = tap_gap(), "with the tap column between"
+    if abs(gap * dbu - expected) > GRID - 1e-9:
+        problems.append(f"{where}: dummy gap {um(gap, dbu)}, the rules give {decimal(snap(expected))} um "
+                        f"{words}")
     return problems, gap
 
 

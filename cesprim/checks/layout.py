@@ -6,6 +6,15 @@ from pathlib import Path
 import klayout.db as db
 
 from cesprim import tech
+from cesprim.cell import decimal
+
+
+def corner(point, dbu):
+    return f"({decimal(point.x * dbu)}, {decimal(point.y * dbu)})"
+
+
+def extent(box, dbu):
+    return f"{corner(box.p1, dbu)} to {corner(box.p2, dbu)} um"
 
 
 def region(layout, cell, name):

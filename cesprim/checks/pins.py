@@ -4,18 +4,10 @@ import klayout.db as db
 
 from cesprim import tech
 from cesprim.cell import decimal
-from cesprim.checks.layout import read, region, run
+from cesprim.checks.layout import extent, read, region, run
 
 # metal under each pin layer
 PINS = {name: name[:-len("_pin")] for name in tech.LAYERS if name.endswith("_pin")}
-
-
-def corner(point, dbu):
-    return f"({decimal(point.x * dbu)}, {decimal(point.y * dbu)})"
-
-
-def extent(box, dbu):
-    return f"{corner(box.p1, dbu)} to {corner(box.p2, dbu)} um"
 
 
 def labels_of(layout, cell, pin):

@@ -39,8 +39,9 @@ On a fresh machine these two commands are the whole set-up:
 | `implants` | `cesprim check implants` on every grid cell that holds diffusion or a tap, which holds the front-end enclosures that `signoff`'s DRC decks leave unchecked (nsdm and psdm over diffusion and taps, HVNTM over thick-oxide n+ diffusion and clear of p+ taps, hvi over thick-oxide diffusion and taps, npc over poly contacts, and urpm, psdm and npc over each `res_xhigh_po` body with its heads) |
 | `centroid` | `cesprim check centroid` on every pair and resistor array, which finds each side's gate fingers, or each resistor's bodies, from its labels and fails a common-centroid cell whose centroids lie more than one grid step apart |
 | `rings` | `cesprim check rings` on every MOS cell, which fails a device whose innermost guard ring of its well's kind is missing, open, of the wrong kind or more than 1.5 um from its diffusion |
-| `dummies` | `cesprim check dummies` on every pair, mirror and resistor array, which fails a row that does not begin and end in a dummy, a dummy whose gate length and width, diffusion or resistor body differ from the active units', a dummy gate whose gap to its active neighbour differs between the ends and rows or is over 1.68 um (a dummy on its own island with one tap column beside it), or a resistor dummy off the active units' pitch |
-| `pins` | `cesprim check pins` on every grid cell, which fails a pin shape on li, met1, met2, met3 or met4 that hangs past the drawn metal of its own layer (`signoff` reads pin shapes as metal), or a cell with no pin shape |
+| `dummies` | `cesprim check dummies` on every pair, mirror and resistor array, which fails a row that does not begin and end in a dummy, a dummy whose gate length and width, diffusion or resistor body differ from the active units', a dummy gate whose gap to its active neighbour is not the rules' gap closer than one grid step (0.83 um between two islands, 1.68 um with a tap column between them), or a resistor dummy off the active units' pitch |
+| `pins` | `cesprim check pins` on every grid cell, which fails a pin shape on li, met1, met2, met3 or met4 that hangs past the drawn metal of its own layer (an abstract drawn from it would point at metal that is not there), or a cell with no pin shape |
+| `cuts` | `cesprim check cuts` on every grid cell, which fails a contact or via that is not exactly its rule's square (licon.1, ct.1, via.1a, via2.1a, via3.1, via4.1) or a licon slot in a `res_xhigh_po` head that is not 0.19 by 2.0 um (licon.1b, licon.1c), two cuts that overlap being judged as one |
 | `signoff-primitives` | `signoff run signoff/primitives.toml` |
 | `signoff-mixer` | `signoff run signoff/gilbert_mixer.toml` |
 | `mixer-prediction` | `cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv`, which fails when the sizing's predicted gain and `signoff`'s simulated gain differ by more than a factor of 2 at any of the 30 points, or a point is missing |
@@ -166,10 +167,11 @@ them:
     .venv/bin/cesprim check rings build/mine/*.gds
     .venv/bin/cesprim check dummies build/mine/pair_*.gds
     .venv/bin/cesprim check pins build/mine/*.gds
+    .venv/bin/cesprim check cuts build/mine/*.gds
 
 With `--only`, `signoff` ends in `SIGNOFF PARTIAL`, which is not a sign-off.
 Each cell must read `pass` under `drc` and `lvs`, and each GDS
-`implants: PASS`, `rings: PASS` and `pins: PASS` and, for a pair,
+`implants: PASS`, `rings: PASS`, `pins: PASS` and `cuts: PASS` and, for a pair,
 `centroid: PASS` and `dummies: PASS`. Then run the whole configuration:
 
     signoff run signoff/mine.toml
