@@ -28,6 +28,18 @@ def edit(gds, folder, change):
     return path
 
 
+def drawn(path, boxes):
+    """One-cell layout of boxes given per layer in um"""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell("synthetic")
+    for name, box in boxes:
+        left, bottom, right, top_edge = (um(value) for value in box)
+        top.shapes(layout.layer(*tech.LAYERS[name])).insert(db.Box(left, bottom, right, top_edge))
+    layout.write(str(path))
+    return path
+
+
 def shapes_of(layout, top, name):
     return db.Region(top.shapes(layout.layer(*tech.LAYERS[name]))).merged()
 

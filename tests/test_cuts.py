@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from layouts import built, edit, replace, said, shapes_of, um
+from layouts import built, drawn, edit, replace, said, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import cuts
@@ -77,16 +77,9 @@ def notched(layout, top):
     top.shapes(layout.layer(*tech.LAYERS["licon"])).insert(notch)
 
 
-def drawn(path, boxes):
-    """GDS of one cell holding the boxes, (layer, (x1, y1, x2, y2) in um) each"""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell("cuts")
-    for layer, (x1, y1, x2, y2) in boxes:
-        top.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-    layout.write(str(path))
+def drawn_cuts(path, boxes):
     print(f"drew {', '.join(f'{layer} {box}' for layer, box in boxes)}")
-    return path
+    return drawn(path, boxes)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -142,7 +135,7 @@ def test_square_licon_in_a_resistor_head_fails(tmp_path):
 def test_layers_the_grid_does_not_draw(tmp_path, layer, rule_name, side, amount):
     assert tech.rule(rule_name) == side
     width = round(side + amount, 3)
-    gds = drawn(tmp_path / "cuts.gds", [(layer, (0, 0, side, side)), (layer, (2, 0, 2 + width, side))])
+    gds = drawn_cuts(tmp_path / "cuts.gds", [(layer, (0, 0, side, side)), (layer, (2, 0, 2 + width, side))])
     problems = run(gds)
     assert problems == [f"{rule_name}: {layer} at (2, 0) to ({2 + width:g}, {side:g}) um is {width:g} by {side:g} um, "
                         f"the rule gives {side:g} by {side:g} um"]
@@ -156,7 +149,7 @@ def test_cut_not_a_rectangle_fails(tmp_path):
 
 @pytest.mark.parametrize("left, right", [(0.17, 0.175), (0.175, 0.17)], ids=["wide on the right", "wide on the left"])
 def test_one_of_two_unequal_cuts_fails(tmp_path, left, right):
-    gds = drawn(tmp_path / "cuts.gds", [("mcon", (0, 0, left, 0.17)), ("mcon", (1, 0, 1 + right, 0.17))])
+    gds = drawn_cuts(tmp_path / "cuts.gds", [("mcon", (0, 0, left, 0.17)), ("mcon", (1, 0, 1 + right, 0.17))])
     problems = run(gds)
     x = 0 if left != 0.17 else 1
     assert problems == [f"ct.1: mcon at ({x}, 0) to ({x + 0.175:g}, 0.17) um is 0.175 by 0.17 um, "
@@ -166,7 +159,7 @@ def test_one_of_two_unequal_cuts_fails(tmp_path, left, right):
 @pytest.mark.parametrize("left, right", [(0.165, 0.175), (0.175, 0.165)],
                          ids=["narrow then wide", "wide then narrow"])
 def test_two_unequal_wrong_cuts_both_fail(tmp_path, left, right):
-    gds = drawn(tmp_path / "cuts.gds", [("via", (0, 0, left, 0.15)), ("via", (1, 0, 1 + right, 0.15))])
+    gds = drawn_cuts(tmp_path / "cuts.gds", [("via", (0, 0, left, 0.15)), ("via", (1, 0, 1 + right, 0.15))])
     problems = run(gds)
     assert len(problems) == 2
     assert said(problems, "via.1a: via at (0, 0)", f"is {left:g} by 0.15 um")
@@ -174,12 +167,12 @@ def test_two_unequal_wrong_cuts_both_fail(tmp_path, left, right):
 
 
 def test_abutting_cuts_read_as_one(tmp_path):
-    gds = drawn(tmp_path / "cuts.gds", [("licon", (0, 0, 0.17, 0.17)), ("licon", (0.17, 0, 0.34, 0.17))])
+    gds = drawn_cuts(tmp_path / "cuts.gds", [("licon", (0, 0, 0.17, 0.17)), ("licon", (0.17, 0, 0.34, 0.17))])
     assert run(gds) == ["licon.1: licon at (0, 0) to (0.34, 0.17) um is 0.34 by 0.17 um, the rule gives 0.17 by 0.17 um"]
 
 
 def test_no_cut_fails(tmp_path):
-    gds = drawn(tmp_path / "cuts.gds", [("met1", (0, 0, 1, 1))])
+    gds = drawn_cuts(tmp_path / "cuts.gds", [("met1", (0, 0, 1, 1))])
     assert said(run(gds), "no cut on licon, mcon, via, via2, via3, via4, nothing to judge")
     print(f"cesprim check cuts {gds.name} must exit 1")
     assert cli.main(["check", "cuts", str(gds)]) == 1

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 import pytest
-from layouts import edit, replace, shapes_of, um
+from layouts import drawn, edit, replace, shapes_of, um
 
 from cesprim import cli, grid, tech
 from cesprim.checks import implants
@@ -106,18 +106,6 @@ def psdm_opened_below_heads(enclosure):
         print(f"  opening psdm over {opening}")
         replace(layout, top, "psdm", shapes_of(layout, top, "psdm") - db.Region(opening))
     return change
-
-
-def drawn(path, boxes):
-    """One-cell layout of boxes given per layer in um"""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top = layout.create_cell("synthetic")
-    for name, box in boxes:
-        left, bottom, right, top_edge = (um(value) for value in box)
-        top.shapes(layout.layer(*tech.LAYERS[name])).insert(db.Box(left, bottom, right, top_edge))
-    layout.write(str(path))
-    return path
 
 
 def around(box, grow):

@@ -17,21 +17,23 @@ GATE_LABELS = {"pair": ("g1", "g2"), "mirror": ("in",)}
 RING = "b"
 
 
+def island_end():
+    """Diffusion from a gate edge to the island's end, past its contact column"""
+    return rule("licon.11") + rule("licon.1") + rule("licon.5a")
+
+
 def island_gap():
     """Edge distance in um between a dummy gate and its active neighbour, each on its own island
 
-    Each side of the gap is an island end with its contact column, and the
-    islands keep hvdifftap.15a apart, as active islands of a mirror do.
+    The islands keep hvdifftap.15a apart, as active islands of a mirror do.
     """
-    end = rule("licon.11") + rule("licon.1") + rule("licon.5a")
-    return 2 * end + rule("hvdifftap.15a")
+    return 2 * island_end() + rule("hvdifftap.15a")
 
 
 def tap_gap():
     """The same distance with a tap column of the ring's kind between the islands"""
-    end = rule("licon.11") + rule("licon.1") + rule("licon.5a")
     column = rule("licon.1") + 2 * rule("licon.7")
-    return 2 * end + 2 * rule("hvdifftap.15b") + column
+    return 2 * island_end() + 2 * rule("hvdifftap.15b") + column
 
 
 @dataclass
