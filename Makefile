@@ -38,12 +38,14 @@ test: $(VENV)/installed
 	@$(STAGE) pytest $(PY) -m pytest -q
 	@$(STAGE) ring-net $(PY) -m cesprim.cli check ring-net build/primitives/ring_*.gds
 	@$(STAGE) implants $(PY) -m cesprim.cli check implants build/primitives/nfet5_*.gds build/primitives/pfet5_*.gds \
-		build/primitives/pair_*.gds build/primitives/mirror_*.gds build/primitives/ring_*.gds build/primitives/res_*.gds
-	@$(STAGE) centroid $(PY) -m cesprim.cli check centroid build/primitives/pair_*.gds build/primitives/res_*.gds
-	@$(STAGE) rings $(PY) -m cesprim.cli check rings build/primitives/nfet5_*.gds build/primitives/pfet5_*.gds \
-		build/primitives/pair_*.gds build/primitives/mirror_*.gds
-	@$(STAGE) dummies $(PY) -m cesprim.cli check dummies build/primitives/pair_*.gds build/primitives/mirror_*.gds \
+		build/primitives/pair_*.gds build/primitives/quad_*.gds build/primitives/mirror_*.gds \
+		build/primitives/ring_*.gds build/primitives/res_*.gds
+	@$(STAGE) centroid $(PY) -m cesprim.cli check centroid build/primitives/pair_*.gds build/primitives/quad_*.gds \
 		build/primitives/res_*.gds
+	@$(STAGE) rings $(PY) -m cesprim.cli check rings build/primitives/nfet5_*.gds build/primitives/pfet5_*.gds \
+		build/primitives/pair_*.gds build/primitives/quad_*.gds build/primitives/mirror_*.gds
+	@$(STAGE) dummies $(PY) -m cesprim.cli check dummies build/primitives/pair_*.gds build/primitives/quad_*.gds \
+		build/primitives/mirror_*.gds build/primitives/res_*.gds
 	@$(STAGE) pins $(PY) -m cesprim.cli check pins build/primitives/*.gds
 	@$(STAGE) cuts $(PY) -m cesprim.cli check cuts build/primitives/*.gds
 	@status=0; \

@@ -104,7 +104,8 @@ def netlist(args):
 def review(args):
     from cesprim import review as runs
     values = Path(getattr(args, "values", runs.VALUES))
-    return runs.main(args.name, Path(args.netlist), Path(args.runs), values, getattr(args, "signoff_netlist", None))
+    return runs.main(args.name, Path(args.netlist), Path(args.runs), values, getattr(args, "signoff_netlist", None),
+                     getattr(args, "samples", runs.COLD_SAMPLES))
 
 
 def sweep(args):
@@ -172,7 +173,9 @@ def main(argv=None):
     for name, about in (("cdec", "start-up against CDEC at 0.25 pF, 1 pF and 2 pF (R5)"),
                         ("mser", "start-up with the clean and the quarter-width MSER (R2)"),
                         ("short-long", "each bench's short form against its long form (R6)"),
-                        ("offset-hand", "the hand 3 sigma of the IF offset against signoff's samples (R8)")):
+                        ("offset-hand", "the hand 3 sigma of the IF offset against signoff's samples (R8)"),
+                        ("offset-cold", "the IF offset's mean and 3 sigma at tt, -40 C, 3.0 V, high resistor, "
+                                        "recorded and not judged")):
         named = names.add_parser(name, help=about)
         named.add_argument("--netlist", default="build/xschem/gilbert_mixer.spice",
                            help="the block netlist (default: %(default)s)")
@@ -182,6 +185,9 @@ def main(argv=None):
             named.add_argument("--values", default="build/signoff/gilbert_mixer/spec/values.csv",
                                help="signoff's values.csv holding the sampled if_offset row (default: %(default)s)")
             named.add_argument("--signoff-netlist", help="the netlist column of values.csv, by default the only one")
+        if name == "offset-cold":
+            named.add_argument("--samples", type=int, default=100,
+                               help="mismatch samples, seeds 1 to N (default: %(default)s)")
 
     command = commands.add_parser("sweep", help="tabulate each device's operating point in ngspice")
     command.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default: %(default)s)")

@@ -9,12 +9,12 @@ from pathlib import Path
 from cesprim import tech
 from cesprim.devices import capacitor, mos, resistor
 from cesprim.devices.taps import KINDS
-from cesprim.primitives import decap, mirror, pair, resistors, ring
+from cesprim.primitives import decap, mirror, pair, quad, resistors, ring
 
 GRID_FILE = Path("grids/primitives.toml")
 
 BUILDERS = {"device": mos.mos, "pair": pair.pair, "mirror": mirror.mirror, "ring": ring.ring,
-            "decap": decap.decap, "resistors": resistors.resistor_array}
+            "decap": decap.decap, "resistors": resistors.resistor_array, "quad": quad.quad}
 
 SHORT_DEVICES = {data["short"]: device for device, data in tech.DEVICES.items()}
 LETTER_DEVICES = {data["letter"]: device for device, data in tech.DEVICES.items()}
@@ -40,7 +40,8 @@ def forms():
             ("ring", f"ring_{choice(RING_KINDS)}_w<width>_h<height>", "ring_n_w10_h10"),
             ("decap", "decap_w<W>_l<L>_c<columns>_r<rows>", "decap_w11_l11_c2_r2"),
             ("resistors", f"res_w<W>_l<L>_{choice(CONNECTION_LETTERS)}<units>_n<resistors>",
-             "res_w1p41_l14p86_s2_n2")]
+             "res_w1p41_l14p86_s2_n2"),
+            ("quad", f"quad_{letters}_w<W>_l<L>_f<fingers a switch>", "quad_n_w8_l0p5_f2")]
 
 
 def check_entry(kind, p):
@@ -54,6 +55,9 @@ def check_entry(kind, p):
     elif kind == "pair":
         mos.check(p["device"], p["w"], p["l"], p["fingers"], kit)
         pair.pattern(p["style"], p["fingers"])
+    elif kind == "quad":
+        mos.check(p["device"], p["w"], p["l"], p["fingers"], kit)
+        quad.pattern(p["fingers"])
     elif kind == "mirror":
         mos.check(p["device"], p["w"], p["l"], 1, kit)
         mirror.check_ratio(p["ratio"])
@@ -138,6 +142,8 @@ def name_of(kind, p):
         return mos.name_of(p["device"], p["w"], p["l"], p["fingers"])
     if kind == "pair":
         return pair.name_of(p["style"], p["device"], p["w"], p["l"], p["fingers"])
+    if kind == "quad":
+        return quad.name_of(p["device"], p["w"], p["l"], p["fingers"])
     if kind == "mirror":
         return mirror.name_of(p["device"], p["w"], p["l"], p["ratio"])
     if kind == "decap":
@@ -158,6 +164,10 @@ def parse(name):
         return "pair", {"style": match.group(1), "device": LETTER_DEVICES[match.group(2)],
                         "w": size(match.group(3)), "l": size(match.group(4)),
                         "fingers": int(match.group(5))}
+    match = re.fullmatch(rf"quad_([a-z])_w{SIZE}_l{SIZE}_f(\d+)", name)
+    if match and match.group(1) in LETTER_DEVICES:
+        return "quad", {"device": LETTER_DEVICES[match.group(1)], "w": size(match.group(2)),
+                        "l": size(match.group(3)), "fingers": int(match.group(4))}
     match = re.fullmatch(rf"mirror_([a-z])_w{SIZE}_l{SIZE}_r(\d+)", name)
     if match and match.group(1) in LETTER_DEVICES:
         return "mirror", {"device": LETTER_DEVICES[match.group(1)], "w": size(match.group(2)),
@@ -175,7 +185,7 @@ def parse(name):
         return "resistors", {"w": size(match.group(1)), "l": size(match.group(2)),
                              "units": int(match.group(4)), "connection": CONNECTION_LETTERS[match.group(3)],
                              "resistors": int(match.group(5))}
-    labels = {"resistors": "resistor array"}
+    labels = {"resistors": "resistor array", "quad": "switching quad"}
     listed = "\n".join(f"  {labels.get(kind, kind):15} {form:52} {example}" for kind, form, example in forms())
     raise ValueError(f"name: '{name}' is not a cell name that cesprim can draw. A name takes one of these "
                      f"forms, with sizes in um and p for a decimal point:\n{listed}")

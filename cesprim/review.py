@@ -13,6 +13,7 @@ from pathlib import Path
 
 from cesprim import bench as benches
 from cesprim.bench import CheckFailed, seconds
+from cesprim.checks import tempco as tempco_check
 from cesprim.sizing import compare, mixer, tempco, transient
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -60,6 +61,11 @@ BODY_MISMATCH = "sw_mm_sky130_fd_pr__res_xhigh_po"
 HEAD_MISMATCH = "sw_mm_sky130_fd_pr__res_generic_po_head"
 OFFSET_ROW = "if_offset"
 SAMPLED = re.compile(r"3sigma of (\d+) samples")
+
+# offset at the cold end, Gilbert-cell mixer, Budgets
+COLD_POINT = ("tt", mixer.COLD, mixer.LOW_SUPPLY)
+COLD_RESISTOR = "high"
+COLD_SAMPLES = 100
 
 
 def settle_module():
@@ -671,21 +677,95 @@ def offset_hand(netlist=NETLIST, root=ROOT, values=VALUES, sizing=SIZING, signof
     return agrees, {**result, "hand_mv": hand, "refined_mv": refined, **sampled}
 
 
+# offset at the cold end, recorded and not judged
+
+def samples_count(samples):
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise CheckFailed(f"{samples!r} samples, a whole number of at least two is needed")
+    return samples
+
+
+def mismatch_deck(point, resistor, seed, lines):
+    """The offset bench at a point and resistor corner with the kit's mismatch on, drawn from a fixed seed
+
+    The kit's section of a process corner with mismatch holds the typical
+    resistor, so another resistor corner's parameters are included after it.
+    """
+    process, temp, vdd = point
+    includes = [] if resistor == "typical" else [transient.resistor_parameters(resistor)]
+    title = f"Offset bench, {describe(point)}, {resistor} resistor, mismatch sample of seed {seed}"
+    return benches.deck(title, f"{process}_mm", temp, vdd, [f".option seed={seed}"] + lines, includes)
+
+
+def spread(values):
+    """The mean, the sample sigma and the mean minus and plus 3 sigma of the sampled offsets"""
+    if len(values) < 2 or not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise CheckFailed(f"{len(values)} offsets {values[:4]}, at least two finite numbers are needed")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return {"mean_mv": mean, "sigma_mv": sigma, "low_mv": mean - 3 * sigma, "high_mv": mean + 3 * sigma,
+            "worst_mv": max(abs(mean - 3 * sigma), abs(mean + 3 * sigma)), "samples": len(values)}
+
+
+def offset_cold(netlist=NETLIST, root=ROOT, samples=COLD_SAMPLES, point=COLD_POINT, resistor=COLD_RESISTOR,
+                out=print):
+    """The IF offset's mean and 3 sigma over fixed-seed mismatch samples at the cold end; True when every run read
+
+    The loads carry the body's coefficient at the point's temperature, which
+    ngspice leaves out, as in the temperature check. The seeds run from 1,
+    as in signoff's samples.
+    """
+    samples_count(samples)
+    process, temp, vdd = point
+    source = read_netlist(netlist)
+    scaled, loads = tempco_check.scaled(source, temp, resistor)
+    lines = benches.own_lines(BENCHES["offset"])
+    lengths = ", ".join(f"{load['scaled']:.2f}" for load in loads)
+    out(f"offset bench at {describe(point)}, {resistor} resistor, loads of {netlist} scaled to {lengths} um, "
+        f"{samples} mismatch samples of seeds 1 to {samples}")
+
+    # run each sample in its own folder
+    def job(seed):
+        folder = Path(root) / "offset-cold" / folder_name(point, f"{resistor}_seed{seed}")
+        text = mismatch_deck(point, resistor, seed, lines)
+        return f"seed {seed}", lambda: benches.figures(benches.run(folder, text, scaled), ["vos_mv"])
+    results = run_all([job(seed) for seed in range(1, samples + 1)], out)
+    failed = [seed for seed, result in enumerate(results, 1) if value(result, "vos_mv") is None]
+    if failed:
+        out(f"FAIL {len(failed)} of {samples} samples gave no offset, seeds {', '.join(map(str, failed[:10]))}")
+        return False, {"failed": failed}
+
+    # print the spread, recorded and not judged
+    found = spread([result["vos_mv"] for result in results])
+    out("")
+    rows = [("samples", f"{found['samples']}"), ("mean", f"{found['mean_mv']:+.3f} mV"),
+            ("sigma", f"{found['sigma_mv']:.3f} mV"),
+            ("mean minus and plus 3 sigma", f"{found['low_mv']:+.2f} mV to {found['high_mv']:+.2f} mV"),
+            ("the larger magnitude", f"{found['worst_mv']:.2f} mV"),
+            ("least and greatest sample", f"{min(r['vos_mv'] for r in results):+.3f} mV to "
+                                          f"{max(r['vos_mv'] for r in results):+.3f} mV")]
+    for name, figure in rows:
+        out(f"{name:40} {figure}")
+    return True, found
+
+
 # command line
 
-def main(name, netlist=NETLIST, root=ROOT, values=VALUES, signoff_netlist=None):
+def main(name, netlist=NETLIST, root=ROOT, values=VALUES, signoff_netlist=None, samples=COLD_SAMPLES):
     start = time.monotonic()
     commands = {"cdec": lambda: cdec(netlist, root), "mser": lambda: mser(netlist, root),
                 "short-long": lambda: short_long(netlist, root),
-                "offset-hand": lambda: offset_hand(netlist, root, values, signoff_netlist=signoff_netlist)}
+                "offset-hand": lambda: offset_hand(netlist, root, values, signoff_netlist=signoff_netlist),
+                "offset-cold": lambda: offset_cold(netlist, root, samples)}
     try:
         held, _ = commands[name]()
     except (CheckFailed, ValueError, OSError) as error:
         print(f"review {name}: FAIL {error}")
         return 1
-    # the MSER runs are recorded, not judged
+    # the MSER and cold offset runs are recorded, not judged
     verdict = "PASS" if held else "FAIL"
-    if name == "mser" and held:
+    if name in ("mser", "offset-cold") and held:
         verdict = "every run gave a figure"
     print(f"review {name}: {verdict} in {time.monotonic() - start:.0f} s")
     return 0 if held else 1
+

@@ -17,6 +17,9 @@ GENERATOR = "cesprim schematic"
 PINS = [("vdd", "inout"), ("vss", "inout"), ("pd", "in"), ("ibias", "in"), ("rfp", "in"), ("rfn", "in"),
         ("lop", "in"), ("lon", "in"), ("ifp", "out"), ("ifn", "out")]
 
+# load resistor model, the kit's res_xhigh_po of the sizing's width
+LOAD_MODEL = transient.LOAD.removeprefix("sky130_fd_pr__")
+
 # enable path and decoupling, Gilbert-cell mixer, Sizes
 SERIES_WIDTH = 2.0
 PULL_DOWN_WIDTH = 1.0
@@ -140,17 +143,20 @@ def mixer_instances(sizing):
         cells.append(mos("nfet", f"M1_{index}", "sp", "rfp", "tail", "vss", finger, sizing.pair_length, 0, index))
         cells.append(mos("nfet", f"M2_{index}", "sn", "rfn", "tail", "vss", finger, sizing.pair_length, 1, index))
 
-    # switching quad
+    # switching quad, each switch an even number of fingers as the quad draws it
+    switch = sizing.switch_width / sizing.switch_fingers
     for column, (name, (drain, gate, source)) in enumerate(transient.SWITCHES.items()):
-        cells.append(mos("nfet", name, drain, gate, source, "vss", sizing.switch_width, sizing.switch_length,
-                         2 + column // 2, side + 1 + column % 2))
+        for index in range(sizing.switch_fingers):
+            cells.append(mos("nfet", f"{name}_{index}", drain, gate, source, "vss", switch, sizing.switch_length,
+                             2 + column, side + 1 + index))
 
-    # loads
-    load = (f"L={sizing.load_length:.4f}\nmodel=res_xhigh_po_1p41\nspiceprefix=X\nmult=1")
-    cells.append(Instance("sky130_fd_pr/res_xhigh_po_1p41.sym", "R1", {"P": "vdd", "M": "ifp", "B": "vss"},
-                          load, 2, side + 3))
-    cells.append(Instance("sky130_fd_pr/res_xhigh_po_1p41.sym", "R2", {"P": "vdd", "M": "ifn", "B": "vss"},
-                          load, 3, side + 3))
+    # loads, each one resistor of the full length; the layout's two units in series merge in LVS
+    rows = side + 1 + sizing.switch_fingers
+    load = (f"L={sizing.load_length:.4f}\nmodel={LOAD_MODEL}\nspiceprefix=X\nmult=1")
+    cells.append(Instance(f"sky130_fd_pr/{LOAD_MODEL}.sym", "R1", {"P": "vdd", "M": "ifp", "B": "vss"},
+                          load, 2, rows))
+    cells.append(Instance(f"sky130_fd_pr/{LOAD_MODEL}.sym", "R2", {"P": "vdd", "M": "ifn", "B": "vss"},
+                          load, 3, rows))
 
     # tail mirror
     cells.append(mos("nfet", "MREF", "bias", "bias", "vss", "vss", mixer.MIRROR_WIDTH, mixer.MIRROR_LENGTH, 4, 0))

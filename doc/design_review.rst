@@ -245,3 +245,151 @@ cells were clean in DRC and LVS on the grid, but four defects were found.
      - The rows ``rf_pair_gate_imbalance`` and ``rf_pair_drain_imbalance``
        (at most 2 %) in ``signoff/primitives.toml``. The old layout read
        2.70 % of gate imbalance, the new one 0.0001 %.
+
+Later cases and the layout plan
+-------------------------------
+
+A review of the schematic-level mixer and the first built cells raised three
+more cases, and a review of the layout plan, before the layout, raised the
+cases of the second table. Each row gives the failing case, its severity, the
+fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Offset at the cold end
+     - The offset row runs at tt, and its budget took the load drop at
+       27 °C. At -40 °C with the high resistor corner the drop is about
+       1.36 times larger. A 100-sample schematic run there read about
+       37 mV for mean plus 3 sigma, once the mismatch term that lengthening
+       a body shrinks is corrected, against 40 mV. A 30-sample judgement of
+       a true 37 mV fails for roughly a third of seed sets.
+     - Serious
+     - The loads move to the kit's 2.85 um width at the same resistance
+       (76 um, about four times the area), and the sizing's offset floor
+       takes the drop of the cold end. The schematic is signed off again.
+     - ``cesprim review offset-cold`` on the signed-off schematic read
+       mean minus and plus 3 sigma of -19.09 mV to +18.83 mV over 100
+       fixed-seed samples at tt, -40 °C, 3.0 V with the high resistor
+       corner (25 December 2026, 18:19 UTC), about 20.6 mV with the
+       mismatch of the drawn size restored, against 40 mV (Gilbert-cell
+       mixer, Offset at the cold end). The own temperature check's offset
+       run at that point comes with the mixer's faults
+       (``cesprim:check:tempco``).
+   * - Odd finger count
+     - The refined sizing gave the RF pair five fingers a side. Both
+       common-centroid styles need an even count, and two rows of five
+       (ABABA over BABAB) put three A and two B in one row, so the
+       centroids stand a fifth of the row pitch apart in y. The RF pair's rows were measured
+       on an older four-finger cell.
+     - Serious
+     - The sizing takes an even number of fingers of at most 8 um each a
+       side, so the RF pair is four fingers of 6.25 um a side
+       (``pair_cc2_n_w6p25_l1_f4``) and each switch two fingers of 8 um.
+       The grid holds exactly the mixer's cells, and the RF pair's rows run
+       on the mixer's own pair.
+     - The centroid check's two-axis tests in ``tests/test_centroid.py``:
+       a two-row pattern centred in x only fails in y, and five a side
+       drawn as ABABA over BABAB fails by 0.73 um in y, a fifth of the
+       3.65 um row pitch of the test's 2 um pair.
+       ``tests/test_mixer_cells.py`` fails when a cell that the committed
+       sizing implies is missing from the grid.
+   * - 30-sample sigma
+     - The RF pair's offset row (1.2 times the Pelgrom figure) read
+       3.19 mV against 3.11 mV over 30 samples, while 200 samples of the
+       same cell read 2.77 mV. The standard error of a 30-sample sigma is
+       about 13 %.
+     - Moderate
+     - The row takes 200 samples, and its maximum stays 1.2 times the
+       Pelgrom figure of the cell it measures.
+     - The row ``rf_pair_offset`` on ``pair_cc2_n_w6p25_l1_f4`` reads
+       2.240 mV over 200 samples against 2.78 mV (1.2 times 2.319 mV), in
+       ``signoff run signoff/primitives.toml`` on 25 December 2026 at
+       18:43 UTC (Primitives, RF pair offset).
+
+.. list-table:: Review of the layout plan
+   :header-rows: 1
+   :widths: 16 30 8 23 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Offset at the cold end
+     - Loads of 1.41 um by 37 um (52 um²) drop 1.09 V at 27 °C and about
+       1.48 V at -40 °C with the high resistor corner, where the true
+       3 sigma is about 36 mV to 38 mV. The offset floor of Gilbert-cell
+       mixer, Budgets, asks for about 96 um² per load at that drop.
+     - Serious
+     - As in the first table.
+     - As in the first table.
+   * - Odd finger count
+     - No arrangement of five fingers a side in two rows is common
+       centroid.
+     - Serious
+     - As in the first table.
+     - As in the first table.
+   * - IF short ends in a crash
+     - With ``ifp`` and ``ifn`` on one node the differential IF is exactly
+       zero, so ``20*log10`` stops ngspice and ``gain_db`` is never
+       printed. A crash is no catch.
+     - Serious
+     - The conversion testbench floors the fundamental before taking dB and
+       guards the THD division, and each fault that changes connectivity
+       is run through ``signoff`` once before its entry lands.
+     - The zero-IF test deck and the IF-short fault come with the mixer's
+       faults (``cesprim:fault:if_short``).
+   * - Temperature coefficient
+     - The reviewer read tc1 from another model file. The combined library
+       that ``signoff`` loads gives -2.47e-3/K at the typical 2000 Ω/sq and
+       -2.32e-3/K and -2.62e-3/K at the low and high corners.
+     - Not a fault
+     - None.
+     - ``cesprim check tempco`` evaluates tc1 at each resistor corner's
+       section of the combined library.
+   * - Extracted load length
+     - Magic was expected to add about 0.16 um to each extracted body, so
+       that two units would read about 0.9 % longer than the schematic.
+     - Minor
+     - The schematic's and the extracted load resistance are compared at
+       one point.
+     - The load testbench at tt and 27 °C read 54.4957 kOhm on the written
+       subcircuit and 54.5220 kOhm extracted, 0.048 % more. Magic
+       extracts each body at its drawn 38 um, and the difference is the
+       wiring (Primitives, Resistor array).
+   * - Check of the two sizing fixes
+     - A review run with the 2.85 um loads and the four-finger pair read
+       the same gain and THD within 0.06 dB and 0.03 %, and the offset's
+       mean plus 3 sigma 16.7 mV at tt and 22.3 mV at the cold end.
+     - Run
+     - The fixes stand.
+     - The re-signed schematic (Sizing, Sign-off of the refined sizing):
+       every binding row met at the 30 points, least gain 16.21 dB and
+       greatest THD 1.463 %, the temperature check's least gain 13.03 dB
+       (fs, 125 °C, 3.0 V, low resistor) and greatest THD 1.356 %,
+       start-up at most 0.401 us, and the offset -13.27 mV to +12.82 mV
+       at tt against -19.3 mV to +21.4 mV before.
+   * - CI time
+     - Scaling the measured stages gives about 47 minutes on two cores
+       with the extracted netlist, three transient faults and the cold
+       offset run, against the 50-minute cap.
+     - Minor
+     - Each issue records the stage times.
+     - CI_TIME
+   * - Area
+     - The cells sum to about 1970 um², about 3300 um² placed, and the
+       larger loads add about 650 um².
+     - Minor
+     - The decoupling array stands over the tail mirror on metal 3 and
+       metal 4.
+     - The drawn cells of the mixer measure 2106 um² with their rings
+       (Primitives, Mixer cells), 1559 um² without the decoupling array
+       that stands over the mirror. The block's area is the stretch row
+       ``cesprim:stretch:area``, measured once the layout is drawn.

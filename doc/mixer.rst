@@ -41,7 +41,7 @@ Pins
      - RF, differential, on a 1.4 V common mode
    * - ``lop``, ``lon``
      - input
-     - LO, differential square wave between 0.94 V and 1.74 V
+     - LO, differential square wave between 0.93 V and 1.73 V
    * - ``ifp``, ``ifn``
      - output
      - IF, differential, drives 0.5 pF on each side
@@ -54,8 +54,9 @@ are the refined sizing of ``cesprim size mixer --refine`` (Sizing, Refining by
 simulation), which writes them to ``data/sizing/mixer.toml``. The mirror, the
 decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
 ``cesprim/schematic.py``. The operating point is the supply testbench's
-enabled ``op`` at tt, 27 °C, 3.3 V, run in ngspice-45 with the kit's models
-on 25 December 2026 (commit 1fcf5c5), with each device's ``[id]`` printed.
+enabled ``op`` at tt, 27 °C, 3.3 V on the schematic of the sizing refined on
+25 December 2026 at 17:59 UTC, run in ngspice-45 with the kit's models the
+same day at 18:27 UTC, with each device's ``[id]`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -66,24 +67,24 @@ on 25 December 2026 (commit 1fcf5c5), with each device's ``[id]`` printed.
      - Operating point (tt, 27 °C, 3.3 V)
    * - M1, M2
      - ``nfet_g5v0d10v5``
-     - 5 fingers of W 5 um, L 1 um each
-     - 19.40 uA each
+     - 4 fingers of W 6.25 um, L 1 um each
+     - 19.39 uA each
    * - M3 to M6
      - ``nfet_g5v0d10v5``
-     - W 16 um, L 0.5 um
-     - Switched by the LO
+     - 2 fingers of W 8 um, L 0.5 um each
+     - Switched by the LO, 9.70 uA a finger when on
    * - MTAIL
      - ``nfet_g5v0d10v5``
      - 10 units of W 4 um, L 2 um
-     - 38.80 uA
+     - 38.78 uA
    * - MREF
      - ``nfet_g5v0d10v5``
      - 1 unit of W 4 um, L 2 um
      - 4 uA
    * - R1, R2
-     - ``res_xhigh_po_1p41``
-     - w 1.41 um, L 37 um (54.7 kOhm at 25 °C)
-     - 1.059 V drop at 19.40 uA
+     - ``res_xhigh_po_2p85``
+     - w 2.85 um, L 76 um (54.5 kOhm at 25 °C)
+     - 1.054 V drop at 19.39 uA
    * - CDEC
      - ``cap_mim_m3_1``
      - 4 units of 11 um by 11 um, about 1 pF
@@ -101,8 +102,13 @@ on 25 December 2026 (commit 1fcf5c5), with each device's ``[id]`` printed.
      - W 2 um and 1 um, L 0.5 um
      - Inverter, no static current
 
-Each RF finger, tail unit and decoupling unit is its own instance, as the
-primitives draw them, so the schematic carries no multiplier of its own.
+Each RF finger, switch finger, tail unit and decoupling unit is its own
+instance, as the primitives draw them, so the schematic carries no multiplier
+of its own. The RF pair and each switch are an even number of fingers of at
+most 8 um, because a common-centroid cell cannot place an odd count a side
+(Sizing, Fingers). Each load is one resistor of the full length in the
+schematic. The layout draws it as two units of half the length in series,
+which LVS merges into one.
 MSER is 2 um wide so that a quarter of it is still a legal device (Design
 review, R2).
 
@@ -134,7 +140,7 @@ place where they are given.
        extraction may take up to 1 dB. The gain is (2/π)·(gm/ID)·V(load),
        so it follows the drop across a load. At 125 °C the coefficient
        takes 2.2 dB (0.78 times the 25 °C load) and the low resistor corner
-       1.4 dB more (46.5 kOhm against 54.7 kOhm), on top of the fall of
+       1.4 dB more (46.3 kOhm against 54.5 kOhm), on top of the fall of
        gm/ID with temperature.
    * - THD at 100 mV peak
      - at most 3 %
@@ -148,8 +154,12 @@ place where they are given.
        a block with a true 3 sigma of 38.6 mV would read over 40 mV about
        half the time (Design review, R8). The loads set the offset, so the
        w·l of each load must be at least 34 um² at a 0.88 V drop, scaled by
-       the square of the drop. The RF pair's threshold mismatch is chopped
-       to the LO frequency, and the quad's moves only the LO crossing.
+       the square of the drop. The drop is the largest across a load at
+       -40 °C and 3.0 V with the high resistor corner and the loads'
+       coefficient applied, where the offset is largest: about 1.36 times
+       the drop at tt, 27 °C, so about 90 um² per load (Sizing, Offset floor
+       at the cold end). The RF pair's threshold mismatch is chopped to the
+       LO frequency, and the quad's moves only the LO crossing.
    * - Off current
      - at most 100 nA
      - Leakage of the thick-oxide devices alone, with the reference path
@@ -157,7 +167,7 @@ place where they are given.
    * - Start-up time
      - at most 2 us
      - The reference charging the gate line, (CDEC + mirror gates)·VGS /
-       I(ref), plus the IF's R·C of 54.6 kOhm by 0.5 pF, 27 ns. At tt this
+       I(ref), plus the IF's R·C of 54.5 kOhm by 0.5 pF, 27 ns. At tt this
        is (1 pF + 11 × 8 um² × 2.98 fF/um²) × 0.98 V / 4 uA, about
        0.31 us.
    * - Area (stretch)
@@ -176,7 +186,7 @@ point runs with the kit's low resistor corner and every -40 °C point with
 its high one. These give the least gain and the least cold headroom.
 
 The cold end also sets the headroom rule. At -40 °C and 3.0 V with the high
-resistor corner the loads are about 1.17 times their 25 °C value, and the
+resistor corner the loads' bodies are 1.18 times their 25 °C value, and the
 IF trough comes down towards the switch sources. At that point the sizing
 requires two margins, each against a saturation voltage taken as the larger
 of the model's vdsat and 2·ID/gm:
@@ -193,7 +203,7 @@ IF room, as long as the RF pair keeps its margin.
 The start-up figures come from ``tools/hand_decap`` (CDEC), the mirror's
 W·L·Cox with Cox from ``tools/hand_cgate``, and the reference's VGS of
 0.981 V in ``tools/hand_mirror``'s operating point (25 December 2026).
-``signoff`` reads 0.340 us to 0.400 us on the schematic (Results on the
+``signoff`` reads 0.340 us to 0.401 us on the schematic (Results on the
 schematic).
 
 Schematic and testbenches
@@ -238,7 +248,7 @@ Every testbench drives the block the same way.
    * - ``rfp``, ``rfn``
      - 100 MHz sine, 100 mV peak differential on the 1.4 V common mode
    * - ``lop``, ``lon``
-     - 99 MHz differential square wave between 0.94 V and 1.74 V, 0.2 ns
+     - 99 MHz differential square wave between 0.93 V and 1.73 V, 0.2 ns
        edges
    * - ``ifp``, ``ifn``
      - 0.5 pF each to ground
@@ -284,17 +294,17 @@ block prints ``vos_mv`` only when the run reached the window's end. On a
 stand-in with a known offset under LO-rate ripple it reads the offset within
 0.01 mV. The sign-off runs it over 30 fixed-seed mismatch samples at tt.
 
-The noise testbench holds the LO static, ``lop`` at 1.74 V and ``lon`` at
-0.94 V, and drives ``rfp`` and ``rfn`` from one source split by two
+The noise testbench holds the LO static, ``lop`` at 1.73 V and ``lon`` at
+0.93 V, and drives ``rfp`` and ``rfn`` from one source split by two
 controlled sources. ``vn_nv`` is the input-referred density at 1 MHz. The
 deck prints the LO levels that it used, and prints no figure when the
 density is not positive, so a negative or nan density fails the run. At
 these levels the noise of every device is positive at all five corners
 (``tests/test_mixer_benches.py`` reads each device's share). MSER is the
-only fully-on NMOS, and its density at the output lies 16.3 to 17.2 orders
+only fully-on NMOS, and its density at the output lies 16.0 to 16.6 orders
 of magnitude below the total over the five corners at 27 °C and 3.3 V (the
 testbench with every contribution printed, run in ngspice-45 on
-25 December 2026, commit 1fcf5c5).
+25 December 2026 at 18:30 UTC on the schematic of the refined sizing).
 
 Results on the schematic
 ------------------------
@@ -305,7 +315,8 @@ The project adds two rows of its own to the configuration, never to the
 locked specification: ``active_current_floor`` (at least 30 uA, so that an
 opened tail fails, Design review, R3) and
 ``reference_current`` (4 uA within 1 %, R1). The worst point of each row,
-from the run of 25 December 2026 at 09:42 UTC on the refined sizing:
+from the run of 25 December 2026 at 18:09 UTC on the sizing refined at
+17:59 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -317,29 +328,29 @@ from the run of 25 December 2026 at 09:42 UTC on the refined sizing:
      - Range over the 30 points
    * - ``conversion_gain``
      - at least 12 dB
-     - 16.24 dB
+     - 16.21 dB
      - fs, 125 °C, 3.0 V
-     - 16.24 dB to 20.08 dB
+     - 16.21 dB to 20.11 dB
    * - ``if_thd``
      - at most 3 %
-     - 1.42 %
+     - 1.46 %
      - ff, -40 °C, 3.6 V
-     - 0.57 % to 1.42 %
+     - 0.58 % to 1.46 %
    * - ``active_current``
      - at most 60 uA
-     - 43.41 uA
+     - 43.40 uA
      - sf, 125 °C, 3.6 V
-     - 41.99 uA to 43.41 uA
+     - 41.97 uA to 43.40 uA
    * - ``off_current``
      - at most 100 nA
-     - 5.51 nA
+     - 5.53 nA
      - sf, 125 °C, 3.6 V
-     - 0.048 nA to 5.51 nA
+     - 0.061 nA to 5.53 nA
    * - ``active_current_floor``
      - at least 30 uA
-     - 41.99 uA
+     - 41.97 uA
      - fs, -40 °C, 3.0 V
-     - 41.99 uA to 43.41 uA
+     - 41.97 uA to 43.40 uA
    * - ``reference_current``
      - 3.96 uA to 4.04 uA
      - 4.0009 uA
@@ -347,24 +358,26 @@ from the run of 25 December 2026 at 09:42 UTC on the refined sizing:
      - 4.0000 uA to 4.0009 uA
    * - ``startup_time``
      - at most 2 us
-     - 0.400 us
-     - fs, -40 °C, 3.6 V
-     - 0.340 us to 0.400 us
+     - 0.401 us
+     - fs, -40 °C, 3.0 V and 3.6 V
+     - 0.340 us to 0.401 us
    * - ``if_offset``
      - -40 mV to 40 mV
-     - 21.4 mV
-     - tt, mean plus 3 s of 30 samples
-     - -19.3 mV to 21.4 mV
+     - -13.3 mV
+     - tt, mean minus 3 s of 30 samples
+     - -13.3 mV to 12.8 mV
    * - ``input_noise`` (stretch)
      - at most 30 nV/√Hz
-     - 17.64 nV/√Hz
+     - 17.51 nV/√Hz
      - sf, 27 °C, 3.3 V
-     - 17.55 nV/√Hz to 17.64 nV/√Hz
+     - 17.43 nV/√Hz to 17.51 nV/√Hz
 
 Every row is met on the schematic at all 30 points. That run of all five
-testbenches took 2 min 20 s of wall time on eight cores and 15 CPU minutes.
-The conversion and supply rows read the same in the run of 09:15 UTC, made
-before the other three testbenches existed. The rows stay in
+testbenches took 4 min 33 s of wall time on three cores. The former sizing
+(five fingers of 5 um a side, one instance a switch, loads of w 1.41 um by
+37 um, the LO at 0.94 V and 1.74 V) read 16.24 dB, 1.42 % THD and
+-19.3 mV to 21.4 mV of offset in the run of 09:42 UTC the same day. The rows
+stay in
 ``signoff/pending`` until the layout is drawn, because ``signoff`` judges
 the extracted netlist.
 
@@ -394,7 +407,8 @@ scaled length moves the wrong way. ``make test`` runs it on the schematic
 netlist.
 
 On the schematic (``cesprim check tempco build/xschem/gilbert_mixer.spice``,
-25 December 2026, 20 runs in 113 s with two at once) every point passes:
+25 December 2026 at 18:15 UTC, 20 runs in 98 s with two at once) every
+point passes:
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +419,7 @@ On the schematic (``cesprim check tempco build/xschem/gilbert_mixer.spice``,
      - Point
    * - Gain, 125 °C, low resistor
      - at least 12 dB
-     - 13.05 dB
+     - 13.03 dB
      - fs, 3.0 V
    * - Gain, -40 °C, high resistor
      - at least 12 dB
@@ -413,28 +427,28 @@ On the schematic (``cesprim check tempco build/xschem/gilbert_mixer.spice``,
      - fs, 3.0 V
    * - THD, -40 °C, high resistor
      - at most 3 %
-     - 1.32 %
+     - 1.36 %
      - ff, 3.6 V
    * - Conducting switch's VDS over its saturation voltage, -40 °C
      - printed
-     - +0.046 V
+     - +0.051 V
      - sf, 3.0 V
    * - RF pair's VDS over its saturation voltage plus 0.1 V, -40 °C
      - printed
-     - +0.021 V
+     - +0.022 V
      - fs, 3.0 V
 
-At 125 °C the RF pair's margin reads -0.006 V at fs, 3.0 V, still 0.094 V
+At 125 °C the RF pair's margin reads -0.004 V at fs, 3.0 V, still 0.096 V
 over its saturation voltage, where the sizing sets no target. The gain at
 fs, 125 °C, 3.0 V with the low resistor agrees with the refinement's own
-transient of the same point, 13.16 dB (Sizing, Refining by simulation), to
-0.11 dB. The schematic adds the enable path, the decoupling and the kit's
+transient of the same point, 13.15 dB (Sizing, Refining by simulation), to
+0.12 dB. The schematic adds the enable path, the decoupling and the kit's
 drain and source areas, which the refinement's netlist leaves out. The same
-schematic point reads 16.24 dB in ``signoff``, so the coefficient and the
+schematic point reads 16.21 dB in ``signoff``, so the coefficient and the
 resistor corner together take 3.2 dB.
 
 The check's tests include the resistor-corner case of the design review
-(Design review, Case 1 of the second reading): with both loads drawn at 30 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
+(Design review, Case 1 of the second reading): with both loads drawn at 30 um of w 1.41 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
 resistor, which would pass, and 11.46 dB with the low one, which the check
 fails. Run through the check's own 20 points, the same loads fail at all ten
 125 °C points, least 11.29 dB at fs, 3.0 V, and pass at every -40 °C point
@@ -460,31 +474,73 @@ a factor of 2 apart, or when an input is missing. ``signoff``'s 3 sigma is
 half the spread between the row's two values, the mean minus and plus
 3 sigma.
 
-.. list-table:: ``cesprim review offset-hand``, 25 December 2026, against the 30 samples of the run of 09:42 UTC
+.. list-table:: ``cesprim review offset-hand``, 25 December 2026 at 18:17 UTC, against the 30 samples of the run of 18:09 UTC
    :header-rows: 1
 
    * - Figure
      - Value
    * - Drop across a load
-     - 1.059 V
-   * - One load's sigma
-     - 0.642 %
+     - 1.054 V
+   * - One load's sigma, w 2.85 um by 76 um
+     - 0.315 %
    * - Hand 3 sigma
-     - 28.87 mV
+     - 14.10 mV
    * - ``signoff``'s 3 sigma, 30 samples
-     - 20.39 mV
+     - 13.04 mV
    * - Hand over ``signoff``
-     - 1.42
+     - 1.08
 
-The heads do not explain the gap, because the body is 99.75 % of the load
-and the heads' own mismatch changes the estimate to 28.80 mV. A run of 300
-samples of the same testbench (``signoff sim signoff/gilbert_mixer.toml
-offset --corner tt --samples 300``, 25 December 2026) read a sigma of
-9.75 mV, a 3 sigma of 29.2 mV, within 2 % of the hand figure. The 30 fixed
-samples therefore read low. They are the draw that the row judges. A draw
-that read the true sigma would give about 29 mV, still inside the 40 mV
-limit, because the design aims at a true 3 sigma of 30 mV (see Budgets, and
-Design review, R8).
+The heads change little, because the body is 99.84 % of the load and the
+heads' own mismatch changes the estimate to 14.08 mV. The former loads of
+w 1.41 um by 37 um gave a hand 3 sigma of 28.87 mV at a 1.059 V drop, and
+their 30 fixed samples read 20.39 mV, while a run of 300 samples of the same
+testbench (``signoff sim signoff/gilbert_mixer.toml offset --corner tt
+--samples 300``, 25 December 2026) read a 3 sigma of 29.2 mV, within 2 % of
+that hand figure. The loads of twice the width and twice the length halve
+one load's sigma, and the 30 samples now read within 8 % of the hand figure.
+
+Offset at the cold end
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ``if_offset`` row runs at tt, 27 °C, 3.3 V with the typical resistor.
+The drop across the loads, and with it the offset, is largest at -40 °C with
+the high resistor corner, about 1.36 times the drop at 27 °C, so the sizing
+sets the loads' offset floor there (Sizing, Offset floor at the cold end).
+``cesprim review offset-cold`` records the offset at that point: it
+runs the offset testbench at tt, -40 °C, 3.0 V on the kit's process corner
+with mismatch (``tt_mm``), with the high resistor corner's parameters and the
+loads' length scaled by the body's coefficient as in the temperature check,
+over fixed seeds 1 to 100 in the way ``signoff`` draws its samples, at most
+three runs at once. A run on the same schematic at tt, 27 °C, 3.3 V with the
+typical resistor reads ``signoff``'s own first two samples to the last
+printed digit (5.593 mV and -4.212 mV). The command prints the mean, the
+sigma and the mean minus and plus 3 sigma, and fails only when a sample gives
+no figure. The figure is recorded, and it gates nothing.
+
+.. list-table:: ``cesprim review offset-cold``, 25 December 2026 at 18:19 UTC, 100 samples in 256 s
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Loads as run, the coefficient at -40 °C applied
+     - 89.80 um each
+   * - Mean
+     - -0.13 mV
+   * - Sigma
+     - 6.32 mV
+   * - Mean minus and plus 3 sigma
+     - -19.09 mV to +18.83 mV
+   * - Least and greatest sample
+     - -14.12 mV to +13.23 mV
+
+The cold end's 3 sigma of 18.96 mV is 1.45 times the 13.04 mV of the 30
+samples at 27 °C, where the drop alone gives 1.36 and a 30-sample sigma
+carries a standard error of about 13 %. It stays under the budget's true
+3 sigma of 30 mV (see Budgets). Lengthening the loads to 89.80 um to stand in
+for their coefficient also shrinks the kit's mismatch term, which goes as
+1/sqrt(w·l), by a factor of 0.92, so the run reads up to about 8 % low, and
+about 20.6 mV with that corrected. The temperature check's own offset run,
+which comes with the mixer's faults, holds the mismatch of the drawn size.
 
 Noise against the hand estimate
 -------------------------------
@@ -495,45 +551,46 @@ cascode. Almost all of the noise at 1 MHz is the RF pair's own, in two
 nearly equal parts, its flicker noise and its channel noise. The tail and
 the bias path move both sides together and cancel in the differential IF.
 
-.. list-table:: Contributions at 1 MHz, tt, 27 °C, 3.3 V, from ``tools/hand_noise tt 27 3.3`` on 25 December 2026, commit 1fcf5c5
+.. list-table:: Contributions at 1 MHz, tt, 27 °C, 3.3 V, from ``tools/hand_noise tt 27 3.3`` on 25 December 2026 at 18:37 UTC, on the schematic of the sizing refined at 17:59 UTC
    :header-rows: 1
 
    * - Source
      - Input-referred (nV/√Hz)
      - Share of the noise power
-   * - RF pair, flicker, ten fingers
-     - 12.70
-     - 52.13 %
+   * - RF pair, flicker, eight fingers
+     - 12.61
+     - 52.11 %
    * - RF pair, channel
-     - 12.17
+     - 12.08
      - 47.84 %
-   * - Switches
-     - 0.235
-     - 0.018 %
-   * - Loads' heads
-     - 0.144
-     - 0.007 %
+   * - Switches, eight fingers
+     - 0.352
+     - 0.041 %
    * - RF pair, drain, source and body resistances
-     - 0.134
-     - 0.006 %
+     - 0.152
+     - 0.008 %
+   * - Loads' heads
+     - 0.117
+     - 0.004 %
    * - Tail
-     - 5e-12
+     - 7e-12
      - under 1e-20 %
    * - Others (reference path, enable path, bench diode)
      - 2e-11
      - under 1e-20 %
    * - Total, ``vn_nv``
-     - 17.60
+     - 17.47
      - 100 %
 
-``signoff sim`` of the noise testbench on a fresh netlist of the same commit
-reads the same 17.595 nV/√Hz at tt, and 17.546 nV/√Hz to 17.641 nV/√Hz over
-the five corners (25 December 2026).
+``signoff`` reads the same 17.471 nV/√Hz at tt, and 17.428 nV/√Hz to
+17.509 nV/√Hz over the five corners (the run of 18:09 UTC). The former sizing
+(five fingers of 5 um a side, one instance a switch, loads of w 1.41 um by
+37 um) read 17.546 nV/√Hz to 17.641 nV/√Hz.
 
 ``tools/hand_noise CORNER TEMP VDD`` runs the committed noise testbench at
-one point with the operating point of every RF finger and switch printed
-after its ``op`` and every contribution printed after its ``noise``. It
-reads the card that each device size bins to from the kit's
+one point with the operating point of every RF finger and switch finger
+printed after its ``op`` and every contribution printed after its ``noise``.
+It reads the card that each device size bins to from the kit's
 ``models_fet.spice`` and checks that ngspice binds the same card. It then
 sums four hand terms of the input-referred density, each referred through gm
 of one RF side. The loads' noise and the signal current meet the same
@@ -554,43 +611,43 @@ factor of 1.3 apart.
      - Hand over testbench
    * - RF pair, flicker
      - q²·kT·NOIA / (10¹⁰·Cox²·Weff·Leff·f^EF) at the gate of each
-       finger, times gm² of the finger, summed over the ten fingers
-     - 11.66
-     - 12.70
+       finger, times gm² of the finger, summed over the eight fingers
+     - 11.65
+     - 12.61
      - 0.92
    * - RF pair, channel
      - 4kT·γ·gm of each finger, summed, γ from the card's thermal model
-     - 12.13
-     - 12.17
+     - 12.04
+     - 12.08
      - 1.00
    * - Switches
-     - The conducting switches' channel and flicker noise, attenuated by
-       the RF side's gds over the switch's gm + gmbs + gds
-     - 0.18
-     - 0.24
+     - Each conducting finger's channel and flicker noise, attenuated by
+       the RF side's gds over the conducting fingers' gm + gmbs + gds
+     - 0.27
+     - 0.35
      - 0.75
    * - Loads
-     - 4kT/R of each load, R = 54.60 kOhm from the drop over the current,
+     - 4kT/R of each load, R = 54.35 kOhm from the drop over the current,
        body included
-     - 2.87
-     - 0.14, heads only
+     - 2.84
+     - 0.12, heads only
      - not compared
    * - Total
      - Sum of the terms in power
-     - 17.07
-     - 17.60
-     - 0.970
+     - 17.00
+     - 17.47
+     - 0.973
 
-Each sum is divided by gm² of one RF side, 271.78 uS. Every finger's drain
+Each sum is divided by gm² of one RF side, 274.85 uS. Every finger's drain
 current reaches the differential IF whole, because the balanced pair sends
 half of it through each side.
 
 The flicker term comes from the card's own flicker model. The card
-``nhv_model.25`` (W 5 um, L 1 um) has ``fnoimod`` 1 with NOIA 2.6e41 and
+``nhv_model.25`` (W 6.25 um, L 1 um) has ``fnoimod`` 1 with NOIA 2.6e41 and
 NOIB and NOIC zero, EF 0.89, toxe 11.6 nm and epsrox 3.9, so Cox is
 2.977 fF/um². With NOIA alone the model reduces in weak inversion to the
 gate density above, the number-fluctuation form. The fingers run with
-Weff 4.957 um and Leff 0.847 um at 3.880 uA and a gm/ID of 14.0 1/V, in
+Weff 6.207 um and Leff 0.847 um at 4.848 uA and a gm/ID of 14.2 1/V, in
 moderate inversion, where the model's strong-inversion and length-modulation
 parts take over. The hand term reads 8 % low there. Note that KF is 0 in the
 card, but KF and AF apply only to ``fnoimod`` 0, so they do not mean that the
@@ -599,27 +656,27 @@ device has no flicker noise.
 The channel term takes its excess factor from the card's thermal model,
 ``tnoimod`` 1, at the operating point: γ =
 ((β·(gm + gmbs) + gds)² − θ²·(gm + gmbs + gds)²)·Vdseff / (ID·gm), with
-β = rnoia = 0.794 and θ = rnoib = 0.38. A finger's gm of 54.36 uS, gmbs of
-16.83 uS, gds of 0.478 uS and Vdseff of 0.1015 V give γ = 1.206. The model's
+β = rnoia = 0.794 and θ = rnoib = 0.38. A finger's gm of 68.71 uS, gmbs of
+21.75 uS, gds of 0.906 uS and Vdseff of 0.0981 V give γ = 1.202. The model's
 small rise of β and θ with (Vgsteff/EsatL)² is left out.
 
-The hand total reads 0.970 times the testbench's 17.60 nV/√Hz, so the two
+The hand total reads 0.973 times the testbench's 17.47 nV/√Hz, so the two
 agree within 3 %. Without the flicker term, and with the long-channel γ of
-2/3 in place of 1.206, the channel term would fall to 9.02 nV/√Hz and the
-hand sum with the loads to 9.5 nV/√Hz, about half the testbench's figure in
+2/3 in place of 1.202, the channel term would fall to 8.97 nV/√Hz and the
+hand sum with the loads to 9.4 nV/√Hz, about half the testbench's figure in
 density. The factor of 1.3 catches such an error. At other points the same
-command reads 0.975 at ss, 27 °C, 3.3 V, 0.992 at ff, 125 °C, 3.6 V and
-0.939 at sf, -40 °C, 3.0 V (25 December 2026).
+command reads 0.978 at ss, 27 °C, 3.3 V, 0.993 at ff, 125 °C, 3.6 V and
+0.943 at sf, -40 °C, 3.0 V (25 December 2026 at 18:37 UTC).
 
 Note that the testbench reads low by about 1.3 %. The kit writes the
 ``res_xhigh_po`` body as a voltage-dependent resistor, and ngspice gives such
 a resistor no thermal noise, so only the two heads of each load are noisy.
-They give 0.144 nV/√Hz at the input, where the whole loads give 2.87 nV/√Hz
-in the hand estimate. With both loads replaced by plain 54.7 kOhm resistors,
-the tt point reads 17.83 nV/√Hz against 17.60 nV/√Hz (the noise testbench so
-changed, ngspice-45 on 25 December 2026). This agrees with 17.83 nV/√Hz, the
-testbench's figure with the bodies' 2.86 nV/√Hz added in power. The row is a
-stretch row, and both figures are well inside it.
+They give 0.117 nV/√Hz at the input, where the whole loads give 2.84 nV/√Hz
+in the hand estimate. With both loads replaced by plain 54.45 kOhm resistors,
+the tt point reads 17.70 nV/√Hz against 17.47 nV/√Hz (the noise testbench so
+changed, ngspice-45 on 25 December 2026 at 18:38 UTC). This agrees with
+17.70 nV/√Hz, the testbench's figure with the bodies' 2.84 nV/√Hz added in
+power. The row is a stretch row, and both figures are well inside it.
 
 Predicted against simulated gain
 --------------------------------
@@ -632,8 +689,8 @@ load's temperature coefficient out, because ``signoff``'s runs do the same.
 The command fails when a point lies outside a factor of 2 in linear gain or
 when a point is missing, repeated or unreadable, and ``make test`` runs it
 right after the mixer's sign-off. On the schematic (the run of 25 December
-2026, 09:15 UTC) the prediction reads high at every point, by a ratio of
-1.27 to 1.44 with the widest gap at fs, -40 °C, 3.0 V, so all 30 points
+2026, 18:09 UTC) the prediction reads high at every point, by a ratio of
+1.264 to 1.432 with the widest gap at fs, -40 °C, 3.0 V, so all 30 points
 agree within the factor of 2. The prediction leaves out the body effect of
 the RF pair and the switches' share of the RF current (Sizing, Prediction
 against simulation).

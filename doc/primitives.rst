@@ -125,8 +125,13 @@ Every style needs an even number of fingers per side. In ``cc2`` half of
 each side's fingers sit in each row, in ``cc1`` an odd count has no common
 centroid in one row, and in ``id`` the two fingers of a unit share their
 drain. An odd count raises ``ValueError`` naming the style and the count.
-The mixer's RF pair is ``cc2``. The other two styles are drawn at the RF
-pair's size too, so that their matching can be compared.
+Two rows of five a side (ABABA over BABAB) would hold three A and two B in one
+row, so their centroids would stand a fifth of the row pitch apart in y, and
+the centroid check's two-axis test fails that pattern. The mixer's RF pair is
+``pair_cc2_n_w6p25_l1_f4``, four fingers of 6.25 um a side. The other two
+styles are drawn at the RF pair's earlier size (5 um fingers) in the grid,
+and ``tools/offset_styles`` draws them at 6.25 um to compare their
+matching.
 
 The fingers of a row share their diffusion, and their sources and drains
 alternate. Every drain serves the fingers of one side only, so in the common
@@ -153,8 +158,8 @@ dummies. In the RF pair the layout is the same under a half turn with A and B
 exchanged, so both sides see the same wiring.
 
 The active fingers stand at the bare device's pitch, with an inner source or
-drain of 0.28 um, and the wider gap is kept only beside the dummies. In the RF
-pair each side's drain diffusion is 4.05 um2 and the common source 5.6 um2,
+drain of 0.28 um, and the wider gap is kept only beside the dummies. In
+``pair_cc2_n_w5_l1_f4`` each side's drain diffusion is 4.05 um2 and the common source 5.6 um2,
 against 6.8 um2 and 16.6 um2 when every slot had the dummies' width. The two
 outer drains of each row are end slots, which is why a side holds more drain
 than the 2.8 um2 of the bare four-finger device.
@@ -190,6 +195,7 @@ than the 2.8 um2 of the bare four-finger device.
      - 184.6
      - 169.3
 
+This cell was the RF pair before the sizing moved to an even finger count.
 The capacitances and imbalances are the bench ``pair_cap`` of ``signoff run
 signoff/primitives.toml`` on 25 December 2026, the left column on the layout
 of commit dca2d6f and the right one in the ``.ci/run`` of 06:10 UTC. The wiring
@@ -246,6 +252,124 @@ drops them.
    * - ``b``
      - metal 1 ring
      - supply
+
+Switching quad
+--------------
+
+``cesprim.primitives.quad.quad`` draws the mixer's four switches M3 to M6 in
+one common-centroid cell, in which each pair of switches shares its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Gate
+     - Source
+     - Drain
+   * - M3
+     - ``lop``
+     - ``sp``
+     - ``ifp``
+   * - M4
+     - ``lon``
+     - ``sp``
+     - ``ifn``
+   * - M5
+     - ``lon``
+     - ``sn``
+     - ``ifp``
+   * - M6
+     - ``lop``
+     - ``sn``
+     - ``ifn``
+
+The upper row holds M3 and M4 in the order M3 M4 M4 M3 on one diffusion with
+``sp`` as the common source, and the lower row holds M5 M6 M6 M5 on ``sn``.
+Each switch therefore has an even number of fingers, half of them on each
+side of its partner, and the builder refuses an odd count. A dummy finger of
+the active size stands at each end of each row, tied to the ring, and the
+cell has its own p+ substrate ring. The rows are drawn by the differential
+pair's code, so the straps, tracks and dummies follow the same rules as the
+pair's ``cc2`` rows. The lower row is the upper one with the sides
+exchanged, so a half turn maps ``lop``'s fingers, strap and metal 1 column
+onto ``lon``'s, and ``sp`` onto ``sn``. The two LO nets are then mirror
+images, which is what the mixer's LO balance asks for.
+
+The cell name is ``quad_n_wW_lL_fF`` for fingers of width W and length L and
+F fingers a switch. The mixer's switches are 16 um wide at 0.5 um, drawn as
+two fingers of 8 um, so its quad is ``quad_n_w8_l0p5_f2``. The grid also
+holds ``quad_n_w0p42_l0p5_f2`` and ``quad_n_w2_l1_f4``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Class
+   * - ``lop``, ``lon``
+     - metal 1 columns
+     - signal
+   * - ``sp``, ``sn``
+     - metal 2 tracks between the rows
+     - signal
+   * - ``ifp``, ``ifn``
+     - metal 2 columns
+     - signal
+   * - ``b``
+     - metal 1 ring
+     - supply
+
+``cesprim check centroid`` judges the quad from its layout alone. It finds
+each gate finger's net from the ``lop`` and ``lon`` labels and its switch from
+the source label (``sp`` or ``sn``) of the diffusion beside it. It then
+compares the fingers, gate area and centroid of ``lop`` against ``lon``, of
+M3 against M4 and of M5 against M6, and requires the centroids of each pair
+to coincide exactly. One finger moved by a grid step shifts a switch's
+centroid by only 2.5 nm, so a one-step limit would pass it. Its tests fail a
+finger shifted by one grid step, one finger more on either side of each
+pair, and a missing ``lop``, ``lon``, ``sp`` or ``sn`` label.
+
+The bench ``benches/quad_cap.sp`` measures the capacitance into ``lop`` and
+into ``lon`` of the extracted quad with the RF pair's method. Both gates
+stand at 1.33 V, the middle of the mixer's LO swing, so every switch carries
+half of its source's 20 uA, and the drains stand 1.1 V under the supply. One
+gate at a time is driven by a 1 V AC source in series with it at 10 MHz, with
+every other pin at AC ground. The row ``quad_gate_imbalance`` holds the
+difference to at most 2 % of the mean, as for the RF pair.
+
+.. list-table:: LO gate capacitance of ``quad_n_w8_l0p5_f2``, extracted
+   :header-rows: 1
+
+   * - Corner
+     - ``clop_ff``, ``clon_ff``
+     - Imbalance (%)
+   * - tt, 27 C, 3.3 V
+     - 53.32, 53.32
+     - 0.0053
+   * - ss, -40 C, 3.0 V
+     - 53.35, 53.35
+     - 0.0062
+   * - ff, 125 C, 3.6 V
+     - 52.92, 52.92
+     - 0.0046
+
+These figures are the row ``quad_gate_imbalance`` of ``signoff run signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC. For a hand check, four fingers of
+8 um by 0.5 um give a W·L·Cox of 47.6 fF and an overlap of 17.6 fF, so
+49.4 fF in saturation. The extracted 53.3 fF at tt is 1.08 times that and the
+schematic's 44.9 fF 0.91 times, within the factor of 2 that
+``tests/test_quad_cap.py`` holds on the schematic.
+
+The same arrangement leaves the drains unbalanced. Both rows put the ``ifp``
+switch on the outer fingers, so ``ifp`` holds the four end drains and
+``ifn`` the two shared inner ones. On the extracted quad at tt the drain
+capacitance read 29.09 fF on ``ifp`` against 20.48 fF on ``ifn``, 34.7 %.
+The other lower row, M6 M5 M5 M6, balances the drains (24.80 fF each) but
+reads 1.21 % of gate imbalance, because ``lop`` then takes the outer fingers
+of both rows. The LO balance is the row that is judged, so the cell keeps the
+first order. The 8.6 fF difference is 1.7 % of each IF output's 0.5 pF load,
+and the mixer's layout measures the IF nets' balance on the whole block.
+Both figures come from ``signoff run`` on the three quad cells on
+25 December 2026, once with each order.
 
 Current mirror
 --------------
@@ -330,11 +454,13 @@ count of units per resistor must therefore be even. The units are joined on
 metal 1 tracks above and below the row, and a dummy's two ends are tied on
 li1 to the ring, so LVS drops it. The cell name is ``res_wW_lL_sU_nN`` in
 series or ``res_wW_lL_pU_nN`` in parallel, for U units per resistor and N
-resistors. The mixer's loads are ``res_w1p41_l14p86_s2_n2``: two resistors of
-two 14.86 um units in series, 44.0 kOhm each, with w·l of 41.9 um2 per
-resistor, above the 34 um2 that the offset budget asks at a 0.88 V drop
-(Gilbert-cell mixer, Budgets). Two units a resistor is the least count that
-ABBA allows.
+resistors. The mixer's loads are ``res_w2p85_l38_s2_n2``: two resistors of
+two 2.85 um by 38 um units in series, 54.5 kOhm each, which is the sizing's
+76 um load split in two. Each load has w·l of 216.6 um2, above the floor
+that the offset budget asks at the drop of the cold end (Gilbert-cell mixer,
+Budgets, and Sizing). Two units a resistor is the least count that ABBA
+allows. The earlier loads, ``res_w1p41_l14p86_s2_n2`` at 44.0 kOhm, stay in
+the grid as another size.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +497,7 @@ resistance (2000 ohm per square), its head resistance, the width and length
 offsets and the body and head mismatch slopes (4.64e-2 um and 6.3e-2 sqrt(um))
 from the kit's combined model files.
 
-.. list-table:: Mixer load resistor ``res_w1p41_l14p86_s2_n2`` at tt
+.. list-table:: Mixer load resistor ``res_w2p85_l38_s2_n2`` at tt
    :header-rows: 1
 
    * - Figure
@@ -379,26 +505,38 @@ from the kit's combined model files.
      - Schematic
      - Extracted
    * - Resistance of r1 (kOhm)
-     - 43.997
-     - 43.996
-     - 44.030
+     - 54.497
+     - 54.496
+     - 54.522
    * - Mismatch sigma of r1 against r2, 30 samples (%)
-     - 1.008
-     - 1.393
-     - 1.185
+     - 0.4446
+     - 0.614
+     - 0.5134
 
-The extracted figures are the rows of the ``.ci/run`` of 25 December 2026 at
-07:50 UTC, confined to two cores, and the schematic ones come from
-``tools/hand_resistor`` and ``signoff sim --schematic`` on the same day. The
-row ``load_resistance`` holds the extracted resistance within 15 % of the
-hand figure, and ``load_mismatch`` the 30-sample sigma under 1.5 times the
-hand figure, 1.51 %. The extracted sigma is 1.18 times the hand figure. Over
-300 samples (``signoff sim`` on 25 December 2026) the extracted netlist read
-1.036 % and the schematic 1.052 %, so the 30-sample schematic figure of 1.38
-times the hand one comes from the fixed draw. The extracted resistors differ
-by 0.0068 % without mismatch, because one resistor's series link is about
-3 ohm longer. In ngspice the kit's ``res_xhigh_po`` ignores its temperature
-coefficients, so the three corners move the resistance by under 0.2 %.
+The extracted figures are the rows ``load_resistance`` and ``load_mismatch``
+of ``signoff run signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC, and the schematic ones come from ``tools/hand_resistor`` and
+``signoff sim --schematic`` on the same day. The row ``load_resistance``
+holds the extracted resistance within 15 % of the hand figure at tt, and
+``load_mismatch`` the 30-sample sigma under 1.5 times the hand figure,
+0.666 %. The extracted sigma is 1.15 times the hand figure and the
+schematic's 1.38 times. Over 300 samples (``signoff sim`` on 25 December
+2026) the extracted netlist read 0.457 % and the schematic 0.464 %, 1.03 and
+1.04 times the hand figure, so the 30-sample schematic figure comes from the
+fixed draw, as it did for the earlier 1.41 um loads. In ngspice the
+kit's ``res_xhigh_po`` ignores its temperature coefficients, so the cold and
+hot corners would only repeat the 27 C resistance, where the real load is
+about 1.17 and 0.78 times it. The resistance row is therefore judged at tt
+alone, and the mixer's own temperature check carries the load's temperature
+(Gilbert-cell mixer, Loads and temperature).
+
+The load bench was also run once on the cell's written subcircuit and once on
+the netlist that ``signoff`` extracts, with ngspice at tt and 27 C on
+25 December 2026. The schematic reads 54.4957 kOhm for each resistor and the
+extracted netlist 54.5220 kOhm and 54.5152 kOhm, 0.048 % and 0.036 % more.
+The layout plan expected Magic to add about 0.16 um to each extracted body,
+0.42 % here. Magic extracts each body at its drawn length of 38 um instead,
+because the heads follow Magic's own generator, and the difference left is
+the metal and contact resistance of the series links and the terminals.
 
 Decoupling capacitor
 --------------------
@@ -574,21 +712,76 @@ The cells that need no taps are drawn exactly as before, except that a
 ``cc2`` pair's implant now covers each row on its own instead of the band
 between them.
 
+Mixer cells
+-----------
+
+The mixer is drawn from grid cells at the committed sizing, and the
+primitives' rows measure those cells. ``cesprim.sizing.cells`` names the
+cells that the sizing implies, with the builders' own name functions, and
+``tests/test_mixer_cells.py`` fails when the grid lacks any of them, so a
+sizing change cannot leave the block without its cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Size
+     - Area (um2)
+   * - ``pair_cc2_n_w6p25_l1_f4``
+     - RF pair M1, M2
+     - four fingers of 6.25 um by 1 um a side, ABBA over BAAB
+     - 198.5
+   * - ``quad_n_w8_l0p5_f2``
+     - switches M3 to M6
+     - two fingers of 8 um by 0.5 um a switch
+     - 178.0
+   * - ``res_w2p85_l38_s2_n2``
+     - loads R1, R2
+     - two 2.85 um by 38 um units in series a load, 54.5 kOhm
+     - 902.1
+   * - ``mirror_n_w4_l2_r10``
+     - MREF, MTAIL
+     - 4 um by 2 um units, 1:10
+     - 232.3
+   * - ``decap_w11_l11_c2_r2``
+     - CDEC
+     - four 11 um by 11 um MIM units, 1.0 pF
+     - 547.0
+   * - ``nfet5_w2_l0p5_f1``
+     - MSER
+     - 2 um by 0.5 um
+     - 12.9
+   * - ``nfet5_w1_l0p5_f1``
+     - MPDN, the inverter's NMOS
+     - 1 um by 0.5 um
+     - 10.0
+   * - ``pfet5_w2_l0p5_f1``
+     - the inverter's PMOS
+     - 2 um by 0.5 um
+     - 15.2
+
+The areas are the cells' bounding boxes with their rings, as ``signoff``
+measures a cell's area. Every cell of the table is clean in DRC and LVS in
+``signoff run signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC. MPDN and the inverter's NMOS have one size, so one cell serves both.
+
 Size grid
 ---------
 
-The grid in ``grids/primitives.toml`` holds the thick-oxide NMOS at seven
-sizes, two of them single-finger (the smallest, W 0.42 um and L 0.5 um, and
-W 18.9 um with L 3 um), the PMOS at four sizes, the NMOS pair in ``cc2`` at
-five sizes and in ``cc1`` and ``id`` at three, one PMOS pair, six mirrors (the
-mixer's 1:10 tail mirror, a 1:1, a 1:4, a PMOS 1:4 and two 1:1 at odd-step
-widths), five resistor arrays (the mixer's loads, the narrowest and shortest
-unit, three resistors, a parallel array and the widest unit alone), five
+The grid in ``grids/primitives.toml`` holds the thick-oxide NMOS at nine
+sizes, four of them single-finger (the smallest, W 0.42 um and L 0.5 um,
+W 18.9 um with L 3 um, and the mixer's MSER and MPDN), the PMOS at five
+sizes (the inverter's among them), the NMOS pair in ``cc2`` at six sizes and
+in ``cc1`` and ``id`` at three, one PMOS pair, three switching quads, six
+mirrors (the mixer's 1:10 tail mirror, a 1:1, a 1:4, a PMOS 1:4 and two 1:1
+at odd-step widths), six resistor arrays (the mixer's loads, the narrowest
+and shortest unit, three resistors, a parallel array, the widest unit alone
+and the mixer's earlier 1.41 um loads), five
 decoupling capacitors (the mixer's 1 pF and the smallest unit among them),
 and each ring kind alone at three sizes, the smallest of which has the
 smallest inner box that the rules allow. It includes the shortest gate
-(0.5 um), the narrowest thick-oxide finger (0.42 um), the mixer's RF pair
-``pair_cc2_n_w5_l1_f4``, three cells that need latch-up taps and four widths
+(0.5 um), the narrowest thick-oxide finger (0.42 um), every cell of the
+mixer (Mixer cells), three cells that need latch-up taps and four widths
 that are odd multiples of the grid step. ``make`` draws every grid cell into
 ``build/primitives``, and ``signoff/primitives.cells.toml`` is generated from
 the same grid.
@@ -989,10 +1182,10 @@ same step passed it.
 RF pair transconductance
 ------------------------
 
-The mixer's gain is (2/π)·gm·R, so 12 dB with a 44 kOhm load needs 142 uS
-from one side of the RF pair. The project sets a minimum of 150 uS, judged on
-the extracted netlist at tt, at ss with -40 C and 3.0 V, and at ff with
-125 C and 3.6 V.
+The mixer's gain is (2/π)·gm·R, so 12 dB with the 54.5 kOhm load needs
+115 uS from one side of the RF pair. The project keeps its minimum of
+150 uS, judged on the extracted netlist at tt, at ss with -40 C and 3.0 V,
+and at ff with 125 C and 3.6 V.
 
 The bench ``benches/pair_gm.sp`` feeds each drain with an ideal 20 uA source
 from the supply. It holds the common source at 0.3 V, where the mixer's tail
@@ -1003,38 +1196,37 @@ the drain at AC ground, and a 1 V AC source drives the gate through another
 1 F capacitor. The current in the 0 V source at 1 MHz is then the side's
 transconductance, printed in uS as ``gm_us``.
 
-.. list-table:: Transconductance of one side at 20 uA
+.. list-table:: Transconductance of one side of ``pair_cc2_n_w6p25_l1_f4`` at 20 uA
    :header-rows: 1
 
    * - Corner
      - Schematic (uS)
      - Extracted (uS)
    * - tt, 27 C, 3.3 V
-     - 259.0
-     - 257.8
+     - 284.1
+     - 282.8
    * - ss, -40 C, 3.0 V
-     - 319.4
-     - 317.6
+     - 353.6
+     - 351.6
    * - ff, 125 C, 3.6 V
-     - 203.4
-     - 202.6
+     - 220.9
+     - 220.2
 
 The extracted figures are the row ``rf_pair_gm`` of ``signoff run
-signoff/primitives.toml`` in the ``.ci/run`` of 25 December 2026 at 06:10 UTC,
-confined to two cores. The schematic
-figures come from ``tools/hand_gm`` at each corner on 25 December 2026, which
-runs the same deck on the written subcircuit with the kit's combined library.
-Each side has gm/ID of about 13 S/A at tt. At a fixed current gm/ID falls as
-the temperature rises, so the hot corner gives the lowest figure.
+signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC. The schematic figures come
+from ``tools/hand_gm`` at each corner on the same day, which runs the same
+deck on the written subcircuit with the kit's combined library. Each side has
+gm/ID of about 14 S/A at tt. At a fixed current gm/ID falls as the
+temperature rises, so the hot corner gives the lowest figure.
 
 Hand check
 ~~~~~~~~~~
 
 ``tools/hand_gm tt 27 3.3`` also prints the operating point of one finger of
-side A. Each finger carries 5 uA, with VGS of 1.014 V and VTH of 0.914 V at
-the 0.3 V source to body voltage, so VGS - VTH is 0.100 V. The
+side A. Each finger carries 5 uA, with VGS of 0.999 V and VTH of 0.919 V at
+the 0.3 V source to body voltage, so VGS - VTH is 0.080 V. The
 strong-inversion figure for one side is then 2·ID/(VGS - VTH) =
-2 · 20 uA / 0.100 V = 399 uS.
+2 · 20 uA / 0.080 V = 499 uS.
 
 .. list-table:: Bench against hand figure at tt, 27 C, 3.3 V
    :header-rows: 1
@@ -1043,19 +1235,19 @@ strong-inversion figure for one side is then 2·ID/(VGS - VTH) =
      - gm (uS)
      - Ratio to the extracted bench
    * - Bench, extracted
-     - 257.8
+     - 282.8
      - 1.00
    * - Bench, schematic
-     - 259.0
+     - 284.1
      - 1.00
    * - Sum of the four fingers' model gm
-     - 259.3
+     - 284.4
      - 1.01
    * - Strong inversion, 2·ID/(VGS - VTH)
-     - 399
-     - 1.55
+     - 499
+     - 1.76
 
-The hand figure is high because an overdrive of 0.1 V puts the device in
+The hand figure is high because an overdrive of 0.08 V puts the device in
 moderate inversion, where the square law overstates gm. It lies within a
 factor of 2 of the bench, which is the agreement that the project asks of
 this comparison.
@@ -1080,7 +1272,7 @@ of the two. ``tests/test_pair_cap.py`` runs the same deck on a subcircuit of
 known capacitors (``tests/cases/pair_cap_known.spice``) and must read them
 within 1 %, with either side the larger.
 
-.. list-table:: Gate and drain capacitance of one side, extracted
+.. list-table:: Gate and drain capacitance of one side of ``pair_cc2_n_w6p25_l1_f4``, extracted
    :header-rows: 1
 
    * - Corner
@@ -1088,55 +1280,56 @@ within 1 %, with either side the larger.
      - ``cd1_ff``, ``cd2_ff``
      - Gate, drain imbalance (%)
    * - tt, 27 C, 3.3 V
-     - 59.24, 59.24
-     - 17.06, 17.07
-     - 0.0001, 0.037
+     - 73.24, 73.24
+     - 20.92, 20.92
+     - 0.0032, 0.0001
    * - ss, -40 C, 3.0 V
-     - 59.15, 59.15
-     - 17.32, 17.32
-     - 0.0001, 0.045
+     - 73.17, 73.18
+     - 21.26, 21.26
+     - 0.0040, 0.0003
    * - ff, 125 C, 3.6 V
-     - 59.10, 59.10
-     - 16.79, 16.79
-     - 0.0001, 0.029
+     - 72.98, 72.98
+     - 20.56, 20.56
+     - 0.0025, 0.0000
 
 These are the bench ``pair_cap`` of the same ``signoff`` run as the
-transconductance. The layout before the strap change read 2.70 % of gate
-imbalance at every corner, so the gate row failed it, as the table under
+transconductance. The earlier RF pair ``pair_cc2_n_w5_l1_f4`` read 2.70 % of
+gate imbalance at every corner before the strap change, as the table under
 Differential pair shows.
 
 Hand check
 ~~~~~~~~~~
 
-``tools/hand_cgate`` reads the card that a 5 um by 1 um ``nfet_g5v0d10v5``
-bins to at tt (``nhv_model.25`` in the kit's combined ``models_fet.spice``),
-with toxe = 11.6 nm, epsrox = 3.9 and cgso = cgdo = 2.75e-10 F/m. For one
-side, four fingers of W 5 um and L 1 um, W·L·Cox is 59.5 fF and the overlap
-2·W·cgso is 11.0 fF. It then runs the bench on the written subcircuit.
+``tools/hand_cgate`` reads the finger size and count from the cell's name and
+the card that a 6.25 um by 1 um ``nfet_g5v0d10v5`` bins to at tt
+(``nhv_model.25`` in the kit's combined ``models_fet.spice``), with
+toxe = 11.6 nm, epsrox = 3.9 and cgso = cgdo = 2.75e-10 F/m. For one side,
+four fingers of W 6.25 um and L 1 um, W·L·Cox is 74.4 fF and the overlap
+2·W·cgso is 13.8 fF. It then runs the bench on the written subcircuit.
 
-.. list-table:: Gate capacitance of one side at tt, 27 C, 3.3 V, from ``tools/hand_cgate`` on 25 December 2026 (commit 1fcf5c5) and the extracted bench of the ``.ci/run`` of 06:10 UTC
+.. list-table:: Gate capacitance of one side at tt, 27 C, 3.3 V, from ``tools/hand_cgate`` on 25 December 2026 and the extracted bench of the same day
    :header-rows: 1
 
    * - Figure
      - C (fF)
      - Schematic bench over the figure
    * - W·L·Cox plus overlap
-     - 70.6
+     - 88.2
      - 0.72
    * - (2/3)·W·L·Cox plus overlap, saturation
-     - 50.7
-     - 1.00
+     - 63.4
+     - 1.01
    * - Bench, schematic
-     - 50.9
+     - 63.8
      - 1.00
    * - Bench, extracted
-     - 59.2
-     - 0.86
+     - 73.2
+     - 0.87
 
 Each device of the bench is diode-connected, far above its saturation
 voltage, so the saturation figure is the nearer one. Both lie within a
 factor of 2 of the bench. The extracted figure adds the gate wiring
-(8.4 fF) to the schematic one.
+(9.5 fF) to the schematic one.
 
 RF pair offset
 --------------
@@ -1147,8 +1340,10 @@ own gate by the DC servo. Each side then carries exactly 20 uA, and the
 difference of the two gate voltages is the input-referred offset, printed as
 ``vos_mv``. Because each drain follows its own gate, the two sides' drain
 voltages differ by the offset too, which makes the reading low by gds/gm,
-0.24 % at tt. The row ``rf_pair_offset`` takes its sigma over 30 mismatch
-samples at tt on the extracted netlist.
+0.41 % at tt. The row ``rf_pair_offset`` takes its sigma over 200 mismatch
+samples at tt on the extracted netlist. A sigma taken from 30 samples has a
+standard error of about 13 %, which the row's allowance of 20 % over the
+hand figure cannot hold, so the row takes 200 samples (about 5 %).
 
 The kit applies mismatch to ``nfet_g5v0d10v5`` as a threshold shift only,
 ``sw_mm_vth0`` of 8.2 mV·um over the square root of each instance's W·L
@@ -1156,56 +1351,45 @@ The kit applies mismatch to ``nfet_g5v0d10v5`` as a threshold shift only,
 the square root of 2). It has no current-factor term. ``tools/hand_offset``
 reads these values and gives the Pelgrom figure.
 
-.. list-table:: Pelgrom figure of the RF pair's offset
+.. list-table:: Pelgrom figure of the offset of ``pair_cc2_n_w6p25_l1_f4``
    :header-rows: 1
 
    * - Step
      - Sigma (mV)
-   * - One finger, 8.2 mV·um / sqrt(5 um · 1 um)
-     - 3.667
+   * - One finger, 8.2 mV·um / sqrt(6.25 um · 1 um)
+     - 3.280
    * - One side, the mean of its four fingers, divided by sqrt(4)
-     - 1.834
+     - 1.640
    * - The pair, two independent sides, times sqrt(2)
-     - 2.593
+     - 2.319
 
-The row's maximum is 1.2 times this figure, 3.11 mV.
+The row's maximum is 1.2 times this figure, 2.78 mV.
 
-.. list-table:: Offset sigma over mismatch, extracted, tt, 27 C, 3.3 V
+.. list-table:: Offset sigma over 200 mismatch samples, extracted, tt, 27 C, 3.3 V
    :header-rows: 1
 
    * - Cell
-     - Samples
      - Sigma (mV)
      - Over the Pelgrom figure
-   * - ``pair_cc2_n_w5_l1_f4``
-     - 30
-     - 3.19
-     - 1.23
-   * - ``pair_cc2_n_w5_l1_f4``
-     - 200
-     - 2.77
-     - 1.07
-   * - ``pair_cc1_n_w5_l1_f4``
-     - 200
-     - 2.68
+   * - ``pair_cc2_n_w6p25_l1_f4``
+     - 2.240
+     - 0.97
+   * - ``pair_cc1_n_w6p25_l1_f4``
+     - 2.393
      - 1.03
-   * - ``pair_id_n_w5_l1_f4``
-     - 200
-     - 2.68
-     - 1.04
+   * - ``pair_id_n_w6p25_l1_f4``
+     - 2.394
+     - 1.03
 
-The 30-sample figure is the row ``rf_pair_offset`` of ``signoff run
-signoff/primitives.toml`` in the ``.ci/run`` of 25 December 2026 at 06:37 UTC,
-confined to two cores, which gave the same transconductance, capacitance and
-area figures as the run of 06:10 UTC, and the 200-sample figures come
-from ``tools/offset_styles --samples 200`` on the same day, which runs the same
-bench on the three cells with ``signoff``'s fixed seeds. Every figure lies
-within the factor of 1.5 of the hand figure that the project asks of this
-comparison. The 30-sample sigma is over the row's maximum, so the row stands
-unmet in ``signoff/pending``. A sigma taken from 30 samples has a standard
-error of about 13 %, and the 200 samples of the same cell read 1.07 times
-the hand figure, so the excess comes from the fixed draw of 30 samples and
-not from the layout. The row's maximum is kept as set.
+The figure of the RF pair is the row ``rf_pair_offset`` of the same
+``signoff`` run as the transconductance, and the three figures come from
+``tools/offset_styles --samples 200`` on the same day, which runs the same
+bench on the three cells with ``signoff``'s fixed seeds and read the RF
+pair's figure again exactly. Every figure lies within the factor of 1.5 of
+the hand figure that the project asks of this comparison. The earlier RF
+pair ``pair_cc2_n_w5_l1_f4`` read 3.19 mV over the row's 30 samples against
+its maximum of 3.11 mV, and 2.77 mV over 200, so its row stood unmet from the
+fixed draw of 30 samples and not from the layout.
 
 The kit's mismatch model draws each device on its own and has no gradient
 across the die, so the three styles read the same within the sampling error
@@ -1218,7 +1402,8 @@ shifts that side's threshold by exactly 5 mV. A DC sweep of the differential
 gate voltage with both drains held finds the input where the drain currents
 are equal, and the servo bench must read the same offset with the same sign
 within 2 %. With the shift on side 1 the sweep reads +5.000 mV and the bench
-+4.988 mV, and with it on side 2 they read -5.000 mV and -4.988 mV.
++4.980 mV, and with it on side 2 they read -5.000 mV and -4.980 mV (the test
+on 25 December 2026).
 
 Tail mirror
 -----------
@@ -1296,5 +1481,6 @@ RF pair area
 ------------
 
 The mixer's area budget gives the RF pair 400 um2 (Gilbert-cell mixer,
-Budgets). The drawn ``pair_cc2_n_w5_l1_f4`` with its ring measures
-169.3 um2, the row ``rf_pair_area`` of the same ``signoff`` run.
+Budgets). The drawn ``pair_cc2_n_w6p25_l1_f4`` with its ring measures
+198.5 um2, the row ``rf_pair_area`` of the same ``signoff`` run as the
+transconductance.

@@ -310,7 +310,84 @@ leaves out the body effect of the RF pair and the switches. The mirror ratio
 comes from the tables, scaled to 9.55 at a 0.3 V tail, tt, 27 °C, which is what
 the mirror bench reads.
 
-.. list-table:: Sizes from ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, which prints the table-based choice before it refines it
+In the sizing, ``pair_width`` and ``pair_fingers`` count both sides of the RF
+pair together: ``pair_width = 50.0`` with ``pair_fingers = 8`` is four
+fingers of 6.25 um on each side. ``switch_width`` and ``switch_fingers`` are
+those of one switch.
+
+Fingers
+~~~~~~~
+
+Every RF device and every switch is drawn as an even number of fingers of at
+most 8 um each, and the sizing counts them by one rule (``fingers`` in
+``cesprim/sizing/mixer.py``): the width over 8 um rounded up, and then up to
+the next even count. At 8 um a finger keeps a two-row cell under the 14 um
+row height at which it needs a tap strip between its rows (Primitives,
+Latch-up taps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Width
+     - Fingers
+   * - RF pair, each side
+     - 25 um
+     - 4 of 6.25 um (``pair_fingers = 8``, both sides)
+   * - Each switch
+     - 16 um
+     - 2 of 8 um (``switch_fingers = 2``)
+
+The count is even because no common-centroid arrangement places an odd count
+a side. The former sizing drew the RF pair as five fingers of 5 um a side.
+Two rows of five put three A and two B fingers in one row and two A and three
+B in the other, so the two sides' centroids stand a fifth of the row pitch
+apart across the rows. One row of ten cannot do it either: five finger
+positions never average to the row's centre, so the centroids stand at least
+a fifth of the finger pitch apart along the row. The switching quad draws each switch as its fingers in ABBA
+about the shared source, which again needs an even count. The schematic
+types each switch as that many finger instances (``M3_0``, ``M3_1`` of W
+8 um), as it types the RF pair, and the refinement's transient draws the
+same fingers, so the refined figures come from the drawn devices.
+
+Loads
+~~~~~
+
+Each load is one ``res_xhigh_po_2p85`` of the full length, w 2.85 um. The
+former loads were ``res_xhigh_po_1p41`` of 37 um. The offset floor (see
+Offset floor at the cold end below) asks for about 96 um² of w·l per load,
+which a 1.41 um load reaches only at 68 um, twice the resistance that the
+gain needs. At 2.85 um the same 54.6 kOhm takes 76.35 um, 218 um² per load,
+more than twice the floor, and the refinement below settles at 76 um. The
+layout draws each load as two units of half the length in series, which LVS
+merges into one resistor of the full length, so the load length keeps to a
+0.01 um grid whose half lies on the 5 nm manufacturing grid.
+
+The table search scales its load lengths by 2.0636, the length at 2.85 um of
+the resistance of one um at 1.41 um (body and heads, from the kit's model
+card, the same to 0.011 % over 24 um to 60 um at all three resistor corners),
+so that it searches the same resistances as before: 49.53 um to 123.82 um in
+place of 24 um to 60 um. The follow-up point's 36 um becomes 74.29 um. The
+refinement's length step is 1 um, close to the former 0.5 um at 1.41 um
+scaled by the same factor.
+
+Offset floor at the cold end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset floor of each load is w·l of at least 34 um² at a 0.88 V drop,
+scaled by the square of the drop (Gilbert-cell mixer, Budgets). The drop
+that counts is the largest, at -40 °C with the kit's high resistor corner,
+because the body's tc1 there is -1.47e-3 - 5e-7·rs, -2.62e-3/K at the high
+corner's 2300 ohm/sq, and it raises the body to 1.18 times its 25 °C value
+on top of the corner's 1.15. The load there is 1.365 times the typical load
+at 27 °C, and the drop about 1.36 times the drop at tt, 27 °C. The table model takes the largest drain current times the
+load, coefficients applied, over the five process corners at -40 °C, 3.0 V
+with the high resistor (``mixer.cold_drop``), and the refinement takes the
+largest supply less the IF level at the operating point over its five cold
+runs, in which the load carries the same coefficient. Before, both took the
+drop at tt, 27 °C, and the floor was about 1.36² = 1.85 times too low.
+
+.. list-table:: Sizes from ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC, which prints the table-based choice before it refines it
    :header-rows: 1
 
    * - Device
@@ -320,19 +397,19 @@ the mirror bench reads.
      - Refined
    * - RF pair M1, M2
      - W 20 um, L 1 um, 4 fingers each
-     - W 40 um
-     - W 50 um, L 1 um, 10 fingers of 5 um each
+     - W 40 um over both sides
+     - W 50 um over both sides, L 1 um, 4 fingers of 6.25 um a side
      - as the table-based choice
    * - Switches M3 to M6
      - W 4 um, L 0.5 um
      - W 8 um
-     - W 16 um, L 0.5 um
+     - W 16 um, L 0.5 um, 2 fingers of 8 um
      - as the table-based choice
    * - Loads R1, R2
      - about 44 kOhm
-     - 36 um, about 53 kOhm
-     - 30 um, 44.4 kOhm (37.7 and 51.0 kOhm at the low and high corners)
-     - 37 um, 54.7 kOhm (46.5 and 62.9 kOhm at the low and high corners)
+     - 74.29 um, about 53 kOhm
+     - 61.91 um, 44.4 kOhm (37.7 and 51.0 kOhm at the low and high corners)
+     - 76 um, 54.5 kOhm (46.3 and 62.6 kOhm at the low and high corners)
    * - Tail mirror
      - 1:10 of 4 um by 2 um units from 4 uA
      - the same
@@ -342,24 +419,24 @@ the mirror bench reads.
      - 1.4 V and 2.2 V
      - 0.9 V and 1.7 V
      - 0.9 V and 1.7 V
-     - 0.94 V and 1.74 V
+     - 0.93 V and 1.73 V
    * - RF common mode
      - 1.3 V
      - 1.1 V
      - 1.4 V
      - 1.4 V
 
-The load values are those of one load at 25 C. The starting sizing is the
-block's first sizing, checked on the schematic before the sizing code
-existed, and its gain falls under 12 dB at 125 C with the low resistor once
-the loads' coefficient is applied (Design review, R7). The refined sizes
-replace it. They differ from the table-based choice
-only in the load length and the LO levels, which the refinement sets by
-simulation (see Refining by simulation below). The refinement writes them to
+The load values are those of one ``res_xhigh_po_2p85`` load at 25 C. The
+starting sizing is the block's first sizing, checked on the schematic before
+the sizing code existed, and its gain falls under 12 dB at 125 C with the low
+resistor once the loads' coefficient is applied (Design review, R7). The
+refined sizes replace it. They differ from the table-based choice only in the
+load length and the LO levels, which the refinement sets by simulation (see
+Refining by simulation below). The refinement writes them to
 ``data/sizing/mixer.toml``, and ``cesprim schematic`` types the mixer's
 schematic, symbol and testbenches from that file.
 
-.. list-table:: Predictions of the table-based choice at 3.0 V with the resistor corners, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
+.. list-table:: Predictions of the table-based choice at 3.0 V with the resistor corners, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
    :header-rows: 1
 
    * - Corner
@@ -383,30 +460,33 @@ schematic, symbol and testbenches from that file.
 
 The table-based choice meets every target in the prediction, with at least
 13.33 dB at the hot, low resistor points, at most 1.15 % THD at the cold, high
-resistor points, 43.2 uA of active current with the reference, and 42.3 um2
-per load against a floor of 32.0 um2 at the chosen drop. At -40 C, 3.0 V with
-the high resistor the smallest margins are 0.08 V across the conducting switch
-over its saturation voltage, 0.06 V across the RF pair over its saturation
-voltage plus 0.1 V, and 0.10 V on the tail, so no device leaves saturation
-there in the prediction. At some ss and fs points the RF pair's VDS falls to
-0.26 V, under the tables' lowest 0.3 V, and its gm is then read at 0.3 V,
-which the sizing prints as a note.
+resistor points, 43.2 uA of active current with the reference, and 176.4 um²
+per load against a floor of 59.9 um² at the largest cold drop of 1.168 V. At
+-40 C, 3.0 V with the high resistor the smallest margins are 0.08 V across
+the conducting switch over its saturation voltage, 0.06 V across the RF pair
+over its saturation voltage plus 0.1 V, and 0.10 V on the tail, so no device
+leaves saturation there in the prediction. At some ss and fs points the RF
+pair's VDS falls to 0.26 V, under the tables' lowest 0.3 V, and its gm is then
+read at 0.3 V, which the sizing prints as a note. The table model leaves the
+fingers out, so these figures are those of the former five fingers a side as
+well.
 
 Prediction against simulation
 -----------------------------
 
 ``cesprim size mixer --simulate`` writes a Gilbert-cell netlist of the chosen
-sizes with the kit's devices and runs the transient with the testbenches'
-drive. The gain is the differential IF at 1 MHz, taken by a Fourier over
-exactly one IF period after 0.3 us on 20,000 points (the default 200 points
-fold the 199 MHz product onto 1 MHz). ngspice leaves out the resistor's
-temperature coefficient, so each load's length is scaled by the body's
-coefficient at the run's temperature. A resistor corner at a process corner
-other than tt is the kit's resistor parameter file included after the
-process section. ``cesprim.sizing.compare`` holds the two within a factor of
-2 in linear gain, and ``tests/test_sizing.py`` tests it.
+sizes with the kit's devices, each RF device and each switch as its fingers,
+and runs the transient with the testbenches' drive. The gain is the
+differential IF at 1 MHz, taken by a Fourier over exactly one IF period after
+0.3 us on 20,000 points (the default 200 points fold the 199 MHz product onto
+1 MHz). ngspice leaves out the resistor's temperature coefficient, so each
+load's length is scaled by the body's coefficient at the run's temperature. A
+resistor corner at a process corner other than tt is the kit's resistor
+parameter file included after the process section.
+``cesprim.sizing.compare`` holds the two within a factor of 2 in linear gain,
+and ``tests/test_sizing.py`` tests it.
 
-.. list-table:: ``cesprim size mixer --simulate`` on 25 December 2026
+.. list-table:: The table-based choice, ``cesprim size mixer --simulate`` on 25 December 2026 at 18:26 UTC
    :header-rows: 1
 
    * - Point
@@ -416,51 +496,53 @@ process section. ``cesprim.sizing.compare`` holds the two within a factor of
      - Ratio
      - Simulated THD (%)
    * - tt, 27 C, 3.3 V, typical resistor
-     - 29.85
+     - 61.61
      - 19.03
-     - 16.69
-     - 1.31
-     - 0.86
+     - 16.74
+     - 1.30
+     - 0.87
    * - fs, 125 C, 3.0 V, low resistor, the worst predicted
-     - 23.86
+     - 49.23
      - 13.33
-     - 11.34
-     - 1.26
+     - 11.37
+     - 1.25
      - 0.54
    * - tt, -40 C, 3.0 V, low resistor
-     - 34.86
+     - 71.94
      - 21.08
-     - 18.15
-     - 1.40
-     - 1.28
+     - 18.22
+     - 1.39
+     - 1.32
    * - tt, -40 C, 3.0 V, high resistor
-     - 35.44
+     - 73.15
      - 23.85
-     - 20.78
-     - 1.42
-     - 1.22
+     - 20.84
+     - 1.41
+     - 1.25
    * - tt, 125 C, 3.0 V, low resistor
-     - 23.86
+     - 49.23
      - 13.40
-     - 11.50
+     - 11.54
      - 1.24
      - 0.56
    * - tt, 125 C, 3.0 V, high resistor
-     - 22.96
+     - 47.38
      - 15.69
-     - 13.72
+     - 13.76
      - 1.25
      - 0.55
 
-The last four rows are the crossing run at both temperature extremes with both
-resistor corners. The prediction agrees with the simulation within the factor
-of 2 at every point, but it reads 1.9 dB to 3.1 dB high everywhere. The
-simulated tail sits at 0.38 V at tt, 27 C against a predicted 0.55 V, because
-the tables hold the body at the source and the prediction leaves out the body
-effect and the switches' share of the RF current. At 125 C with the low
-resistor the simulation reads 11.3 dB to 11.5 dB, under the specification's
-12 dB, so the table-based choice does not meet the gain target in simulation,
-and ``--simulate`` exits non-zero and prints each such point as unmet.
+The load column is the length that carries the body's coefficient at the
+point's temperature. The last four rows are the crossing run at both
+temperature extremes with both resistor corners. The prediction agrees with
+the simulation within the factor of 2 at every point, but it reads 1.9 dB to
+3.0 dB high everywhere. The simulated tail sits at 0.38 V at tt, 27 C against
+a predicted 0.55 V, because the tables hold the body at the source and the
+prediction leaves out the body effect and the switches' share of the RF
+current. At 125 C with the low resistor the simulation reads 11.4 dB to
+11.5 dB, under the specification's 12 dB, so the table-based choice does not
+meet the gain target in simulation, and ``--simulate`` exits non-zero and
+prints each such point as unmet.
 
 Refining by simulation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -471,36 +553,38 @@ each candidate with the same schematic transient, one thread per ngspice run,
 at most three runs at once, each point in its own folder under
 ``build/sizing/refine/``. With ``--write FILE`` it also writes the chosen
 sizing to FILE as TOML, headed by the command and by whether every target was
-met in simulation. A candidate is judged at these points, all at 3.0 V:
+met in simulation. A candidate is judged at these points:
 
 .. list-table::
    :header-rows: 1
 
    * - Points
      - Target
-   * - The five process corners at 125 C, low resistor
+   * - The five process corners at 125 C, 3.0 V, low resistor
      - Gain at least 13 dB, the gain budget, which leaves extraction a
        margin over the specification's 12 dB (Gilbert-cell mixer, Budgets)
-   * - The five process corners at -40 C, high resistor
+   * - The five process corners at -40 C, 3.0 V, high resistor
      - THD at most 1.5 %, the conducting switch's VDS at the IF trough at
        least its saturation voltage, and the RF pair's VDS at least its
        saturation voltage plus 0.1 V, the headroom rule (Gilbert-cell mixer,
        Budgets)
-   * - Every point run
+   * - The same five cold points
+     - Load w·l at least 34 um² scaled by the square of the drop over 0.88 V,
+       the offset budget (Gilbert-cell mixer, Budgets), at the largest drop
+       across a load over the five points, the supply less the IF at the
+       operating point
+   * - Every point run, and tt, 27 C, 3.3 V, typical resistor
      - Active current with the reference at most 50 uA, the larger of the
        operating point's and the transient's mean supply current (Gilbert-cell
        mixer, Budgets)
-   * - tt, 27 C, 3.3 V, typical resistor
-     - Load w·l at least 34 um² scaled by the square of the simulated drop over
-       0.88 V, the offset budget (Gilbert-cell mixer, Budgets)
 
 The switch headroom is read from the transient, not from the tables. ngspice
 writes the IF nodes, the switch sources, the LO and each switch's vdsat, gm
-and ID after the settling time. At the lowest sample of each IF output, the
-switch whose LO gate is high conducts into it, and its VDS is the IF there
-minus its source at the same instant. Its saturation voltage is the larger of
-the model's vdsat and 2·ID/gm, the measure the prediction uses. The tighter
-of the two IF outputs counts.
+and ID after the settling time, each from the switch's first finger. At the
+lowest sample of each IF output, the switch whose LO gate is high conducts
+into it, and its VDS is the IF there minus its source at the same instant.
+Its saturation voltage is the larger of the model's vdsat and 2·ID/gm, the
+measure the prediction uses. The tighter of the two IF outputs counts.
 
 The RF pair's VDS is its drain, the switch sources, minus the tail node, and
 its saturation voltage is again the larger of the device's own vdsat and
@@ -520,14 +604,14 @@ of the tail units' drain currents over the IF period, over 10 times the
 
 The search moves the load length first. When the gain is short, the next
 length is the present one times the missing gain as a linear factor, rounded
-up to the 0.5 um grid and at least one step longer, and never past the length
-at which the area floor would fail. When the gain is met but the cold points
-are not, it tries one step shorter. Only if the length alone fails does it
-move the LO levels (both by the same step, so the swing stays 0.8 V) and the
-RF common mode, in the steps -0.1 V LO, then -0.1 V on both, then -0.1 V
-common mode, and so on. A candidate that misses only the RF pair's margin
-moves the bias straight away, because the load length does not set the RF
-pair's VDS.
+up to the 1 um grid and at least one step longer, and never past the length
+at which the area floor would fail once the cold points of a candidate have
+given a floor. When the gain is met but the cold points are not, it tries one
+step shorter. Only if the length alone fails does it move the LO levels (both
+by the same step, so the swing stays 0.8 V) and the RF common mode, in the
+steps -0.1 V LO, then -0.1 V on both, then -0.1 V common mode, and so on. A
+candidate that misses only the RF pair's margin moves the bias straight away,
+because the load length does not set the RF pair's VDS.
 
 Before those fixed steps go on, the search tries one balancing move. It is
 made when a candidate misses only the RF pair's target and the conducting
@@ -541,14 +625,15 @@ The move is made only once in a search, and the fixed steps follow if it
 does not meet every target.
 
 The cold points run only once the hot points meet the gain, so a candidate
-short of gain costs six runs and a full one eleven. The search stops at
+short of gain costs six runs and a full one eleven. A candidate short of gain
+has no cold drop, so its area target reads "not run". The search stops at
 60 runs and never starts a batch that would pass them. A failed run, or one
 whose output cannot be read, leaves its figures missing, and a missing figure
 is unmet. It keeps the first candidate that meets every target, or else the
 one with the largest smallest margin, and exits non-zero when a target is
 unmet or the comparison fails.
 
-.. list-table:: Candidates of ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
+.. list-table:: Candidates of ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
    :header-rows: 1
 
    * - Load, LO levels, RF common mode
@@ -558,54 +643,55 @@ unmet or the comparison fails.
      - Switch VDS over saturation at -40 C
      - RF pair VDS over saturation + 0.1 V at -40 C
      - Result
-   * - 30 um, 0.9 V and 1.7 V, 1.4 V, the table-based choice
+   * - 61.91 um, 0.9 V and 1.7 V, 1.4 V, the table-based choice
      - 6
-     - 11.34 dB
+     - 11.37 dB
      - not run
      - not run
      - not run
      - gain short
-   * - 36.5 um, 0.9 V and 1.7 V, 1.4 V
+   * - 75 um, 0.9 V and 1.7 V, 1.4 V
      - 6
-     - 12.98 dB
+     - 12.99 dB
      - not run
      - not run
      - not run
-     - gain short by 0.02 dB
-   * - 37 um, 0.9 V and 1.7 V, 1.4 V
+     - gain short by 0.01 dB
+   * - 76 um, 0.9 V and 1.7 V, 1.4 V
      - 11
      - 13.10 dB
-     - 1.137 %
-     - +0.069 V
-     - -0.012 V
+     - 1.164 %
+     - +0.066 V
+     - -0.003 V
      - RF pair alone short, LO balanced next
-   * - 37 um, 0.94 V and 1.74 V, 1.4 V
+   * - 76 um, 0.93 V and 1.73 V, 1.4 V
      - 11
-     - 13.16 dB
-     - 1.120 %
-     - +0.034 V
+     - 13.15 dB
+     - 1.152 %
+     - +0.040 V
      - +0.021 V
      - every target met, chosen
 
-The run was made on 25 December 2026 from 09:10 to 09:14 UTC. It tried these four
-candidates in 34 of its 60 runs and took 3 min 21 s. The first three only
-lengthen the loads of the table-based choice. At 37 um the gain is met and
+The run was made on 25 December 2026 from 17:59 to 18:02 UTC. It tried these
+four candidates in 34 of its 60 runs and took 2 min 30 s. The first three only
+lengthen the loads of the table-based choice. At 76 um the gain is met and
 only the RF pair is short, so the balancing move raises both LO levels by
-0.04 V, half of the 0.081 V between the two margins on the 0.01 V grid. In
-the fourth candidate the switch's margin fell by 0.035 V, the RF pair's rose
-by 0.033 V and the least gain rose by 0.06 dB. That candidate meets every
+0.03 V, half of the 0.069 V between the two margins on the 0.01 V grid. In
+the fourth candidate the switch's margin fell by 0.026 V, the RF pair's rose
+by 0.024 V and the least gain rose by 0.05 dB. That candidate meets every
 target, so the search stops there and writes it to
 ``data/sizing/mixer.toml``. Its sizes are the refined column of the sizes
 table under Mixer sizing.
 
-The earlier refinement of the same day, made without the balancing move,
-stopped at 57 of its 60 runs with no candidate meeting every target. Its best
-candidate was the same 37 um sizing with the LO at 0.9 V and 1.7 V, with the
-RF pair 0.012 V short at fs, -40 C. Its fixed steps lowered the LO, which
-takes the RF pair's VDS down with it, and none of them met the RF pair's
-target.
+The former sizing, refined at 09:10 UTC the same day with five fingers a
+side, one instance a switch, loads of w 1.41 um and the floor at the 27 C
+drop, chose 37 um loads (76.35 um at 2.85 um) with the LO at 0.94 V and
+1.74 V, and read a least gain of 13.165 dB, 1.120 % THD, +0.034 V on the
+switch and +0.021 V on the RF pair. The new sizing reads within 0.02 dB,
+0.03 % and 0.006 V of those figures, with the loads 0.35 um shorter in the
+2.85 um equivalent and the LO 0.01 V lower.
 
-.. list-table:: The chosen sizing, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
+.. list-table:: The chosen sizing, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
    :header-rows: 1
 
    * - Point (3.0 V)
@@ -618,100 +704,100 @@ target.
      - Switch VDS / saturation (V)
      - Supply (uA)
    * - tt, 125 C, low
-     - 15.22
-     - 13.32
-     - 1.246
-     - 0.552
-     - 0.453
-     - 2.037
-     - 1.225 / 0.163
-     - 43.15
+     - 15.18
+     - 13.30
+     - 1.241
+     - 0.557
+     - 0.449
+     - 2.041
+     - 1.230 / 0.164
+     - 43.14
    * - ss, 125 C, low
-     - 15.16
-     - 13.19
-     - 1.254
-     - 0.532
-     - 0.425
-     - 2.044
-     - 1.280 / 0.165
-     - 42.99
-   * - ff, 125 C, low
-     - 15.28
-     - 13.43
-     - 1.237
-     - 0.572
-     - 0.481
-     - 2.032
-     - 1.169 / 0.162
-     - 43.30
-   * - sf, 125 C, low
-     - 15.31
-     - 13.44
-     - 1.239
-     - 0.565
-     - 0.513
-     - 2.029
-     - 1.126 / 0.162
-     - 43.42
-   * - fs, 125 C, low
-     - 15.15
-     - 13.16
-     - 1.257
-     - 0.535
-     - 0.393
+     - 15.12
+     - 13.18
+     - 1.250
+     - 0.536
+     - 0.422
      - 2.048
-     - 1.326 / 0.164
-     - 42.81
+     - 1.287 / 0.166
+     - 42.97
+   * - ff, 125 C, low
+     - 15.23
+     - 13.42
+     - 1.233
+     - 0.577
+     - 0.477
+     - 2.035
+     - 1.172 / 0.162
+     - 43.29
+   * - sf, 125 C, low
+     - 15.26
+     - 13.43
+     - 1.234
+     - 0.570
+     - 0.508
+     - 2.033
+     - 1.129 / 0.163
+     - 43.41
+   * - fs, 125 C, low
+     - 15.11
+     - 13.15
+     - 1.253
+     - 0.539
+     - 0.391
+     - 2.052
+     - 1.332 / 0.165
+     - 42.80
    * - tt, -40 C, high
-     - 25.67
-     - 22.47
-     - 1.446
-     - 1.115
-     - 0.327
-     - 0.886
-     - 0.251 / 0.107
-     - 42.57
+     - 25.63
+     - 22.48
+     - 1.437
+     - 1.144
+     - 0.324
+     - 0.892
+     - 0.258 / 0.107
+     - 42.55
    * - ss, -40 C, high
-     - 25.61
-     - 22.38
-     - 1.451
-     - 1.087
-     - 0.300
-     - 0.903
-     - 0.311 / 0.107
-     - 42.33
-   * - ff, -40 C, high
-     - 25.67
-     - 22.55
-     - 1.432
-     - 1.120
-     - 0.354
-     - 0.873
-     - 0.193 / 0.107
-     - 42.77
-   * - sf, -40 C, high
-     - 25.64
-     - 22.56
-     - 1.426
-     - 1.052
-     - 0.386
-     - 0.868
-     - 0.147 / 0.113
-     - 42.93
-   * - fs, -40 C, high
      - 25.57
+     - 22.39
+     - 1.443
+     - 1.114
+     - 0.298
+     - 0.909
+     - 0.320 / 0.108
+     - 42.31
+   * - ff, -40 C, high
+     - 25.63
+     - 22.56
+     - 1.424
+     - 1.152
+     - 0.351
+     - 0.879
+     - 0.199 / 0.108
+     - 42.75
+   * - sf, -40 C, high
+     - 25.60
+     - 22.57
+     - 1.417
+     - 1.089
+     - 0.382
+     - 0.873
+     - 0.152 / 0.113
+     - 42.91
+   * - fs, -40 C, high
+     - 25.53
      - 22.34
-     - 1.451
-     - 1.095
-     - 0.268
-     - 0.916
-     - 0.367 / 0.105
-     - 42.05
+     - 1.444
+     - 1.119
+     - 0.267
+     - 0.923
+     - 0.376 / 0.106
+     - 42.03
 
-The nominal point (tt, 27 C, 3.3 V, typical resistor) simulated 18.46 dB
-against 20.85 dB predicted (ratio 1.317) with a 1.055 V drop across each
+The nominal point (tt, 27 C, 3.3 V, typical resistor) simulated 18.47 dB
+against 20.81 dB predicted (ratio 1.310) with a 1.049 V drop across each
 load. The prediction agrees with the simulation within the factor of 2 at all
-eleven points, at ratios of 1.237 to 1.451. Every target is met in
+eleven points, at ratios of 1.233 to 1.444. Every target is met in
 simulation:
 
 .. list-table::
@@ -721,44 +807,48 @@ simulation:
      - Simulated, worst point
      - Margin
    * - Gain at 125 C, 3.0 V, low resistor, at least 13 dB
-     - 13.165 dB, fs
-     - 0.165 dB
+     - 13.146 dB, fs
+     - 0.146 dB
    * - THD at -40 C, 3.0 V, high resistor, at most 1.5 %
-     - 1.120 %, ff
-     - 0.380 %
+     - 1.152 %, ff
+     - 0.348 %
    * - Conducting switch's VDS over its saturation voltage at -40 C
-     - 0.147 V against 0.113 V, sf
-     - 0.034 V
+     - 0.152 V against 0.113 V, sf
+     - 0.040 V
    * - RF pair's VDS over its saturation voltage plus 0.1 V at -40 C, away
        from the LO edges, at least 0 V
-     - 0.264 V against 0.143 V, fs
+     - 0.263 V against 0.142 V, fs
      - 0.021 V
    * - Active current with the reference, at most 50 uA
-     - 43.423 uA, sf at 125 C
-     - 6.577 uA
+     - 43.409 uA, sf at 125 C
+     - 6.591 uA
    * - Load area over the offset floor
-     - 52.2 um² against 48.8 um² at the 1.055 V drop
-     - 3.337 um²
+     - 216.6 um² against 90.7 um² at the 1.437 V drop of sf, -40 C
+     - 125.9 um²
 
-The gain margin is small. At the table-based LO levels, 36.5 um fell
-0.02 dB short, so the 0.5 um grid puts the load one step over the edge, and
-the balancing move added 0.06 dB. The margin left is what extraction and
-layout may take before the 13 dB gain budget is used up. The
-length cannot grow far either, because the area floor rises with the square
-of the drop. At the simulated drop per length the floor allows about 39.5 um.
+The largest cold drop, 1.437 V at sf, is 1.37 times the 1.049 V drop at tt,
+27 C. The floor at the 27 C drop would be 48.3 um².
+
+The gain margin is small. At the table-based LO levels, 75 um fell 0.01 dB
+short, so the 1 um grid puts the load one step over the edge, and the
+balancing move added 0.05 dB. The margin left is what extraction and layout
+may take before the 13 dB gain budget is used up. The area floor no longer
+holds the length back: at the simulated cold drop per length it allows
+loads up to 181 um.
 
 The tables still call the cold switch headroom unmet for this sizing (a
-margin of -0.413 V at -40 C with the high resistor, where they put the trough
-at about 0.61 V), while the transient puts the trough at 0.87 V to 0.92 V and
-the switch 0.034 V clear of saturation at its tightest. The prediction takes
-the full predicted IF swing off the drop, and that swing is the 1.85 dB to
-3.23 dB too high that the ratios above show. ``--refine`` therefore decides
-by the simulated figures and prints the table-based targets only as the
-prediction. Its exit status follows the simulated targets and the comparison.
+margin of -0.392 V at -40 C with the high resistor, where they put the trough
+at about 0.61 V to 0.63 V), while the transient puts the trough at 0.87 V to
+0.92 V and the switch 0.040 V clear of saturation at its tightest. The
+prediction takes the full predicted IF swing off the drop, and that swing is
+the 1.8 dB to 3.2 dB too high that the ratios above show. ``--refine``
+therefore decides by the simulated figures and prints the table-based
+targets only as the prediction. Its exit status follows the simulated
+targets and the comparison.
 
 The RF pair and the tail mirror of the chosen sizing, from the same run:
 
-.. list-table:: RF pair and tail mirror, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026
+.. list-table:: RF pair and tail mirror, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
    :header-rows: 1
 
    * - Point (3.0 V)
@@ -769,97 +859,130 @@ The RF pair and the tail mirror of the chosen sizing, from the same run:
      - Tail current (uA)
      - Tail over 10 × 4 uA
    * - tt, -40 C, high
-     - 0.292 / 0.142
-     - +0.049
-     - -0.046
-     - 0.327
-     - 38.57
-     - 9.642
-   * - ss, -40 C, high
-     - 0.275 / 0.144
-     - +0.031
-     - -0.063
-     - 0.300
-     - 38.33
-     - 9.582
-   * - ff, -40 C, high
-     - 0.309 / 0.140
-     - +0.069
-     - -0.028
-     - 0.354
-     - 38.77
-     - 9.692
-   * - sf, -40 C, high
-     - 0.318 / 0.141
-     - +0.076
-     - -0.023
-     - 0.386
-     - 38.93
-     - 9.732
-   * - fs, -40 C, high
-     - 0.264 / 0.143
-     - +0.021
-     - -0.070
-     - 0.268
-     - 38.05
-     - 9.511
-   * - tt, 125 C, low
-     - 0.345 / 0.214
-     - +0.031
-     - -0.071
-     - 0.453
-     - 39.16
-     - 9.789
-   * - ss, 125 C, low
-     - 0.324 / 0.217
-     - +0.007
-     - -0.091
-     - 0.425
-     - 38.99
-     - 9.748
-   * - ff, 125 C, low
-     - 0.366 / 0.210
-     - +0.055
-     - -0.049
-     - 0.481
-     - 39.30
-     - 9.826
-   * - sf, 125 C, low
-     - 0.375 / 0.211
-     - +0.064
+     - 0.293 / 0.141
+     - +0.052
      - -0.044
-     - 0.513
-     - 39.42
-     - 9.856
+     - 0.324
+     - 38.55
+     - 9.638
+   * - ss, -40 C, high
+     - 0.274 / 0.142
+     - +0.031
+     - -0.062
+     - 0.298
+     - 38.31
+     - 9.578
+   * - ff, -40 C, high
+     - 0.312 / 0.139
+     - +0.073
+     - -0.024
+     - 0.351
+     - 38.75
+     - 9.688
+   * - sf, -40 C, high
+     - 0.321 / 0.140
+     - +0.081
+     - -0.019
+     - 0.382
+     - 38.91
+     - 9.728
+   * - fs, -40 C, high
+     - 0.263 / 0.142
+     - +0.021
+     - -0.069
+     - 0.267
+     - 38.03
+     - 9.507
+   * - tt, 125 C, low
+     - 0.347 / 0.212
+     - +0.035
+     - -0.067
+     - 0.449
+     - 39.14
+     - 9.785
+   * - ss, 125 C, low
+     - 0.325 / 0.216
+     - +0.009
+     - -0.089
+     - 0.422
+     - 38.98
+     - 9.744
+   * - ff, 125 C, low
+     - 0.371 / 0.209
+     - +0.062
+     - -0.044
+     - 0.477
+     - 39.29
+     - 9.822
+   * - sf, 125 C, low
+     - 0.380 / 0.210
+     - +0.070
+     - -0.039
+     - 0.508
+     - 39.41
+     - 9.853
    * - fs, 125 C, low
-     - 0.314 / 0.216
-     - -0.003
-     - -0.097
-     - 0.393
-     - 38.82
-     - 9.704
+     - 0.315 / 0.215
+     - -0.001
+     - -0.095
+     - 0.391
+     - 38.80
+     - 9.700
 
 The tail is the operating point's. Over the IF period it dips at most 2 mV
 below it. Away from the LO edges the RF pair keeps its margin at every cold
-point, and the least is +0.021 V at fs, where the prediction gives 0.095 V.
+point, and the least is +0.021 V at fs, where the prediction gives 0.085 V.
 The prediction takes the saturation voltage at the quiescent current,
-0.096 V at fs, while at the RF peak the transient reads 0.143 V. At 125 C,
-where the target does not apply, the margin reads -0.003 V at fs, because
+0.096 V at fs, while at the RF peak the transient reads 0.142 V. At 125 C,
+where the target does not apply, the margin reads -0.001 V at fs, because
 the saturation voltage rises with temperature. With the LO edges included no
-point keeps the margin. The least of them, -0.097 V at fs, 125 C, still
-leaves the RF pair 0.003 V over its saturation voltage.
+point keeps the margin. The least of them, -0.095 V at fs, 125 C, still
+leaves the RF pair 0.005 V over its saturation voltage.
 
-The tail mirror reads 9.511 at fs, -40 C, the lowest tail (0.268 V), and
-9.582 to 9.732 at the other cold corners, against the mirror bench's 9.51 to
+The tail mirror reads 9.507 at fs, -40 C, the lowest tail (0.267 V), and
+9.578 to 9.728 at the other cold corners, against the mirror bench's 9.51 to
 9.56 at a 0.3 V tail (Primitives, Tail mirror).
 
-The refinement simulates only the eleven points above. The mixer's sign-off
-configuration runs the schematic typed from ``data/sizing/mixer.toml`` at
-all 30 points of the specification (the five corners at -40, 27 and 125 C,
-each at 3.0 V and 3.6 V), and every row it measures there is met
-(Gilbert-cell mixer, Results on the schematic). Those points keep the loads
-at the typical resistor, and ngspice ignores the kit's temperature
-coefficient of the load resistor, so the resistor corners with the
-coefficient applied are simulated by the refinement and by the temperature
-check of the mixer document. Extraction is not yet checked, because it
-comes with the layout.
+Sign-off of the refined sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The refinement simulates only the eleven points above. After it,
+``cesprim schematic`` and ``cesprim netlist`` retyped the schematic, its
+symbol and the five testbenches from ``data/sizing/mixer.toml``, and
+``cesprim schematic --check`` and ``cesprim netlist --check`` passed. The
+mixer's sign-off configuration runs that schematic at all 30 points of the
+specification (the five corners at -40, 27 and 125 C, each at 3.0 V and
+3.6 V), with the loads at the typical resistor, because ngspice ignores the
+kit's temperature coefficient of the load resistor. The resistor corners
+with the coefficient applied are simulated by the refinement and by the
+temperature check of the mixer document. Extraction is not yet checked,
+because it comes with the layout.
+
+.. list-table:: Runs on the schematic of the refined sizing, 25 December 2026
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - ``signoff run signoff/gilbert_mixer.toml``, 18:09 to 18:14 UTC
+     - Every binding row met on the schematic at all 30 points (verdict
+       OPEN, because the rows wait for the layout): least gain 16.21 dB (fs,
+       125 C, 3.0 V), greatest THD 1.463 % (ff, -40 C, 3.6 V), active current
+       41.97 uA to 43.40 uA, off current at most 5.53 nA, start-up at most
+       0.401 us, reference 4.0000 uA to 4.0009 uA, offset -13.27 mV to
+       +12.82 mV (mean ±3 sigma of 30 fixed-seed samples at tt), input noise
+       17.43 to 17.51 nV/√Hz (Gilbert-cell mixer, Results on the schematic)
+   * - ``cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv``
+     - The prediction reads high by a ratio of 1.264 to 1.432 (fs, -40 C,
+       3.0 V), within the factor of 2 at all 30 points
+   * - ``cesprim check tempco build/xschem/gilbert_mixer.spice``, 18:15 UTC
+     - Passes at its 20 points, least gain 13.03 dB (fs, 125 C, 3.0 V, low
+       resistor), greatest THD 1.356 % (ff, -40 C, 3.6 V, high resistor), in
+       98 s with two runs at once
+   * - ``cesprim review offset-hand``
+     - Hand 3 sigma 14.10 mV at the 1.054 V drop against ``signoff``'s
+       13.04 mV, a ratio of 1.081
+   * - ``cesprim review offset-cold``, 18:19 UTC
+     - Offset at tt, -40 C, 3.0 V with the high resistor corner, the loads'
+       coefficient applied, over 100 fixed-seed samples (seeds 1 to 100):
+       mean -0.13 mV, sigma 6.32 mV, mean ±3 sigma -19.09 mV to +18.83 mV,
+       a recorded figure and not a gate

@@ -10,6 +10,9 @@ from cesprim import cli, grid, tech
 from cesprim.checks import centroid
 from cesprim.primitives import pair as pairs
 from cesprim.primitives.pair import pair, pattern
+from cesprim.primitives.quad import SWITCHES as QUAD_SWITCHES
+from cesprim.primitives.quad import pattern as quad_pattern
+from cesprim.primitives.quad import quad
 from cesprim.primitives.ring import ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -315,16 +318,21 @@ def test_gate_short_to_drain_fails(tmp_path):
     assert len(result.problems) == 1
 
 
-def test_empty_pair_cell_fails(tmp_path):
+@pytest.mark.parametrize("name, expected", [
+    ("pair_cc1_n_w2_l0p5_f4", ["g1: no label on metal 1", "g2: no label on metal 1"]),
+    ("quad_n_w8_l0p5_f2", ["lop: no label on metal 1", "lon: no label on metal 1", "sp: no label on metal 2",
+                           "sn: no label on metal 2"]),
+], ids=["pair", "quad"])
+def test_empty_cell_fails(tmp_path, name, expected):
     layout = db.Layout()
     layout.dbu = tech.DBU
-    layout.create_cell("pair_cc1_n_w2_l0p5_f4")
-    gds = tmp_path / "pair_cc1_n_w2_l0p5_f4.gds"
+    layout.create_cell(name)
+    gds = tmp_path / f"{name}.gds"
     layout.write(str(gds))
-    print(f"empty pair cell at {gds}")
+    print(f"empty cell at {gds}")
     result = measured(gds)
-    assert failing(result, "g1: no label")
-    assert failing(result, "g2: no label")
+    for problem in expected:
+        assert failing(result, problem)
     assert cli.main(["check", "centroid", str(gds)]) == 1
 
 
@@ -364,3 +372,184 @@ def test_cli_fails_when_one_of_two_fails(tmp_path, capsys):
     assert code == 1
     assert f"centroid: PASS {clean}" in output
     assert f"centroid: FAIL {broken}" in output
+
+
+@pytest.mark.parametrize("rows, patched", [
+    (["ABABA", "BABAB"], True), (["BABAB", "ABABA"], True), (["ABBAA", "BAABB"], False)],
+    ids=["ABABA over BABAB", "BABAB over ABABA", "ABBAA over BAABB"])
+def test_five_a_side_centred_in_x_only_fail(tmp_path, monkeypatch, rows, patched):
+    # three of a side's five fingers in one row put its centroid a fifth of the row pitch off the other's
+    monkeypatch.setattr(pairs, "pattern", lambda style, fingers: rows)
+    if patched:
+        # every slot of ABABA would be a drain of both sides, which slot_nets refuses; the check reads
+        # only the gates, so the drains take d1 and d2 in turn
+        monkeypatch.setattr(pairs, "slot_nets",
+                            lambda row: ["s" if slot % 2 else f"d{slot // 2 % 2 + 1}" for slot in range(len(row) + 1)])
+    print(f"drawing {TWO_ROWS} with the rows {rows}")
+    result = measured(built(TWO_ROWS, tmp_path))
+    print("  expecting x 0 and y 0.73 um, a fifth of the 3.65 um row pitch")
+    assert [side.fingers for side in result.sides.values()] == [5, 5]
+    assert result.distance[0] == 0
+    assert result.distance[1] == pytest.approx(0.73, abs=1e-9)
+    assert result.problems == ["y distance of the centroids 0.73 um is over the 0.005 um limit of "
+                               "common-centroid style cc2"]
+
+
+# the quads of the grid, and the mixer's, which the edits start from
+QUADS = [parameters for kind, parameters in grid.read_grid(ROOT / "grids" / "primitives.toml") if kind == "quad"]
+MIXER_QUAD = {"device": "nfet_g5v0d10v5", "w": 8, "l": 0.5, "fingers": 2}
+
+
+def built_quad(parameters, folder):
+    cell = quad(**parameters)
+    gds = cell.write(folder)
+    print(f"built {cell.name} at {gds}")
+    return gds
+
+
+def switch_gates(layout, top, fingers, switch):
+    """Gate boxes of one switch, from the generator's pattern and the layout's active rows"""
+    boxes = []
+    for letters, row, names in zip(quad_pattern(fingers), gate_rows(layout, top), QUAD_SWITCHES):
+        boxes += [box for letter, box in zip(letters, row) if names[letter] == switch]
+    return boxes
+
+
+def finger_shifted(switch, step):
+    def change(layout, top):
+        # move the first finger's gate edges right by step inside its diffusion, keeping its riser
+        print(f"  moving the gate of {switch}'s first finger by {step} um in x")
+        gate = switch_gates(layout, top, MIXER_QUAD["fingers"], switch)[0]
+        poly = shapes_of(layout, top, "poly")
+        poly -= db.Region(db.Box(gate.left, gate.bottom, gate.left + um(step), gate.top))
+        poly += db.Region(db.Box(gate.right, gate.bottom, gate.right + um(step), gate.top))
+        replace(layout, top, "poly", poly.merged())
+    return change
+
+
+def finger_freed(switch):
+    def change(layout, top):
+        # cut the poly just above and below the first finger's gate, off its strap
+        print(f"  freeing {switch}'s first finger from its strap")
+        gate = switch_gates(layout, top, MIXER_QUAD["fingers"], switch)[0]
+        cut = um(0.05)
+        poly = shapes_of(layout, top, "poly")
+        poly -= db.Region(db.Box(gate.left, gate.top, gate.right, gate.top + cut))
+        poly -= db.Region(db.Box(gate.left, gate.bottom - cut, gate.right, gate.bottom))
+        replace(layout, top, "poly", poly)
+    return change
+
+
+def quad_label_removed(name):
+    def change(layout, top):
+        print(f"  removing the {name} labels from metal 1 and metal 2")
+        for layer in ("met1_label", "met1_pin", "met2_label", "met2_pin"):
+            index = layout.layer(*tech.LAYERS[layer])
+            for shape in [shape for shape in top.shapes(index).each() if shape.is_text()]:
+                if shape.text_string == name:
+                    top.shapes(index).erase(shape)
+    return change
+
+
+@pytest.mark.parametrize("parameters", QUADS, ids=[grid.name_of("quad", parameters) for parameters in QUADS])
+def test_grid_quad_passes(tmp_path, parameters):
+    result = measured(built_quad(parameters, tmp_path))
+    assert result.problems == []
+    assert result.style == "quad"
+    fingers = parameters["fingers"]
+    counts = {label: side.fingers for label, side in result.sides.items()}
+    print(f"  expecting {2 * fingers} fingers on each LO net and {fingers} on each switch, every pair at 0 um")
+    assert counts == {"lop": 2 * fingers, "lon": 2 * fingers, "M3": fingers, "M4": fingers, "M5": fingers,
+                      "M6": fingers}
+    for label, side in result.sides.items():
+        assert float(side.area) == pytest.approx(counts[label] * parameters["w"] * parameters["l"])
+    assert result.pairs == {("lop", "lon"): (0.0, 0.0), ("M3", "M4"): (0.0, 0.0), ("M5", "M6"): (0.0, 0.0)}
+
+
+@pytest.mark.parametrize("switch, partner", [("M3", "M4"), ("M5", "M6")])
+def test_quad_finger_one_step_off_fails(tmp_path, switch, partner):
+    gds = edit(built_quad(MIXER_QUAD, tmp_path), tmp_path, finger_shifted(switch, tech.GRID))
+    result = measured(gds)
+    print("  expecting the switch pair 2.5 nm apart in x, one step over two fingers, and the LO nets 1.25 nm")
+    first, second = sorted((switch, partner))
+    assert result.pairs[(first, second)] == (pytest.approx(0.0025, abs=1e-12), 0.0)
+    assert result.pairs[("lop", "lon")] == (pytest.approx(0.00125, abs=1e-12), 0.0)
+    limit = "um is over the 0 um limit of a quad, whose halves are images"
+    assert sorted(result.problems) == sorted([f"x distance of the centroids of lop and lon 0.00125 {limit}",
+                                              f"x distance of the centroids of {first} and {second} 0.0025 {limit}"])
+
+
+# a freed finger leaves its switch and its LO net one finger short
+FREED = [
+    pytest.param("M3", "fingers: lop has 3, lon has 4", "fingers: M3 has 1, M4 has 2", id="M3 freed, lon one more"),
+    pytest.param("M4", "fingers: lop has 4, lon has 3", "fingers: M3 has 2, M4 has 1", id="M4 freed, lop one more"),
+    pytest.param("M5", "fingers: lop has 4, lon has 3", "fingers: M5 has 1, M6 has 2", id="M5 freed, lop one more"),
+    pytest.param("M6", "fingers: lop has 3, lon has 4", "fingers: M5 has 2, M6 has 1", id="M6 freed, lon one more"),
+]
+
+
+@pytest.mark.parametrize("switch, lo_problem, pair_problem", FREED)
+def test_quad_unequal_finger_counts_fail(tmp_path, switch, lo_problem, pair_problem):
+    gds = edit(built_quad(MIXER_QUAD, tmp_path), tmp_path, finger_freed(switch))
+    result = measured(gds)
+    assert failing(result, lo_problem)
+    assert failing(result, pair_problem)
+    other = "M5" if switch in ("M3", "M4") else "M3"
+    print(f"  expecting the other source pair, from {other}, to keep equal counts")
+    assert not failing(result, f"fingers: {other}")
+
+
+@pytest.mark.parametrize("label, metal", [("lop", 1), ("lon", 1), ("sp", 2), ("sn", 2)])
+def test_quad_missing_label_fails(tmp_path, label, metal):
+    gds = edit(built_quad(MIXER_QUAD, tmp_path), tmp_path, quad_label_removed(label))
+    result = measured(gds)
+    assert result.problems == [f"{label}: no label on metal {metal}"]
+    assert cli.main(["check", "centroid", str(gds)]) == 1
+
+
+def test_quad_labels_on_one_net_fail(tmp_path):
+    def change(layout, top):
+        # put the sn labels where sp's are
+        print("  moving the sn labels onto the sp track")
+        for name in ("met2_label", "met2_pin"):
+            index = layout.layer(*tech.LAYERS[name])
+            texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
+            place = next(shape.text_pos for shape in texts if shape.text_string == "sp")
+            for shape in texts:
+                if shape.text_string == "sn":
+                    top.shapes(index).erase(shape)
+                    top.shapes(index).insert(db.Text("sn", db.Trans(place)))
+    result = measured(edit(built_quad(MIXER_QUAD, tmp_path), tmp_path, change))
+    assert result.problems == ["sp, sn: both labels reach one net"]
+
+
+def test_quad_source_short_fails(tmp_path):
+    def change(layout, top):
+        # join the sp and sn tracks on metal 2 across the middle band
+        print("  joining the sp and sn tracks on metal 2")
+        pins = shapes_of(layout, top, "met2_pin")
+        boxes = sorted((polygon.bbox() for polygon in pins.each()), key=lambda box: box.width())
+        tracks = [box for box in boxes if box.width() > box.height()]
+        low, high = min(box.bottom for box in tracks), max(box.top for box in tracks)
+        left = max(box.left for box in tracks)
+        top.shapes(layout.layer(*tech.LAYERS["met2"])).insert(db.Box(left, low, left + um(0.3), high))
+    result = measured(edit(built_quad(MIXER_QUAD, tmp_path), tmp_path, change))
+    assert failing(result, "sp, sn: both labels reach one net")
+
+
+def test_quad_source_cut_off_its_track_fails(tmp_path):
+    def change(layout, top):
+        # delete the vias under the sp track, so that the top row's sources join no label
+        print("  deleting the vias under the sp track")
+        texts = [shape for shape in top.shapes(layout.layer(*tech.LAYERS["met2_label"])).each() if shape.is_text()]
+        place = next(shape.text_pos for shape in texts if shape.text_string == "sp")
+        track = shapes_of(layout, top, "met2").interacting(db.Region(db.Box(place, place).enlarged(1, 1)))
+        vias = shapes_of(layout, top, "via")
+        replace(layout, top, "via", vias.not_interacting(track))
+    result = measured(edit(built_quad(MIXER_QUAD, tmp_path), tmp_path, change))
+    orphans = failing(result, "lop: finger at") + failing(result, "lon: finger at")
+    print(f"  expecting the 4 fingers of the top row without a source, found {len(orphans)}")
+    assert len(orphans) == 4
+    assert all(problem.endswith("has neither sp nor sn beside it, one source is needed") for problem in orphans)
+    assert failing(result, "M3: no gate finger")
+    assert failing(result, "M4: no gate finger")

@@ -19,6 +19,7 @@ DEVICE = "pfet5_w5_l1_f4"
 PAIR = "pair_cc2_n_w5_l1_f4"
 DECAP = "decap_w11_l11_c2_r2"
 ARRAY = "res_w1p41_l14p86_s2_n2"
+QUAD = "quad_n_w8_l0p5_f2"
 
 
 def run(gds):
@@ -97,6 +98,8 @@ LAYERS = [
     pytest.param(DEVICE, "licon", "licon.1", 0.17, None, id="licon"),
     pytest.param(DEVICE, "mcon", "ct.1", 0.17, None, id="mcon"),
     pytest.param(PAIR, "via", "via.1a", 0.15, None, id="via"),
+    pytest.param(QUAD, "via", "via.1a", 0.15, None, id="via of quad"),
+    pytest.param(QUAD, "licon", "licon.1", 0.17, None, id="licon of quad"),
     pytest.param(DECAP, "via3", "via3.1", 0.2, None, id="via3"),
 ]
 

@@ -12,7 +12,7 @@ from cesprim.checks import dummies
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 NAMES = [name for name in grid.names(ROOT / "grids" / "primitives.toml")
-         if name.startswith(("pair_", "mirror_", "res_"))]
+         if name.startswith(("pair_", "quad_", "mirror_", "res_"))]
 
 STEP = tech.GRID
 
@@ -21,6 +21,7 @@ ONE_ROW = "pair_id_n_w5_l1_f4"
 TWO_ROWS = "pair_cc2_n_w2_l0p5_f4"
 MIRROR = "mirror_p_w4_l2_r4"
 LONG_MIRROR = "mirror_n_w4_l2_r10"
+QUAD = "quad_n_w8_l0p5_f2"
 ARRAY = "res_w1p41_l14p86_s2_n2"
 ONE_UNIT = "res_w5p73_l2_s1_n1"
 
@@ -407,3 +408,22 @@ def test_cli_fails_when_one_of_two_fails(tmp_path, capsys):
     assert code == 1
     assert f"dummies: PASS {clean}" in output
     assert f"dummies: FAIL {broken}" in output
+
+
+QUAD_FAULTS = [
+    pytest.param(deleted("left", ["poly"], row=1), ("row 2", "left end", "is active, a dummy is needed"),
+                 id="bottom row's left dummy poly deleted"),
+    pytest.param(trimmed("right", STEP), ("row 1", "right end", "gate length 0.495 um, the active fingers' 0.5 um"),
+                 id="top row's right dummy one step short"),
+    pytest.param(moved(["right"], STEP, row=1), ("row 2", "right end: dummy gap 0.835 um, the rules give 0.83 um"),
+                 id="bottom row's right dummy one step out"),
+    pytest.param(without_label("lon"), ("lon: no label",), id="quad without lon"),
+]
+
+
+@pytest.mark.parametrize("change, expected", QUAD_FAULTS)
+def test_quad_dummy_fault_fails(tmp_path, change, expected):
+    gds = edit(built(QUAD, tmp_path), tmp_path, change)
+    assert said(run(gds), *expected)
+    print(f"cesprim check dummies {gds.name} must exit 1")
+    assert cli.main(["check", "dummies", str(gds)]) == 1

@@ -93,7 +93,7 @@ def test_grid_holds_the_sizes():
     assert len({(p["w"], p["l"], p["units"], p["connection"], p["resistors"]) for p in arrays}) >= 3
     assert any(p["w"] == 0.35 for p in arrays)
     assert {p["connection"] for p in arrays} == {"series", "parallel"}
-    load = {"w": 1.41, "l": 14.86, "units": 2, "connection": "series", "resistors": 2}
+    load = {"w": 2.85, "l": 38, "units": 2, "connection": "series", "resistors": 2}
     assert load in arrays
     print(f"mixer load: {load['w'] * load['l'] * load['units']:.2f} um2 a resistor")
     assert load["w"] * load["l"] * load["units"] >= 34
@@ -112,6 +112,42 @@ def test_grid_holds_the_decaps():
     assert any(w == tech.rule("capm.1") and l == tech.rule("capm.1") for w, l, _, _ in sizes)
     assert any(w != l for w, l, _, _ in sizes)
     assert any(columns != rows for _, _, columns, rows in sizes)
+
+
+def test_grid_holds_the_quads():
+    entries = grid.read_grid(GRID_FILE)
+    kinds = [kind for kind, _ in entries]
+    quads = [p for kind, p in entries if kind == "quad"]
+    for parameters in quads:
+        print(f"  quad: {parameters}")
+
+    # check the mixer's quad first, then the smallest and one of four fingers a switch
+    assert quads[0] == {"device": "nfet_g5v0d10v5", "w": 8, "l": 0.5, "fingers": 2}
+    assert {"device": "nfet_g5v0d10v5", "w": 0.42, "l": 0.5, "fingers": 2} in quads
+    assert any(p["fingers"] == 4 for p in quads)
+    assert all(p["fingers"] % 2 == 0 for p in quads)
+
+    # check that the quads follow the pairs
+    print(f"quads stand at entries {[index for index, kind in enumerate(kinds) if kind == 'quad']}")
+    assert kinds.index("quad") == len(kinds) - kinds[::-1].index("pair")
+    assert grid.names(GRID_FILE)[kinds.index("quad")] == "quad_n_w8_l0p5_f2"
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[quad]]\ndevice = "nfet_g5v0d10v5"\nw = 8\nl = 0.5\nfingers = 3\n', ["entry 1 of [[quad]]", "fingers"]),
+    ('[[quad]]\ndevice = "nfet_g5v0d10v5"\nw = 0.415\nl = 0.5\nfingers = 2\n', ["entry 1 of [[quad]]", "difftap.2"]),
+    ('[[quad]]\ndevice = "nfet_g5v0d10v5"\nw = 8\nl = 0.5\n', ["entry 1 of [[quad]]", "lacks fingers"]),
+    ('[[quad]]\ndevice = "nfet_g5v0d10v5"\nw = 8\nl = 0.5\nfingers = 2\nstyle = "cc2"\n',
+     ["entry 1 of [[quad]]", "unknown parameters style"]),
+], ids=["odd fingers", "narrow", "no fingers", "a pair's style"])
+def test_wrong_quad_entry_raises(tmp_path, text, words):
+    path = tmp_path / "quad.toml"
+    path.write_text(text)
+    print(f"grid.read_grid must name {words}")
+    with pytest.raises(ValueError) as caught:
+        grid.read_grid(path)
+    print(f"  raised: {caught.value}")
+    assert all(word in str(caught.value) for word in words)
 
 
 def test_missing_grid_raises(tmp_path):

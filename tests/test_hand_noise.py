@@ -171,19 +171,25 @@ def test_block_of_the_noise_bench():
     sides, switches, loads = hand_noise.classify(hand_noise.instances(BENCH.read_text()))
     print(f"{len(sides['rfp'])} and {len(sides['rfn'])} fingers, switches {[s['name'] for s in switches]}, "
           f"loads {[load['name'] for load in loads]}")
-    assert len(sides["rfp"]) == len(sides["rfn"]) == 5
-    assert all((device["w"], device["l"]) == ("5", "1") for device in sides["rfp"] + sides["rfn"])
-    assert [device["name"] for device in switches] == ["xm3", "xm4", "xm5", "xm6"]
+    assert len(sides["rfp"]) == len(sides["rfn"]) == 4
+    assert all((device["w"], device["l"]) == ("6.25", "1") for device in sides["rfp"] + sides["rfn"])
+    assert [device["name"] for device in switches] == [f"xm{switch}_{finger}" for switch in (3, 4, 5, 6)
+                                                       for finger in (0, 1)]
+    assert all((device["w"], device["l"]) == ("8", "0.5") for device in switches)
     assert [load["nodes"][0] for load in loads] == ["ifp", "ifn"]
 
 
 @pytest.mark.parametrize("change, expected", [
-    (lambda text: text.replace("XM2_4 sn rfn", "XM2_4 sn rfp"), "6 and 4 fingers"),
-    (lambda text: text.replace("XR2 ifn", "*XR2 ifn"), "and 1 loads"),
+    (lambda text: text.replace("XM2_3 sn rfn", "XM2_3 sn rfp"), "5 and 3 fingers"),
+    (lambda text: text.replace("XR2 ifn", "*XR2 ifn"), "holds 1 loads"),
     (lambda text: text.replace(".subckt gilbert_mixer", ".subckt other_block"), "no .subckt gilbert_mixer"),
-    (lambda text: text.replace("XM3 ifp lop sp vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=16",
-                               "XM3 ifp lop sp vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=wide"), "xm3 W"),
-], ids=["unequal_sides", "missing_load", "no_block", "garbled_width"])
+    (lambda text: text.replace("XM3_0 ifp lop sp vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8",
+                               "XM3_0 ifp lop sp vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=wide"), "xm3_0 W"),
+    (lambda text: text.replace("XM6_1 ifn lop sn", "*XM6_1 ifn lop sn"), "not an equal count"),
+    (lambda text: text.replace("XM3_1 ifp lop sp", "*XM3_1 ifp lop sp"), "not an equal count"),
+    (lambda text: text.replace("XM5_0 ifp lon sn", "XM7_0 ifp lon sn"), "none of the switches"),
+], ids=["unequal_sides", "missing_load", "no_block", "garbled_width", "m6_one_finger_short",
+        "m3_one_finger_short", "unknown_switch"])
 def test_unreadable_block_fails(change, expected):
     with pytest.raises(HandFailed, match=expected) as error:
         hand_noise.classify(hand_noise.instances(change(BENCH.read_text())))
@@ -246,7 +252,7 @@ def test_hand_terms_of_a_known_block():
     finger = {"id": 1e-5, "gm": 1e-4, "gmbs": 0.0, "gds": 1e-6, "vdseff": 0.1, "weff": 5e-6, "leff": 1e-6}
     switch = {**finger, "gm": 2e-4, "gds": 0.0}
     ops = {device["name"]: finger for fingers in sides.values() for device in fingers}
-    ops.update({device["name"]: (switch if device["name"] in ("xm3", "xm6") else {**switch, "id": 0.0})
+    ops.update({device["name"]: (switch if device["name"].startswith(("xm3_", "xm6_")) else {**switch, "id": 0.0})
                 for device in switches})
     card_of = {name: card for name in ops}
     volts = {"v(vdd)": 3.3, "v(ifp)": 2.3, "v(ifn)": 2.3}
@@ -255,12 +261,14 @@ def test_hand_terms_of_a_known_block():
 
     flicker = hand_noise.flicker_gate_density(2.6e41, 300.15, COX, 5e-6, 1e-6, 1e6, 0.89)
     channel = 4 * KT * (1e-4 + 1e-6) ** 2 * 0.1 / 1e-5
-    cascode = (4 * KT * 2e-4 * 0.1 / 1e-5 * 2e-4 + flicker * 4e-8) * (1e-6 / (2e-4 + 1e-6)) ** 2
-    assert details["resistances"] == pytest.approx([1e5, 1e5]) and details["conducting"] == ["xm3", "xm6"]
+    # two conducting fingers on each source share its node, so each sees both fingers' conductance
+    cascode = 2 * (4 * KT * 2e-4 * 0.1 / 1e-5 * 2e-4 + flicker * 4e-8) * (1e-6 / (2 * 2e-4 + 1e-6)) ** 2
+    assert details["resistances"] == pytest.approx([5e4, 5e4])
+    assert details["conducting"] == ["xm3_0", "xm3_1", "xm6_0", "xm6_1"]
     assert terms["RF pair flicker"] == pytest.approx(2 * flicker, rel=1e-9)
     assert terms["RF pair channel"] == pytest.approx(2 * channel / 1e-8, rel=1e-9)
     assert terms["Switches"] == pytest.approx(2 * cascode / 1e-8, rel=1e-9)
-    assert terms["Loads, 4kTR whole"] == pytest.approx(2 * 4 * KT / 1e5 / 1e-8, rel=1e-9)
+    assert terms["Loads, 4kTR whole"] == pytest.approx(2 * 4 * KT / 5e4 / 1e-8, rel=1e-9)
 
 
 def test_hand_terms_of_a_load_without_current_fail():

@@ -8,6 +8,7 @@ from cesprim import cli, grid, tech
 from cesprim.checks import implants
 from cesprim.devices.mos import mos
 from cesprim.primitives.pair import pair
+from cesprim.primitives.quad import quad
 from cesprim.primitives.ring import ring
 
 
@@ -232,6 +233,7 @@ def test_grid_cells_pass(tmp_path):
 BUILT = {
     "device": lambda: mos(w=0.42, l=0.5, fingers=2),
     "pair": lambda: pair(w=0.42, l=0.5, fingers=2),
+    "quad": lambda: quad(w=0.42, l=0.5, fingers=2),
     "ring": lambda: ring(width=10, height=10),
 }
 
@@ -240,6 +242,9 @@ BROKEN = [
     pytest.param("pair", delete("hvntm"), "hvntm.3", id="hvntm deleted from pair"),
     pytest.param("device", cut_back("hvntm", 0.05), "hvntm.3", id="hvntm cut back on device"),
     pytest.param("pair", cut_back("hvntm", 0.05), "hvntm.3", id="hvntm cut back on pair"),
+    pytest.param("quad", delete("hvntm"), "hvntm.3", id="hvntm deleted from quad"),
+    pytest.param("quad", delete("nsdm"), "nsd.5a", id="nsdm deleted from quad"),
+    pytest.param("quad", delete("psdm"), "psd.5b", id="psdm deleted from quad ring"),
     pytest.param("device", delete("nsdm"), "nsd.5a", id="nsdm deleted from device"),
     pytest.param("ring", delete("psdm"), "psd.5b", id="psdm deleted from ring"),
     pytest.param("ring", tap_grown(0.025), "psd.5b", id="psdm at 0.025 on ring"),

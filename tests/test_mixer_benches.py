@@ -107,7 +107,8 @@ def block_netlist(tmp_path_factory):
 
 @pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
 def test_noise_of_every_device_is_positive(tmp_path, block_netlist, process):
-    from cesprim.sizing import tempco
+    from cesprim import schematic
+    from cesprim.sizing import mixer, tempco, transient
     text = bench_deck("noise", "noise_known.spice", {}).replace(
         f".include {CASES / 'noise_known.spice'}", f".include {block_netlist}")
     text = text.replace("Bench noise on a known stand-in",
@@ -125,7 +126,11 @@ def test_noise_of_every_device_is_positive(tmp_path, block_netlist, process):
     print(f"{process}: {len(devices)} contributions, least {least} {devices[least]:.3e} V/rtHz")
     mos = [name for name in devices if name.startswith("m.xdut.")]
     heads = [name for name in devices if re.fullmatch(r"r\.xdut\.xr[12]\.x0\.rend[12]", name)]
-    assert len(mos) == 29 and len(heads) == 4
+    sizing = transient.read_sizing(schematic.SIZING_FILE)
+    # the RF and switch fingers, the mirror's reference and units, the series switch, pull-down and inverter
+    count = sizing.pair_fingers + 4 * sizing.switch_fingers + 1 + mixer.MIRROR_UNITS + 4
+    print(f"{len(mos)} MOS contributions, {count} devices in the schematic")
+    assert len(mos) == count == 31 and len(heads) == 4
     assert all(math.isfinite(value) and value > 0 for value in devices.values()), \
         {name: value for name, value in devices.items() if not value > 0}
     assert read_figures(output, ["vn_nv"])["vn_nv"] > 0

@@ -173,3 +173,11 @@ def test_cli_fails_when_one_of_two_fails(tmp_path, capsys):
     assert code == 1
     assert f"pins: PASS {clean}" in output
     assert f"pins: FAIL {broken}" in output
+
+
+@pytest.mark.parametrize("layer, name", [("met1_pin", "lop"), ("met1_pin", "lon"), ("met2_pin", "sp"),
+                                         ("met2_pin", "sn"), ("met2_pin", "ifp"), ("met2_pin", "ifn")])
+def test_quad_pin_one_step_past_its_metal_fails(tmp_path, layer, name):
+    problems = run(edit(built("quad_n_w8_l0p5_f2", tmp_path), tmp_path, pin_grown(layer, name, STEP)))
+    assert said(problems, f"{layer} {name}", "by 0.005 um", f"hangs past {layer[:-4]}")
+    assert len(problems) == 1

@@ -16,7 +16,7 @@ FIGURES = ["r1_kohm", "r2_kohm", "mismatch_pct"]
 
 # two known resistors, each end leaking to the ring, which the bench must not read
 KNOWN = """* Known load resistors for the bench
-.subckt res_w1p41_l14p86_s2_n2 r1a r1b r2a r2b b
+.subckt res_w2p85_l38_s2_n2 r1a r1b r2a r2b b
 R1 r1a r1b {known_r1}
 R2 r2a r2b {known_r2}
 Rleak1 r1a b 1meg
@@ -161,6 +161,7 @@ def layers_of(cell):
 
 
 ARRAYS = [
+    {"w": 2.85, "l": 38, "units": 2, "connection": "series", "resistors": 2},
     {"w": 1.41, "l": 14.86, "units": 2, "connection": "series", "resistors": 2},
     {"w": 0.35, "l": 0.51, "units": 2, "connection": "series", "resistors": 2},
     {"w": 0.69, "l": 4, "units": 2, "connection": "series", "resistors": 3},

@@ -460,18 +460,18 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_hand_offset_of_the_sizing():
-    hand = review.hand_offset(1.0592, 1.41, 37.0, 4.640e-02)
+    hand = review.hand_offset(1.054, 2.85, 76.0, 4.640e-02)
     print(f"hand 3 sigma {hand:.3f} mV")
-    assert hand == pytest.approx(3 * 1.0592 * math.sqrt(2) * 4.640e-02 / math.sqrt(1.41 * 37) * 1e3)
-    assert hand == pytest.approx(28.87, abs=0.01)
-    refined = review.hand_offset(1.0592, 1.41, 37.0, 4.640e-02, 6.3e-02, 0.9975)
+    assert hand == pytest.approx(3 * 1.054 * math.sqrt(2) * 4.640e-02 / math.sqrt(2.85 * 76) * 1e3)
+    assert hand == pytest.approx(14.10, abs=0.01)
+    refined = review.hand_offset(1.054, 2.85, 76.0, 4.640e-02, 6.3e-02, 0.9984)
     assert refined < hand
 
 
 @pytest.mark.parametrize("drop", [0.0, -1.0, math.nan, "1.06"])
 def test_hand_offset_of_an_unusable_drop_fails(drop):
     with pytest.raises(CheckFailed, match="drop") as error:
-        review.hand_offset(drop, 1.41, 37.0, 4.640e-02)
+        review.hand_offset(drop, 2.85, 76.0, 4.640e-02)
     print(error.value)
 
 
@@ -545,3 +545,87 @@ def test_startup_run_without_a_record_fails(tmp_path, monkeypatch):
     with pytest.raises(CheckFailed, match="the post script exited 1") as error:
         review.startup(review.NOMINAL, MIXER.read_text(), bench_lines("startup"), tmp_path / "run")
     print(error.value)
+
+
+# offset at the cold end
+
+@pytest.mark.parametrize("values, worst", [([1.0, 2.0, 3.0, 4.0, 5.0], 3 + 3 * math.sqrt(2.5)),
+                                           ([-1.0, -2.0, -3.0, -4.0, -5.0], 3 + 3 * math.sqrt(2.5))],
+                         ids=["positive_mean", "negative_mean"])
+def test_cold_spread_of_known_offsets(values, worst):
+    found = review.spread(values)
+    print(found)
+    assert found["sigma_mv"] == pytest.approx(math.sqrt(2.5))
+    assert found["low_mv"] == pytest.approx(found["mean_mv"] - 3 * math.sqrt(2.5))
+    assert found["high_mv"] == pytest.approx(found["mean_mv"] + 3 * math.sqrt(2.5))
+    assert found["worst_mv"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("values", [[4.0], [], [1.0, math.nan], [1.0, 2]], ids=["one", "none", "nan", "not_float"])
+def test_cold_spread_of_too_few_or_garbled_offsets_fails(values):
+    with pytest.raises(CheckFailed, match="at least two finite") as error:
+        review.spread(values)
+    print(error.value)
+
+
+@pytest.mark.parametrize("samples", [0, 1, 2.5, True, "100"])
+def test_cold_sample_count_not_a_whole_count_fails(samples):
+    with pytest.raises(CheckFailed, match="samples") as error:
+        review.samples_count(samples)
+    print(error.value)
+
+
+def test_cold_deck_draws_mismatch_at_the_high_resistor():
+    text = review.mismatch_deck(review.COLD_POINT, "high", 7, bench_lines("offset"))
+    head = text.splitlines()[:6]
+    print("\n".join(head))
+    assert head[1].endswith("sky130.lib.spice tt_mm")
+    assert head[2].startswith(".include ") and head[2].endswith("parameters_res_high.spice")
+    assert ".temp -40" in head and ".option seed=7" in text.splitlines()
+    assert "Vdd vdd 0 3" in text and "{vdd}" not in text
+    typical = review.mismatch_deck(("tt", 27, 3.3), "typical", 1, bench_lines("offset"))
+    assert "parameters_res" not in typical and ".temp 27" in typical
+
+
+def fake_offset_ngspice(offsets, calls):
+    """A stand-in for ngspice that prints the offset of each seed, none for a seed it does not know"""
+    def run(folder):
+        deck = (Path(folder) / "deck.sp").read_text()
+        seed = int(re.search(r"^\.option seed=(\d+)$", deck, re.MULTILINE).group(1))
+        calls.append((seed, (Path(folder) / "gilbert_mixer.spice").read_text()))
+        if seed not in offsets:
+            return 0, "offset: the run ended before the averaging window did\n"
+        return 0, f"vos_mv = {offsets[seed]:.6e}\n"
+    return run
+
+
+def test_cold_offset_of_known_samples(tmp_path, monkeypatch):
+    calls = []
+    offsets = {1: 4.0, 2: -2.0, 3: 1.0, 4: 5.0}
+    monkeypatch.setattr(benches, "ngspice", fake_offset_ngspice(offsets, calls))
+    held, found = review.offset_cold(MIXER, tmp_path, samples=4)
+    print(found)
+    assert held and found["samples"] == 4
+    assert found["mean_mv"] == pytest.approx(2.0)
+    assert found["high_mv"] == pytest.approx(2.0 + 3 * math.sqrt(10))
+    assert sorted(seed for seed, _ in calls) == [1, 2, 3, 4]
+    drawn = [float(line.split("L=")[1].split()[0]) for line in MIXER.read_text().splitlines() if line.startswith("XR")]
+    scaled = [float(line.split("L=")[1].split()[0]) for line in calls[0][1].splitlines() if line.startswith("XR")]
+    print(f"loads drawn {drawn} um, run at {scaled} um")
+    assert len(scaled) == 2 and all(run > draw for run, draw in zip(scaled, drawn))
+
+
+def test_cold_offset_with_a_sample_without_a_figure_fails(tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(benches, "ngspice", fake_offset_ngspice({1: 4.0, 2: -2.0, 4: 5.0}, calls))
+    status = review.main("offset-cold", MIXER, tmp_path, samples=4)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1 and "1 of 4 samples gave no offset, seeds 3" in printed
+
+
+def test_cold_offset_without_a_netlist_fails(tmp_path, capsys):
+    status = review.main("offset-cold", tmp_path / "absent.spice", tmp_path, samples=4)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1 and "no such netlist" in printed

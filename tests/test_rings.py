@@ -11,6 +11,7 @@ from cesprim.checks.layout import read, region
 from cesprim.devices.mos import mos
 from cesprim.devices.taps import ring_width
 from cesprim.primitives.pair import pair
+from cesprim.primitives.quad import quad
 
 # clearance of the test's outer ring around both cells, far past rings.LIMIT
 OUTER_GAP = 3.0
@@ -299,3 +300,23 @@ def test_cli_fails_one_of_two(clean, tmp_path):
     broken = edit(clean, tmp_path, cut_tap)
     print(f"cesprim check rings {clean.name} {broken.name} must exit 1")
     assert cli.main(["check", "rings", str(clean), str(broken)]) == 1
+
+
+def test_quad_in_its_own_ring(tmp_path):
+    cell = quad(w=8, l=0.5, fingers=2)
+    print(f"built {cell.name}")
+    measurement = run(cell.write(tmp_path))
+    assert measurement.problems == []
+    assert len(measurement.devices) == islands(cell.layout, cell.cell) == 6
+    assert measurement.worst.distance <= rings.LIMIT
+
+
+def test_quad_with_a_gap_in_its_ring_fails(tmp_path):
+    cell = quad(w=8, l=0.5, fingers=2)
+    print(f"built {cell.name}")
+    broken = edit(cell.write(tmp_path), tmp_path, cut_tap)
+    measurement = run(broken)
+    failing = [device for device in measurement.devices if device.problem]
+    print(f"  {len(failing)} of {len(measurement.devices)} diffusions without a ring")
+    assert len(failing) == len(measurement.devices) == 6
+    assert said(measurement, "no enclosing p+ substrate ring")

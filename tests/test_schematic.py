@@ -66,7 +66,7 @@ def test_block_holds_kit_devices_only(netlists):
     print(sorted(set(models.values())))
     assert all(name.startswith("X") for name in found), [name for name in found if not name.startswith("X")]
     assert set(models.values()) == {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5",
-                                    "sky130_fd_pr__res_xhigh_po_1p41", "sky130_fd_pr__cap_mim_m3_1"}
+                                    "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__cap_mim_m3_1"}
     assert all("m=1" in line.split() for line in found.values())
 
 
@@ -75,13 +75,21 @@ def test_netlisted_sizes_are_the_sizing(netlists):
     found = instances(top)
     finger = SIZING.pair_width / SIZING.pair_fingers
     rf = [line for name, line in found.items() if re.match(r"XM[12]_\d+$", name)]
-    switches = [found[f"X{name}"] for name in transient.SWITCHES]
+    switches = [line for name, line in found.items() if re.match(r"XM[3-6](_\d+)?$", name)]
     tails = [line for name, line in found.items() if name.startswith("XMTAIL_")]
-    print(f"{len(rf)} RF fingers, {len(switches)} switches, {len(tails)} tail units")
+    print(f"{len(rf)} RF fingers, {len(switches)} switch fingers, {len(tails)} tail units")
     assert len(rf) == SIZING.pair_fingers
     assert all(parameter(line, "W") == finger and parameter(line, "L") == SIZING.pair_length for line in rf)
-    assert all(parameter(line, "W") == SIZING.switch_width and parameter(line, "L") == SIZING.switch_length
-               for line in switches)
+    assert SIZING.switch_fingers % 2 == 0 and len(switches) == 4 * SIZING.switch_fingers
+    for name, nets in transient.SWITCHES.items():
+        fingers = [found[f"X{name}_{index}"] for index in range(SIZING.switch_fingers)]
+        print(f"  {name}: {len(fingers)} fingers, {fingers[0].split()[1:5]}")
+        assert all(line.split()[1:4] == list(nets) for line in fingers)
+        assert all(parameter(line, "W") == SIZING.switch_width / SIZING.switch_fingers
+                   and parameter(line, "L") == SIZING.switch_length for line in fingers)
+        assert sum(parameter(line, "W") for line in fingers) == pytest.approx(SIZING.switch_width)
+    loads = [name for name, line in found.items() if "res_xhigh_po" in line]
+    assert loads == ["XR1", "XR2"]
     assert len(tails) == mixer.MIRROR_UNITS
     assert all(parameter(line, "W") == mixer.MIRROR_WIDTH and parameter(line, "L") == mixer.MIRROR_LENGTH
                for line in tails + [found["XMREF"]])
@@ -150,11 +158,14 @@ def test_stale_schematic_is_reported(tmp_path, capsys):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("load_length", "load_len"), "missing load_length"),
     (lambda text: text + "extra = 1\n", "unknown extra"),
-    (lambda text: text.replace("pair_fingers = 10", "pair_fingers = 10.5"), "pair_fingers"),
+    (lambda text: re.sub(r"pair_fingers = \S+", "pair_fingers = 8.5", text), "pair_fingers"),
+    (lambda text: re.sub(r"switch_fingers = \S+", "switch_fingers = 2.0", text), "switch_fingers"),
+    (lambda text: re.sub(r"switch_fingers = \S+\n", "", text), "missing switch_fingers"),
     (lambda text: re.sub(r"switch_width = \S+", "switch_width = -16.0", text), "not positive"),
     (lambda text: re.sub(r"lo_high = \S+", 'lo_high = "high"', text), "lo_high"),
     (lambda text: text + "pair_width = [\n", "cannot read"),
-], ids=["missing", "unknown", "fingers_not_whole", "negative", "text", "garbled"])
+], ids=["missing", "unknown", "fingers_not_whole", "switch_fingers_not_whole", "switch_fingers_missing",
+        "negative", "text", "garbled"])
 def test_bad_sizing_file_fails(tmp_path, edit, message):
     path = tmp_path / "sizing.toml"
     path.write_text(edit(schematic.SIZING_FILE.read_text()))

@@ -97,14 +97,91 @@ def test_wrong_sign_coefficient_is_caught():
 
 
 def test_resistor_corners_from_the_kit():
-    typical = tempco.Load(mixer.LOAD_WIDTH, 36, "typical")
-    low = tempco.Load(mixer.LOAD_WIDTH, 36, "low")
-    high = tempco.Load(mixer.LOAD_WIDTH, 36, "high")
-    print(f"36 um load: {low.nominal():.0f} / {typical.nominal():.0f} / {high.nominal():.0f} Ohm, "
+    typical = tempco.Load(mixer.LOAD_WIDTH, 74.29, "typical")
+    low = tempco.Load(mixer.LOAD_WIDTH, 74.29, "low")
+    high = tempco.Load(mixer.LOAD_WIDTH, 74.29, "high")
+    print(f"74.29 um load: {low.nominal():.0f} / {typical.nominal():.0f} / {high.nominal():.0f} Ohm, "
           f"sheet {low.sheet:g} / {typical.sheet:g} / {high.sheet:g} Ohm/sq")
     assert low.sheet < typical.sheet < high.sheet
     assert typical.nominal() == pytest.approx(53e3, rel=0.01)
     assert low.at(125) < typical.at(125)
+
+
+@pytest.mark.parametrize("corner", ["typical", "low", "high"])
+def test_load_scale_keeps_the_resistance_of_the_former_width(corner):
+    for former in (24, 37, 60):
+        length = round(mixer.LOAD_SCALE * former, 2)
+        old, new = tempco.Load(1.41, former, corner), tempco.Load(mixer.LOAD_WIDTH, length, corner)
+        print(f"{corner}: {former} um at 1.41 um {old.nominal():.0f} Ohm, {length} um at {mixer.LOAD_WIDTH} um "
+              f"{new.nominal():.0f} Ohm")
+        assert new.nominal() == pytest.approx(old.nominal(), rel=2e-4)
+    assert tempco.Load(mixer.LOAD_WIDTH, 76.35, corner).nominal() == pytest.approx(
+        tempco.Load(1.41, 37, corner).nominal(), rel=2e-4)
+
+
+def test_load_lengths_halve_onto_the_manufacturing_grid():
+    lengths = mixer.LOAD_LENGTHS + [mixer.FOLLOW_UP.load_length]
+    print(f"table search's load lengths {mixer.LOAD_LENGTHS}, follow-up {mixer.FOLLOW_UP.load_length} um")
+    assert mixer.LOAD_LENGTHS[0] == 49.53 and mixer.LOAD_LENGTHS[-1] == 123.82
+    assert mixer.FOLLOW_UP.load_length == 74.29
+    for length in lengths:
+        assert round(length / 2 / 0.005, 6) == round(length / 2 / 0.005)
+
+
+@pytest.mark.parametrize("width, count", [
+    (8.0, 2), (8.005, 2), (16.0, 2), (16.005, 4), (24.0, 4), (24.005, 4), (25.0, 4), (32.0, 4), (32.005, 6),
+    (0.42, 2), (4.0, 2)],
+    ids=["one_finger_made_two", "just_past_8", "switch_16", "just_past_16", "three_made_four", "just_past_24",
+         "rf_side_25", "four", "just_past_32", "least_width", "switch_4"])
+def test_fingers_even_and_at_most_8_um(width, count):
+    found = mixer.fingers(width)
+    print(f"{width} um: {found} fingers of {width / found:.4f} um")
+    assert found == count
+    assert width / found <= mixer.FINGER_WIDTH
+
+
+def test_fingers_never_odd():
+    widths = [round(0.42 + 0.005 * step, 3) for step in range(int((100 - 0.42) / 0.005) + 1)]
+    counts = {mixer.fingers(width) for width in widths}
+    print(f"{len(widths)} widths from {widths[0]} um to {widths[-1]} um give the counts {sorted(counts)}")
+    assert all(count % 2 == 0 for count in counts)
+    assert all(width / mixer.fingers(width) <= mixer.FINGER_WIDTH for width in widths)
+
+
+def test_rf_pair_fingers_count_both_sides():
+    print(f"RF pair of 50 um over both sides: {mixer.pair_fingers(50.0)} fingers, "
+          f"{50.0 / mixer.pair_fingers(50.0)} um each")
+    assert mixer.pair_fingers(50.0) == 8
+    assert 50.0 / mixer.pair_fingers(50.0) == 6.25
+    for width in mixer.PAIR_WIDTHS:
+        count = mixer.pair_fingers(width)
+        print(f"  {width} um: {count // 2} fingers a side of {width / count:g} um")
+        assert count % 4 == 0 and width / count <= mixer.FINGER_WIDTH
+    for width in mixer.SWITCH_WIDTHS:
+        assert mixer.fingers(width) % 2 == 0
+
+
+def test_refinement_netlist_draws_the_fingers():
+    text = transient.netlist(START, "tt", 27, 3.3)
+    devices = [line.split() for line in text.splitlines() if line.startswith("XM") and "MTAIL" not in line
+               and "MREF" not in line]
+    print("\n".join(" ".join(words[:7]) for words in devices))
+    for name, (drain, gate, source) in {**transient.PAIR, **transient.SWITCHES}.items():
+        fingers = [words for words in devices if words[0].startswith(f"X{name}_")]
+        count, width = ((START.pair_fingers // 2, START.pair_width / START.pair_fingers) if name in transient.PAIR
+                        else (START.switch_fingers, START.switch_width / START.switch_fingers))
+        assert [words[0] for words in fingers] == [f"X{name}_{index}" for index in range(count)]
+        assert all(words[1:4] == [drain, gate, source] and f"W={width:g}" in words for words in fingers)
+    assert len(devices) == START.pair_fingers + 4 * START.switch_fingers
+    assert "W=8 L=0.5" in text and "W=6.25 L=1" in text and "W=16" not in text
+    assert f"{transient.LOAD} L=" in text and transient.LOAD.endswith("_2p85")
+
+
+@pytest.mark.parametrize("width", [0, -8.0, math.nan, math.inf, True, "8"])
+def test_fingers_of_a_garbled_width_fail(width):
+    print(f"width {width!r} must raise")
+    with pytest.raises(ValueError, match="no fingers"):
+        mixer.fingers(width)
 
 
 def test_printed_gain_equals_a_hand_lookup():
@@ -117,7 +194,7 @@ def test_printed_gain_equals_a_hand_lookup():
     vds = min(max(point["pair_vds"], 0.3), 2.0)
     vgs = gmid.vgs_at(mixer.NFET, corner, temp, sizing.pair_length, vds, "id_w", point["drain"] / sizing.pair_width)
     gm = gmid.lookup(mixer.NFET, corner, temp, sizing.pair_length, vds, vgs, "gm_id") * point["drain"]
-    load = tempco.Load(1.41, sizing.load_length, "low")
+    load = tempco.Load(2.85, sizing.load_length, "low")
     tc1, tc2, tnom = tempco.coefficients("low")
     resistance = load.body * (1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2) + load.heads
     hand = 20 * math.log10(2 / math.pi * gm * resistance)
@@ -139,7 +216,7 @@ def test_tables_mirror_ratio_near_the_bench():
 
 
 def test_unmet_target_is_printed_with_its_figure():
-    sizing = mixer.Sizing(40.0, 1.0, 8, 8.0, 0.5, 24.0, 1.7, 0.9, 1.1)
+    sizing = mixer.Sizing(40.0, 1.0, 8, 8.0, 0.5, 2, 49.53, 1.7, 0.9, 1.1)
     printed = []
     found = mixer.report(sizing, printed.append)
     rows = [line for line in printed if line.startswith(("met", "UNMET"))]
@@ -178,16 +255,16 @@ def fake_run(gain_at, switch_at=lambda sizing: 0.03, fail=lambda sizing, point: 
                             "load_length": sizing.load_length, "gain_db": gain_at(sizing) if temp == 125 else 20.0,
                             "thd_pct": 1.0, "switch_vds": 0.12 + switch_at(sizing), "switch_vdsat": 0.12,
                             "pair_margin": pair_at(sizing), "idd_ua": 43.0, "supply_ua": 43.0,
-                            "if_v": vdd - 0.028 * sizing.load_length})
+                            "if_v": vdd - 0.014 * sizing.load_length})
         return results
     return run
 
 
 def gain_in_length(sizing):
-    return 11.34 + 20 * math.log10(sizing.load_length / 30)
+    return 11.34 + 20 * math.log10(sizing.load_length / 61.91)
 
 
-START = mixer.Sizing(50.0, 1.0, 10, 16.0, 0.5, 30.0, 1.7, 0.9, 1.4)
+START = mixer.Sizing(50.0, 1.0, 8, 16.0, 0.5, 2, 61.91, 1.7, 0.9, 1.4)
 
 
 def test_refinement_picks_the_first_candidate_that_meets_every_target():
@@ -195,8 +272,8 @@ def test_refinement_picks_the_first_candidate_that_meets_every_target():
     outcome = transient.refine(START, fake_run(gain_in_length, calls=calls), progress=print)
     lengths = [entry["sizing"].load_length for entry in outcome["tried"]]
     print(f"lengths tried {lengths}, chosen {outcome['chosen']['sizing'].load_length} um, {outcome['used']} runs")
-    assert lengths == [30.0, 36.5]
-    assert outcome["chosen"]["sizing"].load_length == 36.5
+    assert lengths == [61.91, 75.0]
+    assert outcome["chosen"]["sizing"].load_length == 75.0
     assert transient.met(outcome["chosen"]["found"])
     assert outcome["used"] == 6 + 11
     assert all(len(batch) <= 6 for _, batch in calls)
@@ -288,6 +365,108 @@ def test_switch_headroom_read_at_the_if_trough():
 def test_area_floor_scales_with_the_square_of_the_drop(drop, floor):
     print(f"floor at a {drop} V drop must be {floor} um2")
     assert transient.area_floor(drop) == pytest.approx(floor)
+    assert mixer.offset_floor(drop) == pytest.approx(floor)
+
+
+def with_drops(results, nominal, cold):
+    """Results whose operating point puts nominal V across a load at tt, 27 C and cold[i] at the i-th cold point"""
+    drops = {transient.NOMINAL: nominal, **dict(zip(transient.COLD_POINTS, cold))}
+    for result in results:
+        point = tuple(result[key] for key in ("process", "temp", "vdd", "resistor"))
+        if point in drops:
+            result["if_v"] = result["vdd"] - drops[point]
+    return results
+
+
+def assessed(nominal, cold, sizing=START):
+    points = transient.HOT_POINTS + [transient.NOMINAL] + transient.COLD_POINTS
+    results = with_drops(fake_run(lambda sizing: 14.0)(sizing, points), nominal, cold)
+    found = transient.assess(sizing, results)
+    print(f"nominal drop {nominal} V, cold drops {cold}: floor {found['floor']:.2f} um2 at {found['drop']:.3f} V, "
+          f"area {mixer.LOAD_WIDTH * sizing.load_length:.2f} um2, {'met' if found['area']['met'] else 'unmet'}")
+    return found
+
+
+@pytest.mark.parametrize("nominal", [1.6, 0.9], ids=["larger_27_C_drop", "smaller_27_C_drop"])
+@pytest.mark.parametrize("cold", [[1.3, 1.2, 1.2, 1.2, 1.1], [1.1, 1.2, 1.2, 1.2, 1.3]],
+                         ids=["largest_cold_first", "largest_cold_last"])
+def test_refinement_floor_takes_the_largest_cold_drop(nominal, cold):
+    found = assessed(nominal, cold)
+    assert found["drop"] == pytest.approx(1.3)
+    assert found["nominal_drop"] == pytest.approx(nominal)
+    assert found["floor"] == pytest.approx(mixer.AREA_FLOOR * (1.3 / mixer.AREA_DROP) ** 2)
+
+
+@pytest.mark.parametrize("step, expected", [(1e-4, False), (-1e-4, True)], ids=["just_past_floor", "just_under"])
+def test_refinement_area_just_past_the_floor(step, expected):
+    area = mixer.LOAD_WIDTH * START.load_length
+    edge = mixer.AREA_DROP * math.sqrt(area / mixer.AREA_FLOOR)
+    found = assessed(0.9, [edge * (1 + step)] + [edge * 0.9] * 4)
+    assert found["area"]["met"] is expected
+    assert found["area"]["figure"] == pytest.approx(area - found["floor"])
+
+
+def test_refinement_floor_without_a_cold_drop_is_unmet():
+    points = transient.HOT_POINTS + [transient.NOMINAL] + transient.COLD_POINTS
+    results = fake_run(lambda sizing: 14.0)(START, points)
+    del results[-1]["if_v"]
+    found = transient.assess(START, results)
+    print(f"no IF level at {results[-1]['process']}, -40 C: {transient.summary(found)}")
+    assert not found["area"]["met"] and "area over floor no figure printed" in transient.summary(found)
+    found = transient.assess(START, fake_run(lambda sizing: 14.0)(START, transient.HOT_POINTS + [transient.NOMINAL]))
+    print(f"cold points not run: {transient.summary(found)}")
+    assert not found["area"]["met"] and "area over floor not run" in transient.summary(found)
+
+
+def table_point(temp, resistor, drain, resistance):
+    """A table-model point with every margin comfortable and a given drop across its load"""
+    return {"temp": temp, "resistor": resistor, "drain": drain, "resistance": resistance, "gain_db": 20.0,
+            "thd_pct": 0.5, "supply_current": 40e-6, "switch_vds": 0.5, "switch_vdsat": 0.1, "pair_vds": 0.5,
+            "pair_vdsat": 0.1, "tail": 0.5, "tail_vdsat": 0.1}
+
+
+@pytest.mark.parametrize("nominal", [25e-6, 15e-6], ids=["larger_27_C_drop", "smaller_27_C_drop"])
+@pytest.mark.parametrize("order", [1, -1], ids=["largest_cold_first", "largest_cold_last"])
+def test_table_floor_takes_the_largest_cold_drop(nominal, order):
+    points = [table_point(27, "typical", nominal, 60e3), table_point(125, "low", 30e-6, 60e3)]
+    points += [table_point(-40, "high", drain, 60e3) for drain in (20e-6, 19e-6, 18e-6)[::order]]
+    points += [table_point(-40, "typical", 30e-6, 60e3)]
+    drop = mixer.cold_drop(points)
+    print(f"27 C drop {nominal * 60e3:.2f} V, cold drops {[point['drain'] * 60e3 for point in points[2:5]]}: "
+          f"taken {drop:.3f} V, floor {mixer.area_floor(points):.2f} um2")
+    assert drop == pytest.approx(1.2)
+    assert mixer.area_floor(points) == pytest.approx(mixer.AREA_FLOOR * (1.2 / mixer.AREA_DROP) ** 2)
+
+
+@pytest.mark.parametrize("step, met", [(1e-4, False), (-1e-4, True)], ids=["just_past_floor", "just_under"])
+def test_table_area_just_past_the_floor(step, met):
+    sizing = START
+    area = mixer.LOAD_WIDTH * sizing.load_length
+    drop = mixer.AREA_DROP * math.sqrt(area / mixer.AREA_FLOOR) * (1 + step)
+    points = [table_point(27, "typical", 20e-6, 50e3), table_point(125, "low", 20e-6, 50e3),
+              table_point(-40, "high", drop / 60e3, 60e3)]
+    found = mixer.margins(points, sizing)
+    print(f"cold drop {drop:.4f} V: area margin {found['area']:+.4f} um2")
+    assert (found["area"] >= 0) is met
+
+
+def test_table_floor_without_a_cold_point_fails():
+    points = [table_point(27, "typical", 20e-6, 50e3), table_point(-40, "typical", 20e-6, 60e3)]
+    print("no cold point with the high resistor must raise")
+    with pytest.raises(ValueError, match="high resistor"):
+        mixer.area_floor(points)
+
+
+def test_table_floor_at_the_cold_end_of_the_committed_sizing():
+    sizing = transient.read_sizing(COMMITTED)
+    points = mixer.decisive_points(sizing)
+    cold = mixer.cold_drop(points)
+    nominal = mixer.with_load(mixer.devices(sizing, "tt", 27), sizing, 3.3, "typical")
+    warm = nominal["drain"] * nominal["resistance"]
+    print(f"committed sizing: table drop {warm:.3f} V at tt, 27 C and {cold:.3f} V at -40 C, high resistor, "
+          f"floor {mixer.area_floor(points):.1f} um2 against {mixer.LOAD_WIDTH * sizing.load_length:.1f} um2")
+    assert cold / warm == pytest.approx(1.36, abs=0.03)
+    assert mixer.margins(points, sizing)["area"] > 0
 
 
 @pytest.mark.parametrize("margin, expected", [(-0.001, False), (0.0, True)], ids=["just_under_0", "at_0"])

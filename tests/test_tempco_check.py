@@ -137,6 +137,16 @@ def test_missing_headroom_device_fails(tmp_path, monkeypatch):
     assert "XM3" in str(error.value) and not calls
 
 
+def test_headroom_devices_of_the_typed_schematic_are_its_first_fingers(tmp_path):
+    from cesprim import schematic
+    text = schematic.netlist(schematic.TOP, out=tmp_path, subcircuit=True)
+    found = check.devices(text)
+    print(f"headroom devices of the typed schematic: {found}")
+    assert {device: instance for device, (instance, _) in found.items()} == {
+        "M3": "xm3_0", "M4": "xm4_0", "M5": "xm5_0", "M6": "xm6_0", "M1": "xm1_0", "M2": "xm2_0"}
+    assert all(model == "sky130_fd_pr__nfet_g5v0d10v5" for _, model in found.values())
+
+
 # coefficient of the wrong sign
 
 def test_wrong_sign_coefficient_fails_before_any_run(tmp_path, monkeypatch, capsys):
@@ -299,7 +309,7 @@ def test_every_load_scaled_by_the_card(temp, resistor, expected):
         assert factor == pytest.approx(expected, abs=0.005)
     assert [load["name"] for load in found] == ["XR1", "xr2", "XR3"]
     for load in found:
-        leff = tempco.Load(1.41, load["length"], resistor).leff
+        leff = tempco.Load(mixer.LOAD_WIDTH, load["length"], resistor).leff
         assert (load["scaled"] - load["length"] + leff) / leff == pytest.approx(factor, rel=1e-9)
     before, after = text.splitlines(), netlist.splitlines()
     changed = [index for index, (old, new) in enumerate(zip(before, after)) if old != new]

@@ -127,6 +127,13 @@ def test_spice_devices(built, name):
         assert nets.count(("d1", "g1", "s", "b")) == fingers
         assert nets.count(("d2", "g2", "s", "b")) == fingers
         assert len(nets) == 2 * fingers
+    elif name.startswith("quad_"):
+        fingers = parameters["fingers"]
+        switches = [("ifp", "lop", "sp", "b"), ("ifn", "lon", "sp", "b"), ("ifp", "lon", "sn", "b"),
+                    ("ifn", "lop", "sn", "b")]
+        print(f"  M3 to M6: {[nets.count(switch) for switch in switches]}, fingers {fingers} a switch")
+        assert [nets.count(switch) for switch in switches] == [fingers] * 4
+        assert len(nets) == 4 * fingers
     elif name.startswith("mirror_"):
         ratio = parameters["ratio"]
         print(f"  reference: {nets.count(('in', 'in', 's', 'b'))}, outputs: {nets.count(('out', 'in', 's', 'b'))},"

@@ -11,7 +11,7 @@ from cesprim.checks.layout import read, region, run
 from cesprim.tech import GRID, rule, snap
 
 # gate labels of each MOS cell kind
-GATE_LABELS = {"pair": ("g1", "g2"), "mirror": ("in",)}
+GATE_LABELS = {"pair": ("g1", "g2"), "mirror": ("in",), "quad": ("lop", "lon")}
 
 # net of the ring, which the resistor dummies join at both heads
 RING = "b"
@@ -57,9 +57,10 @@ class Row:
 
 
 def kind_of(gds, name):
-    match = re.fullmatch(r"(pair|mirror|res)_.+", name)
+    match = re.fullmatch(r"(pair|quad|mirror|res)_.+", name)
     if match is None:
-        raise ValueError(f"{gds}: top cell {name} is no pair_, mirror_ or res_ cell, so its dummies are unknown")
+        raise ValueError(f"{gds}: top cell {name} is no pair_, quad_, mirror_ or res_ cell, so its dummies are "
+                         f"unknown")
     return match[1]
 
 
@@ -97,7 +98,7 @@ def sizes(units, dbu, noun):
 
 
 def measure(gds):
-    """Report lines and problems of the dummies of a pair, mirror or resistor array"""
+    """Report lines and problems of the dummies of a pair, quad, mirror or resistor array"""
     layout, cell = read(gds)
     kind = kind_of(gds, cell.name)
 
@@ -120,7 +121,7 @@ def report(gds):
 
 
 def check(gds):
-    """Problems of the dummies of a pair, mirror or resistor array; empty when there is none"""
+    """Problems of the dummies of a pair, quad, mirror or resistor array; empty when there is none"""
     return measure(gds)[1]
 
 

@@ -1,5 +1,7 @@
 """Differential pair"""
 
+from dataclasses import dataclass
+
 from cesprim import tech
 from cesprim.cell import Cell, Drawing, number
 from cesprim.devices import contacts, mos
@@ -57,6 +59,36 @@ def slot_nets(row):
     raise ValueError(f"pattern: {row} puts both sides on one drain")
 
 
+@dataclass(frozen=True)
+class Wiring:
+    """Nets of a cell of rows: each side's gate, each row's drains and source, the drain columns
+
+    The first side's gate column and the first drain column stand on the
+    left, the others on the right. Rows with one source net share one source
+    track between them, rows with two get a track each.
+    """
+    gates: dict
+    drains: tuple
+    sources: tuple
+    columns: tuple
+
+    def row_nets(self, index, row):
+        """Net of each source and drain slot of a row"""
+        names = {"d1": self.drains[index]["A"], "d2": self.drains[index]["B"], "s": self.sources[index]}
+        return [names[role] for role in slot_nets(row)]
+
+    def devices(self, rows, bulk="b"):
+        """Drain, gate, source and bulk of each active finger, sorted"""
+        return sorted((self.drains[index][side], self.gates[side], self.sources[index], bulk)
+                      for index, row in enumerate(rows) for side in row)
+
+
+def wiring_of(rows):
+    """Wiring of a pair: side A on g1 and d1, side B on g2 and d2, one source"""
+    return Wiring({"A": "g1", "B": "g2"}, ({"A": "d1", "B": "d2"},) * len(rows), ("s",) * len(rows),
+                  ("d1", "d2"))
+
+
 def name_of(style, device, w, l, fingers):
     letter = tech.device(device)["letter"]
     return f"pair_{style}_{letter}_w{number(w)}_l{number(l)}_f{fingers}"
@@ -83,6 +115,17 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     rows = pattern(style, fingers)
     data = tech.DEVICES[device]
     name = name_of(style, device, w, l, fingers)
+    wiring = wiring_of(rows)
+    draw = draw_rows(name, data, rows, w, l, wiring)
+
+    # write the subcircuit, dummies left out
+    spice = mos.mos_spice(name, PORTS, wiring.devices(rows), data["model"], w, l)
+    return Cell(draw, spice, PORTS,
+                {"style": style, "device": device, "w": w, "l": l, "fingers": fingers})
+
+
+def draw_rows(name, data, rows, w, l, wiring):
+    """Rows of fingers with one dummy finger at each end of each row, in their own ring"""
     # Each dummy stands on its own island. A dummy that shared a drain with an
     # active finger would keep that drain as a terminal, and LVS would not drop it.
     breaks = ["island"] + ["shared"] * (len(rows[0]) - 1) + ["island"]
@@ -90,33 +133,30 @@ def pair(style="cc2", device="nfet_g5v0d10v5", w=5.0, l=1.0, fingers=4, kit="sky
     # add a tap strip between two rows, then tap columns, while the ring alone is too far
     radius = mos.reach(data["ring"])
     strip = False
-    draw, inner, spans, lines = draw_pair(name, data, rows, w, l, breaks, (), strip)
+    draw, inner, spans, lines = draw_once(name, data, rows, w, l, breaks, (), strip, wiring)
     if len(rows) == 2 and not mos.covered(spans, lines, radius):
         strip = True
-        draw, inner, spans, lines = draw_pair(name, data, rows, w, l, breaks, (), strip)
+        draw, inner, spans, lines = draw_once(name, data, rows, w, l, breaks, (), strip, wiring)
     if not mos.covered(spans, lines, radius):
         left, _, right, _ = mos.ring_lines(inner)
         x1, _, x2, _ = draw.bbox(["diff"])
         taps = mos.plan_taps(l, breaks, x1 - left, right - x2, radius)
         if taps:
-            draw, inner, spans, lines = draw_pair(name, data, rows, w, l, breaks, taps, strip)
+            draw, inner, spans, lines = draw_once(name, data, rows, w, l, breaks, taps, strip, wiring)
     mos.check_latch_up(draw, data["ring"])
-
-    # write the subcircuit, dummies left out
-    devices = []
-    for row in rows:
-        for side in row:
-            net = "1" if side == "A" else "2"
-            devices.append((f"d{net}", f"g{net}", "s", "b"))
-    devices.sort()
-    spice = mos.mos_spice(name, PORTS, devices, data["model"], w, l)
-    return Cell(draw, spice, PORTS,
-                {"style": style, "device": device, "w": w, "l": l, "fingers": fingers})
+    return draw
 
 
-def draw_pair(name, data, rows, w, l, breaks, taps, strip):
-    """Drawing of a pair, the inner box of its ring, its rows' y spans and the tap lines across them"""
-    nets = [slot_nets(row) for row in rows]
+def source_pitch():
+    """Centre distance of two source tracks in the middle band, whose via pads end apart on m1"""
+    return snap_up(max(TRACK + rule("m2.2"), 2 * contacts.via1_reach() + rule("m1.2")))
+
+
+def draw_once(name, data, rows, w, l, breaks, taps, strip, wiring):
+    """Drawing of the rows, the inner box of their ring, their y spans and the tap lines across them"""
+    nets = [wiring.row_nets(index, row) for index, row in enumerate(rows)]
+    left_net, right_net = wiring.columns
+    split = len(set(wiring.sources)) > 1
     draw = Drawing(name)
 
     # place the active gates at the device's pitch, the dummies a wider gap away
@@ -125,6 +165,7 @@ def draw_pair(name, data, rows, w, l, breaks, taps, strip):
     cuts = {index - 1 for index in taps if 0 < index < len(breaks) - 1}
 
     # plan the rows and their tracks; two rows share a middle band with two straps
+    # and their source tracks, the top row's track above the bottom row's
     reach = contacts.via1_reach()
     pad = contacts.poly_pad_height()
     between = max(strap_pitch(), 2 * strip_clearance()) if strip else strap_pitch()
@@ -132,21 +173,25 @@ def draw_pair(name, data, rows, w, l, breaks, taps, strip):
         d_tracks = mos.tracks(w / 2, 2)
         poke_track = max(0.0, d_tracks[-1] + TRACK / 2 - w)
         poke_strip = max(0.0, d_tracks[-1] + reach - w)
+        sources = source_pitch() + TRACK if split else TRACK
         middle = 2 * snap_up(max(2 * contacts.strap_clearance() + pad + between,
-                                 2 * (poke_track + rule("m2.2")) + TRACK,
+                                 2 * (poke_track + rule("m2.2")) + sources,
                                  2 * (poke_strip + rule("m1.2")) + rule("ct.1")) / 2)
         middle_y = snap(w + middle / 2)
         row_y = [snap(w + middle), 0.0]
         track_y = []
         for y0 in row_y:
             low, high = mos.tracks(y0 + w / 2, 2)
-            track_y.append({"d1": high, "d2": low})
-        source_y = middle_y
+            track_y.append({left_net: high, right_net: low})
+        if split:
+            source_y = [snap(middle_y + source_pitch() / 2), snap(middle_y - source_pitch() / 2)]
+        else:
+            source_y = [middle_y, middle_y]
     else:
         row_y = [0.0]
         low, centre, high = mos.tracks(w / 2, 3)
-        track_y = [{"d1": high, "s": centre, "d2": low}]
-        source_y = centre
+        track_y = [{left_net: high, wiring.sources[0]: centre, right_net: low}]
+        source_y = [centre]
 
     # draw diffusion and source and drain contacts
     offset = mos.contact_offset()
@@ -161,11 +206,17 @@ def draw_pair(name, data, rows, w, l, breaks, taps, strip):
                 diff_contacts(draw, group[0], y0, y0 + w, metal=False)
     slots = [(slot, x) for slot, group in enumerate(slot_x) for x in group]
 
-    # land the m1 strips on their tracks, the sources through both rows
+    # land the m1 strips on their tracks, a shared source through both rows
     for slot, x in slots:
-        if len(rows) == 2 and nets[0][slot] == "s":
-            m1_strip(draw, x, strips[x][1][0], strips[x][0][1])
-            via1(draw, x, source_y)
+        if len(rows) == 2 and nets[0][slot] == wiring.sources[0]:
+            if split:
+                m1_strip(draw, x, source_y[0], strips[x][0][1])
+                m1_strip(draw, x, strips[x][1][0], source_y[1])
+                for y in source_y:
+                    via1(draw, x, y)
+            else:
+                m1_strip(draw, x, strips[x][1][0], strips[x][0][1])
+                via1(draw, x, source_y[0])
             continue
         for index, row_nets in enumerate(nets):
             contact = strips[x][index]
@@ -177,18 +228,18 @@ def draw_pair(name, data, rows, w, l, breaks, taps, strip):
     x_left_column = snap(left_dummy - mos.end_width() - 2 * COLUMN - rule("m2.2"))
     x_right_column = snap(right_dummy + l + mos.end_width() + 2 * COLUMN + rule("m2.2"))
     for index, row_nets in enumerate(nets):
-        for net in ("d1", "d2"):
+        for net in wiring.columns:
             members = [x for slot, x in slots if row_nets[slot] == net]
             y = track_y[index][net]
-            if net == "d1":
+            if net == left_net:
                 draw.box("met2", x_left_column, y - TRACK / 2, max(members) + reach, y + TRACK / 2)
             else:
                 draw.box("met2", min(members) - reach, y - TRACK / 2, x_right_column, y + TRACK / 2)
-    sources = [x for slot, x in slots if nets[0][slot] == "s"]
-    box = draw.box("met2", min(sources) - reach, source_y - TRACK / 2,
-                   max(sources) + reach, source_y + TRACK / 2)
-    draw.pin("s", "met2", box)
-    for net, x in (("d1", x_left_column), ("d2", x_right_column - COLUMN)):
+    sources = [x for slot, x in slots if nets[0][slot] == wiring.sources[0]]
+    for net, y in dict(zip(wiring.sources, source_y)).items():
+        box = draw.box("met2", min(sources) - reach, y - TRACK / 2, max(sources) + reach, y + TRACK / 2)
+        draw.pin(net, "met2", box)
+    for net, x in ((left_net, x_left_column), (right_net, x_right_column - COLUMN)):
         ys = [tracks[net] for tracks in track_y]
         box = draw.box("met2", x, min(ys) - TRACK / 2, x + COLUMN, max(ys) + TRACK / 2)
         draw.pin(net, "met2", box, direction="output")
@@ -231,10 +282,10 @@ def draw_pair(name, data, rows, w, l, breaks, taps, strip):
             contacts.poly_contacts(draw, centres, ys, metal=False)
             gate_tap(min(centres) if side == "A" else max(centres), column, ys)
 
-    # draw the g1 and g2 columns at equal length
+    # draw the two gate columns at equal length
     reach_m1 = mcon + rule("m1.5")
     low, high = strap_y[-1]["B"] - reach_m1, strap_y[0]["A"] + reach_m1
-    for net, x in (("g1", g1_x), ("g2", g2_x)):
+    for net, x in ((wiring.gates["A"], g1_x), (wiring.gates["B"], g2_x)):
         box = draw.box("met1", x - COLUMN / 2, low, x + COLUMN / 2, high)
         draw.pin(net, "met1", box, direction="input")
 

@@ -31,7 +31,9 @@ AREA_FLOOR = 34.0
 AREA_DROP = 0.88
 
 # load resistor, Gilbert-cell mixer, Sizes
-LOAD_WIDTH = 1.41
+LOAD_WIDTH = 2.85
+# length at 2.85 um of the resistance of one um at the former 1.41 um, body and heads, from the kit's card
+LOAD_SCALE = 2.0636
 
 # drive, Gilbert-cell mixer, Schematic and testbenches
 RF_AMPLITUDE = 0.1
@@ -44,35 +46,50 @@ PAIR_MARGIN = 0.1
 # search grid about the follow-up point, Sizing, Mixer sizing
 PAIR_WIDTHS = [30.0, 40.0, 50.0, 60.0]
 PAIR_LENGTH = 1.0
-FINGER_WIDTH = 5.0
+# rows under the 14 um at which a two-row cell needs a tap strip
+FINGER_WIDTH = 8.0
 SWITCH_WIDTHS = [4.0, 8.0, 16.0]
 SWITCH_LENGTH = 0.5
 COMMON_MODES = [round(1.0 + 0.05 * step, 2) for step in range(9)]
 LO_HIGHS = [round(1.5 + 0.1 * step, 2) for step in range(7)]
 LO_SWING = 0.8
-LOAD_LENGTHS = [float(length) for length in range(24, 61, 2)]
+# the former 24 um to 60 um at 1.41 um, on the 0.01 um grid so that half a load is on the 5 nm grid
+LOAD_LENGTHS = [round(LOAD_SCALE * length, 2) for length in range(24, 61, 2)]
 
 
 @dataclass(frozen=True)
 class Sizing:
+    """The mixer's sizes; pair_width and pair_fingers count both sides of the RF pair, switch_width one switch"""
     pair_width: float
     pair_length: float
     pair_fingers: int
     switch_width: float
     switch_length: float
+    switch_fingers: int
     load_length: float
     lo_high: float
     lo_low: float
     common_mode: float
 
 
-FOLLOW_UP = Sizing(40.0, 1.0, 8, 8.0, 0.5, 36.0, 1.7, 0.9, 1.1)
+FOLLOW_UP = Sizing(40.0, 1.0, 8, 8.0, 0.5, 2, round(LOAD_SCALE * 36, 2), 1.7, 0.9, 1.1)
 
 
 def fingers(width):
-    """An even number of fingers of at most FINGER_WIDTH each"""
-    count = math.ceil(width / FINGER_WIDTH)
+    """An even number of fingers of at most FINGER_WIDTH each for one device of a width
+
+    A common-centroid cell of two rows needs an even count a side, and the
+    switching quad draws each switch in ABBA.
+    """
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not width > 0 or not math.isfinite(width):
+        raise ValueError(f"a width of {width!r} um has no fingers")
+    count = math.ceil(round(width / FINGER_WIDTH, 9))
     return count + count % 2
+
+
+def pair_fingers(pair_width):
+    """The RF pair's fingers, both sides together as the sizing counts them, from its width over both sides"""
+    return 2 * fingers(pair_width / 2)
 
 
 def gmid_module():
@@ -188,14 +205,30 @@ def margins(points, sizing):
             "switch": min(point["switch_vds"] - point["switch_vdsat"] for point in cold),
             "pair": min(point["pair_vds"] - point["pair_vdsat"] - PAIR_MARGIN for point in cold),
             "tail": min(point["tail"] - max(point["tail_vdsat"], TABLE_VDS[0]) for point in cold),
-            "area": LOAD_WIDTH * sizing.load_length - area_floor(sizing)}
+            "area": LOAD_WIDTH * sizing.load_length - area_floor(points)}
 
 
-def area_floor(sizing):
-    """The offset floor of w*l at the drop across a load at tt, 27 C"""
-    point = with_load(devices(sizing, "tt", 27), sizing, 3.3, "typical")
-    drop = point["drain"] * point["resistance"]
+def cold_drop(points):
+    """The largest drop across a load over the cold points with the high resistor
+
+    The drop is largest there: the high corner and the body's coefficient
+    at -40 C make a load about 1.36 times the typical one at 27 C.
+    """
+    drops = [point["drain"] * point["resistance"] for point in points
+             if point["temp"] == COLD and point["resistor"] == "high"]
+    if not drops:
+        raise ValueError(f"no point at {COLD} C with the high resistor, so the offset floor has no drop")
+    return max(drops)
+
+
+def offset_floor(drop):
+    """The offset floor of w*l at a drop across a load, Gilbert-cell mixer, Budgets"""
     return AREA_FLOOR * (drop / AREA_DROP) ** 2
+
+
+def area_floor(points):
+    """The offset floor of w*l at the cold drop, the coefficients applied"""
+    return offset_floor(cold_drop(points))
 
 
 SCALES = {"gain": 1.0, "thd": 0.5, "current": 5e-6, "switch": 0.2, "pair": 0.2, "tail": 0.2, "area": 10.0}
@@ -226,8 +259,9 @@ def search(progress=print):
         for switch_width in SWITCH_WIDTHS:
             for common_mode in COMMON_MODES:
                 for lo_high in LO_HIGHS:
-                    sizing = Sizing(pair_width, PAIR_LENGTH, fingers(pair_width), switch_width, SWITCH_LENGTH,
-                                    LOAD_LENGTHS[0], lo_high, round(lo_high - LO_SWING, 2), common_mode)
+                    sizing = Sizing(pair_width, PAIR_LENGTH, pair_fingers(pair_width), switch_width, SWITCH_LENGTH,
+                                    fingers(switch_width), LOAD_LENGTHS[0], lo_high, round(lo_high - LO_SWING, 2),
+                                    common_mode)
                     try:
                         operating = [devices(sizing, corner, temp) for corner in CORNERS for temp in (HOT, COLD)]
                     except ValueError:
@@ -257,7 +291,7 @@ def report(sizing, out=print, columns=None):
     out("Sizes")
     out(f"{'':22}" + "".join(f" {heading:>16}" for heading, _ in columns))
     rows = [("RF pair W (um)", "pair_width"), ("RF pair L (um)", "pair_length"), ("RF pair fingers", "pair_fingers"),
-            ("switch W (um)", "switch_width"), ("switch L (um)", "switch_length"),
+            ("switch W (um)", "switch_width"), ("switch L (um)", "switch_length"), ("switch fingers", "switch_fingers"),
             ("load length (um)", "load_length"), ("LO high (V)", "lo_high"), ("LO low (V)", "lo_low"),
             ("RF common mode (V)", "common_mode")]
     for label, name in rows:
@@ -310,8 +344,9 @@ def report(sizing, out=print, columns=None):
                ("thd", f"THD at {COLD} C, {LOW_SUPPLY} V, high resistor <= {THD_TARGET_PCT} %", f"{cold_thd:.3f} %"),
                ("current", f"active current with the reference <= {CURRENT_LIMIT * 1e6:g} uA",
                 f"{current * 1e6:.2f} uA"),
-               ("area", "load w*l >= the offset floor", f"{LOAD_WIDTH * sizing.load_length:.1f} um2 against "
-                f"{area_floor(sizing):.1f} um2"),
+               ("area", f"load w*l >= the offset floor at the drop at {COLD} C, high resistor",
+                f"{LOAD_WIDTH * sizing.load_length:.1f} um2 against {area_floor(points + decisive):.1f} um2 at "
+                f"{cold_drop(points + decisive):.3f} V"),
                ("switch", "conducting switch VDS >= its saturation voltage", f"margin {found['switch']:.3f} V"),
                ("pair", f"RF pair VDS >= its saturation voltage + {PAIR_MARGIN} V", f"margin {found['pair']:.3f} V"),
                ("tail", f"tail >= its saturation voltage and {TABLE_VDS[0]} V", f"margin {found['tail']:.3f} V")]

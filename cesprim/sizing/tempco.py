@@ -188,6 +188,8 @@ def scaled_length(length, temp, corner="typical"):
     ngspice leaves the body's coefficients out, so a simulation applies them
     by scaling the body's effective length.
     """
-    load = Load(1.41, length, corner)
+    # import here, as mixer imports this module
+    from cesprim.sizing import mixer
+    load = Load(mixer.LOAD_WIDTH, length, corner)
     factor = temperature_factor(temp, load.tc1, load.tc2, load.tnom)
     return length - load.leff + load.leff * factor

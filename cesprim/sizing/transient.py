@@ -13,7 +13,7 @@ from pathlib import Path
 from cesprim.sizing import mixer, tempco
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-LOAD = "sky130_fd_pr__res_xhigh_po_1p41"
+LOAD = "sky130_fd_pr__res_xhigh_po_2p85"
 RF_FREQUENCY = 100e6
 LO_FREQUENCY = 99e6
 IF_FREQUENCY = 1e6
@@ -89,10 +89,9 @@ def netlist(sizing, process, temp, vdd, resistor="typical", load_length=None):
     lines += devices("M1", "sp", "rfp", "tail", finger, sizing.pair_length, sizing.pair_fingers // 2)
     lines += devices("M2", "sn", "rfn", "tail", finger, sizing.pair_length, sizing.pair_fingers // 2)
     lines += ["", "* switching quad"]
-    lines += devices("M3", "ifp", "lop", "sp", sizing.switch_width, sizing.switch_length, 1)
-    lines += devices("M4", "ifn", "lon", "sp", sizing.switch_width, sizing.switch_length, 1)
-    lines += devices("M5", "ifp", "lon", "sn", sizing.switch_width, sizing.switch_length, 1)
-    lines += devices("M6", "ifn", "lop", "sn", sizing.switch_width, sizing.switch_length, 1)
+    for name, (drain, gate, source) in SWITCHES.items():
+        lines += devices(name, drain, gate, source, sizing.switch_width / sizing.switch_fingers, sizing.switch_length,
+                         sizing.switch_fingers)
     lines += ["", "* loads",
               f"XR1 vdd ifp 0 {LOAD} L={length:.4f} mult=1",
               f"XR2 vdd ifn 0 {LOAD} L={length:.4f} mult=1", "",
@@ -366,9 +365,9 @@ def specification_gain(path="signoff/gilbert_mixer.limits.toml"):
     return found[0]
 
 
-# refinement's bound and grid
+# refinement's bound and grid; 1 um at 2.85 um is about the former 0.5 um step at 1.41 um
 RUN_LIMIT = 60
-LENGTH_STEP = 0.5
+LENGTH_STEP = 1.0
 NOMINAL = ("tt", 27, 3.3, "typical")
 HOT_POINTS = [(corner, mixer.HOT, mixer.LOW_SUPPLY, "low") for corner in mixer.CORNERS]
 COLD_POINTS = [(corner, mixer.COLD, mixer.LOW_SUPPLY, "high") for corner in mixer.CORNERS]
@@ -395,7 +394,13 @@ def figure(results, name, pick):
 
 def area_floor(drop):
     """The offset floor of w*l at a drop across a load, Gilbert-cell mixer, Budgets"""
-    return mixer.AREA_FLOOR * (drop / mixer.AREA_DROP) ** 2
+    return mixer.offset_floor(drop)
+
+
+def drops(results):
+    """Each run's drop across the load at ifp at its operating point, its supply less the IF"""
+    return [{"drop": result["vdd"] - result["if_v"]} if "error" not in result and "if_v" in result else result
+            for result in results]
 
 
 def assess(sizing, results):
@@ -414,7 +419,7 @@ def assess(sizing, results):
     supplies = [{"current": max(result.get("idd_ua", math.nan), result.get("supply_ua", math.nan))}
                 if "error" not in result else result for result in hot + cold + nominal]
     current = figure(supplies, "current", max)
-    drop = NOMINAL[2] - figure(nominal, "if_v", min)
+    drop = figure(drops(cold), "drop", max)
     area = mixer.LOAD_WIDTH * sizing.load_length
     floor = area_floor(drop)
     found = {"gain": (gain, gain - mixer.GAIN_TARGET_DB),
@@ -424,10 +429,11 @@ def assess(sizing, results):
              "current": (current, mixer.CURRENT_LIMIT * 1e6 - current),
              "area": (area - floor, area - floor)}
     sources = {"gain": hot, "thd": cold, "switch": cold, "pair": cold, "current": hot + cold + nominal,
-               "area": nominal}
+               "area": cold}
     return {name: {"figure": value, "margin": margin, "met": math.isfinite(margin) and margin >= 0,
                    "missing": missing(sources[name])}
-            for name, (value, margin) in found.items()} | {"floor": floor, "drop": drop}
+            for name, (value, margin) in found.items()} | {"floor": floor, "drop": drop,
+                                                            "nominal_drop": figure(drops(nominal), "drop", max)}
 
 
 def missing(results):
@@ -545,7 +551,7 @@ def refine(start, run, limit=RUN_LIMIT, progress=print):
                 return finish(tried, used, limit)
             if not found["gain"]["met"]:
                 deficit = -found["gain"]["margin"] if math.isfinite(found["gain"]["margin"]) else 0.0
-                longer = max(grid_length(length * 10 ** (deficit / 20)), length + LENGTH_STEP)
+                longer = max(grid_length(length * 10 ** (deficit / 20)), round(length + LENGTH_STEP, 2))
                 ceiling = longest_length(length, found["floor"])
                 if longer > ceiling:
                     progress(f"{longer:g} um would pass the area floor, which allows {ceiling:g} um")
@@ -554,7 +560,7 @@ def refine(start, run, limit=RUN_LIMIT, progress=print):
                     break
                 length = longer
             else:
-                shorter = length - LENGTH_STEP
+                shorter = round(length - LENGTH_STEP, 2)
                 failed = [entry["sizing"].load_length for entry in tried if entry["sizing"].lo_high == base.lo_high
                           and entry["sizing"].common_mode == base.common_mode
                           and not entry["found"]["gain"]["met"]]
@@ -613,7 +619,8 @@ TARGET_TEXT = {"gain": f"gain at {mixer.HOT} C, {mixer.LOW_SUPPLY} V, low resist
                "pair": f"RF pair VDS over its saturation voltage + {mixer.PAIR_MARGIN:g} V away from the LO edges, "
                        f"{mixer.COLD} C, {mixer.LOW_SUPPLY} V, high resistor >= 0 V",
                "current": f"active current with the reference <= {mixer.CURRENT_LIMIT * 1e6:g} uA",
-               "area": "load w*l over the offset floor at the simulated nominal drop >= 0 um2"}
+               "area": f"load w*l over the offset floor at the simulated drop at {mixer.COLD} C, "
+                       f"{mixer.LOW_SUPPLY} V, high resistor, the largest of five corners >= 0 um2"}
 
 
 def report_refined(outcome, out=print):
@@ -682,8 +689,10 @@ def report_refined(outcome, out=print):
             f"{result.get('tail_ratio', math.nan):>6.3f}")
 
     out("")
-    out(f"Simulated targets (nominal drop {found['drop']:.3f} V at tt, 27 C, 3.3 V, so a floor of "
-        f"{found['floor']:.1f} um2 against {mixer.LOAD_WIDTH * sizing.load_length:.1f} um2 per load)")
+    out(f"Simulated targets (drop {found['drop']:.3f} V at {mixer.COLD} C, {mixer.LOW_SUPPLY} V, high resistor, "
+        f"the largest of the five corners, so a floor of {found['floor']:.1f} um2 against "
+        f"{mixer.LOAD_WIDTH * sizing.load_length:.1f} um2 per load; {found['nominal_drop']:.3f} V at tt, 27 C, "
+        f"3.3 V)")
     for name in TARGETS:
         best = outcome["best"][name]
         line = f"{'met' if found[name]['met'] else 'UNMET':6} {TARGET_TEXT[name]}: {show_figure(name, found[name])}"
@@ -694,8 +703,9 @@ def report_refined(outcome, out=print):
     return agreed and met(found)
 
 
-SIZING_FIELDS = ["pair_width", "pair_length", "pair_fingers", "switch_width", "switch_length", "load_length",
-                 "lo_high", "lo_low", "common_mode"]
+SIZING_FIELDS = ["pair_width", "pair_length", "pair_fingers", "switch_width", "switch_length", "switch_fingers",
+                 "load_length", "lo_high", "lo_low", "common_mode"]
+COUNTS = ["pair_fingers", "switch_fingers"]
 
 
 def write_sizing(outcome, path, command):
@@ -726,10 +736,9 @@ def read_sizing(path):
         raise ValueError(f"{path}: missing {', '.join(absent) or 'nothing'}, unknown {', '.join(extra) or 'nothing'}")
     for name in SIZING_FIELDS:
         value = values[name]
-        wanted = int if name == "pair_fingers" else float
+        wanted = int if name in COUNTS else float
         if isinstance(value, bool) or not isinstance(value, (int, float)) or (wanted is int and not isinstance(value, int)):
             raise ValueError(f"{path}: {name} = {value!r} is not a number of the right kind")
         if value <= 0:
             raise ValueError(f"{path}: {name} = {value!r} is not positive")
-    return mixer.Sizing(**{name: values[name] if name == "pair_fingers" else float(values[name])
-                           for name in SIZING_FIELDS})
+    return mixer.Sizing(**{name: values[name] if name in COUNTS else float(values[name]) for name in SIZING_FIELDS})

@@ -79,10 +79,11 @@ The process kit is read from `$PDK_ROOT` (sky130A).
 
 A cell name encodes its parameters, with `p` for a decimal point:
 
-    .venv/bin/cesprim build pair_cc2_n_w5_l1_f4 --out build/primitives
+    .venv/bin/cesprim build pair_cc2_n_w6p25_l1_f4 --out build/primitives
+    .venv/bin/cesprim build quad_n_w8_l0p5_f2
     .venv/bin/cesprim build nfet5_w0p42_l0p5_f2
     .venv/bin/cesprim build mirror_n_w4_l2_r10
-    .venv/bin/cesprim build res_w1p41_l14p86_s2_n2
+    .venv/bin/cesprim build res_w2p85_l38_s2_n2
     .venv/bin/cesprim build decap_w11_l11_c2_r2
     .venv/bin/cesprim build ring_n_w10_h10
 
@@ -111,7 +112,7 @@ A bench deck instantiates its cell by name, so a bench is pointed at your
 cell by a copy of the deck with the name changed. This copy of the RF pair's
 transconductance bench measures your pair at 20 uA a side:
 
-    sed 's/pair_cc2_n_w5_l1_f4/pair_cc2_n_w3_l0p6_f6/' benches/pair_gm.sp > build/mine/pair_gm.sp
+    sed 's/pair_cc2_n_w6p25_l1_f4/pair_cc2_n_w3_l0p6_f6/' benches/pair_gm.sp > build/mine/pair_gm.sp
 
 Then write a configuration, for example `signoff/mine.toml`, that lists the
 cells with the three corners of the primitives, the bench and at least one
