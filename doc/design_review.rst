@@ -4,7 +4,9 @@ Design review
 The mixer's design was reviewed once before any design work began. The
 review ran concrete cases on the schematic with the kit's models and raised
 eight findings, R1 to R8, and a second reading of the design added one more
-case. This document is the project's record of them. The table below tracks
+case. Later reviews of the schematic-level mixer, of the first cells and of
+the layout plan added the cases of the last two sections. This document is
+the project's record of them. The table below tracks
 each finding through the project. It gives the case that failed, its
 severity, the change made to the design and the test or run that covers it.
 Where that test is not built yet, the row names the key in ``signoff/pending``
