@@ -3,7 +3,7 @@ Mixer load resistors at 0.1 V, each resistance and their mismatch
 * hold the ring at 0 V
 Vb b 0 0
 
-xdut r1a r1b r2a r2b b res_w2p85_l38_s2_n2
+xdut r1a r1b r2a r2b b res_w2p85_l36p5_s2_n2
 
 * drive end a of each resistor, and take end b to 0 V through an ammeter
 Va1 r1a 0 0.1

@@ -15,7 +15,7 @@ Vs s 0 0.3
 Vb b 0 0
 
 * drive g1
-xgate1 gate1_d1 gate1_d2 gate1_g1 gate1_g2 s b pair_cc2_n_w6p25_l1_f4
+xgate1 gate1_d1 gate1_d2 gate1_g1 gate1_g2 s b pair_cc2_n_w7p5_l1_f4
 Igate1_1 vdd gate1_d1 20u
 Igate1_2 vdd gate1_d2 20u
 Lgate1_1 gate1_d1 gate1_hold 1k
@@ -27,7 +27,7 @@ Vgate1 gate1_g1 gate1_hold dc 0 ac 1
 Cgate1_g2 gate1_g2 0 1
 
 * drive g2
-xgate2 gate2_d1 gate2_d2 gate2_g1 gate2_g2 s b pair_cc2_n_w6p25_l1_f4
+xgate2 gate2_d1 gate2_d2 gate2_g1 gate2_g2 s b pair_cc2_n_w7p5_l1_f4
 Igate2_1 vdd gate2_d1 20u
 Igate2_2 vdd gate2_d2 20u
 Lgate2_1 gate2_d1 gate2_g1 1k
@@ -39,7 +39,7 @@ Cgate2_hold gate2_hold 0 1
 Vgate2 gate2_g2 gate2_hold dc 0 ac 1
 
 * drive d1
-xdrain1 drain1_d1 drain1_d2 drain1_g1 drain1_g2 s b pair_cc2_n_w6p25_l1_f4
+xdrain1 drain1_d1 drain1_d2 drain1_g1 drain1_g2 s b pair_cc2_n_w7p5_l1_f4
 Idrain1_1 vdd drain1_d1 20u
 Idrain1_2 vdd drain1_d2 20u
 Ldrain1_1 drain1_hold drain1_g1 1k
@@ -51,7 +51,7 @@ Cdrain1_g1 drain1_g1 0 1
 Cdrain1_g2 drain1_g2 0 1
 
 * drive d2
-xdrain2 drain2_d1 drain2_d2 drain2_g1 drain2_g2 s b pair_cc2_n_w6p25_l1_f4
+xdrain2 drain2_d1 drain2_d2 drain2_g1 drain2_g2 s b pair_cc2_n_w7p5_l1_f4
 Idrain2_1 vdd drain2_d1 20u
 Idrain2_2 vdd drain2_d2 20u
 Ldrain2_1 drain2_d1 drain2_g1 1k

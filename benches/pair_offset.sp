@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 Vs s 0 0.3
 Vb b 0 0
 
-xdut d1 d2 g1 g2 s b pair_cc2_n_w6p25_l1_f4
+xdut d1 d2 g1 g2 s b pair_cc2_n_w7p5_l1_f4
 
 * bias each side with its gate servo
 I1 vdd d1 20u

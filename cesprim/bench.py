@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from cesprim.sizing import tempco
+from cesprim.sizing import kit
 
 BLOCK = "gilbert_mixer"
 TIMEOUT = 1800
@@ -81,7 +81,7 @@ def own_lines(path, block=BLOCK):
 
 def deck(title, process, temp, vdd, lines, includes=(), block=BLOCK):
     """A whole deck: the kit's corner, the temperature and the block netlist ahead of the bench's lines"""
-    head = [title, f".lib {tempco.combined() / 'sky130.lib.spice'} {process}"]
+    head = [title, f".lib {kit.combined() / 'sky130.lib.spice'} {process}"]
     head += [f".include {path}" for path in includes]
     head += [f".temp {temp}", f".include {block}.spice"]
     body = [line.replace("{vdd}", f"{vdd:g}") for line in lines]
@@ -110,7 +110,7 @@ def run(folder, text, netlist, outputs=(), runner=None, block=BLOCK):
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("deck.log", *outputs):
         (folder / old).unlink(missing_ok=True)
-    shutil.copy(tempco.combined() / "spinit", folder / ".spiceinit")
+    shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
     (folder / f"{block}.spice").write_text(netlist)
     (folder / "deck.sp").write_text(text)
 

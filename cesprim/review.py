@@ -14,7 +14,7 @@ from pathlib import Path
 from cesprim import bench as benches
 from cesprim.bench import CheckFailed, seconds
 from cesprim.checks import tempco as tempco_check
-from cesprim.sizing import compare, mixer, tempco, transient
+from cesprim.sizing import compare, kit, load_model, mixer, transient
 
 PROJECT = Path(__file__).resolve().parents[1]
 SETTLE = PROJECT / "benches" / "settle.py"
@@ -559,7 +559,7 @@ def short_long(netlist=NETLIST, root=ROOT, out=print):
 
 def kit_parameter(name, path=None):
     """A parameter the kit's global models file sets, once, as a positive number"""
-    path = Path(path) if path else tempco.combined() / GLOBALS
+    path = Path(path) if path else kit.combined() / GLOBALS
     if not path.is_file():
         raise CheckFailed(f"{path}: no such file")
     pattern = re.compile(rf"(?<![\w]){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
@@ -627,11 +627,11 @@ def offset_hand(netlist=NETLIST, root=ROOT, values=VALUES, sizing=SIZING, signof
     """The hand 3 sigma of the IF offset against signoff's sampled figure; True within the factor of 2"""
     source = read_netlist(netlist)
     length = transient.read_sizing(sizing).load_length
-    width = mixer.LOAD_WIDTH
+    width = load_model.WIDTH
     body = kit_parameter(BODY_MISMATCH)
     head = kit_parameter(HEAD_MISMATCH)
     sampled = sampled_offset(values, signoff_netlist)
-    load = tempco.Load(width, length)
+    load = load_model.Load(width, length)
     share = load.body / load.nominal()
     lines = with_drop(benches.own_lines(BENCHES["supply"]))
     out(f"loads of w {width:g} um, l {length:g} um from {sizing}; drop from the supply bench at "

@@ -315,6 +315,15 @@ fix and the test or run that covers it.
        ``signoff run signoff/primitives.toml`` on 25 December 2026 at
        18:43 UTC (Primitives, RF pair offset).
 
+The sizing moved once more after these reviews, when the table model was
+found to read the RF pair at half its current density (Sizing, The RF pair's
+density). The refinement then chose four fingers of 7.5 um a side
+(``pair_cc2_n_w7p5_l1_f4``), loads of 73 um and a 1.35 V common mode, and the
+figures in the table above are those of the former sizing. On the new pair
+the row ``rf_pair_offset`` reads 2.274 mV over 200 samples against 2.54 mV,
+1.2 times its Pelgrom figure of 2.117 mV, in ``signoff run
+signoff/primitives.toml`` on 25 December 2026 at 19:44 UTC.
+
 .. list-table:: Review of the layout plan
    :header-rows: 1
    :widths: 16 30 8 23 23
@@ -384,14 +393,19 @@ fix and the test or run that covers it.
        offset run, against the 50-minute cap.
      - Minor
      - Each issue records the stage times.
-     - CI_TIME
+     - ``.ci/run`` on a fresh clone of commit 0ffabaa, confined to two
+       cores with an empty HOME, passed in 846 s on 25 December 2026:
+       pytest 261 s, the primitives' sign-off 73 s, the mixer's on the
+       schematic 394 s and the temperature check 100 s.
    * - Area
      - The cells sum to about 1970 um², about 3300 um² placed, and the
        larger loads add about 650 um².
      - Minor
      - The decoupling array stands over the tail mirror on metal 3 and
        metal 4.
-     - The drawn cells of the mixer measure 2106 um² with their rings
-       (Primitives, Mixer cells), 1559 um² without the decoupling array
-       that stands over the mirror. The block's area is the stretch row
+     - The drawn cells of the mixer, MPDN and the inverter's NMOS counted
+       apart, measure 2105 um² with their rings (Primitives, Mixer cells,
+       ``signoff run signoff/primitives.toml`` of 25 December 2026 at
+       19:44 UTC), 1558 um² without the decoupling array that stands over
+       the mirror. The block's area is the stretch row
        ``cesprim:stretch:area``, measured once the layout is drawn.

@@ -38,7 +38,7 @@ Pins
      - Reference current sunk by the block, 4 uA nominal
    * - ``rfp``, ``rfn``
      - input
-     - RF, differential, on a 1.4 V common mode
+     - RF, differential, on a 1.35 V common mode
    * - ``lop``, ``lon``
      - input
      - LO, differential square wave between 0.93 V and 1.73 V
@@ -55,8 +55,8 @@ simulation), which writes them to ``data/sizing/mixer.toml``. The mirror, the
 decoupling and the enable path are fixed in ``cesprim/sizing/mixer.py`` and
 ``cesprim/schematic.py``. The operating point is the supply testbench's
 enabled ``op`` at tt, 27 °C, 3.3 V on the schematic of the sizing refined on
-25 December 2026 at 17:59 UTC, run in ngspice-45 with the kit's models the
-same day at 18:27 UTC, with each device's ``[id]`` printed.
+25 December 2026 from 19:41 to 19:43 UTC, run in ngspice-45 with the kit's
+models the same day at 19:49 UTC, with each device's ``[id]`` printed.
 
 .. list-table::
    :header-rows: 1
@@ -67,24 +67,24 @@ same day at 18:27 UTC, with each device's ``[id]`` printed.
      - Operating point (tt, 27 °C, 3.3 V)
    * - M1, M2
      - ``nfet_g5v0d10v5``
-     - 4 fingers of W 6.25 um, L 1 um each
-     - 19.39 uA each
+     - 4 fingers of W 7.5 um, L 1 um each
+     - 19.31 uA each
    * - M3 to M6
      - ``nfet_g5v0d10v5``
      - 2 fingers of W 8 um, L 0.5 um each
-     - Switched by the LO, 9.70 uA a finger when on
+     - Switched by the LO, 9.65 uA a finger when on
    * - MTAIL
      - ``nfet_g5v0d10v5``
      - 10 units of W 4 um, L 2 um
-     - 38.78 uA
+     - 38.61 uA
    * - MREF
      - ``nfet_g5v0d10v5``
      - 1 unit of W 4 um, L 2 um
      - 4 uA
    * - R1, R2
      - ``res_xhigh_po_2p85``
-     - w 2.85 um, L 76 um (54.5 kOhm at 25 °C)
-     - 1.054 V drop at 19.39 uA
+     - w 2.85 um, L 73 um (52.35 kOhm at 25 °C)
+     - 1.008 V drop at 19.31 uA
    * - CDEC
      - ``cap_mim_m3_1``
      - 4 units of 11 um by 11 um, about 1 pF
@@ -107,8 +107,10 @@ instance, as the primitives draw them, so the schematic carries no multiplier
 of its own. The RF pair and each switch are an even number of fingers of at
 most 8 um, because a common-centroid cell cannot place an odd count a side
 (Sizing, Fingers). Each load is one resistor of the full length in the
-schematic. The layout draws it as two units of half the length in series,
-which LVS merges into one.
+schematic. The layout draws it as two units of half the length, 36.5 um,
+in series, which LVS merges into one. The 52.35 kOhm is
+``tools/hand_resistor``'s figure for those two units (25 December 2026 at
+19:49 UTC).
 MSER is 2 um wide so that a quarter of it is still a legal device (Design
 review, R2).
 
@@ -140,8 +142,9 @@ place where they are given.
        extraction may take up to 1 dB. The gain is (2/π)·(gm/ID)·V(load),
        so it follows the drop across a load. At 125 °C the coefficient
        takes 2.2 dB (0.78 times the 25 °C load) and the low resistor corner
-       1.4 dB more (46.3 kOhm against 54.5 kOhm), on top of the fall of
-       gm/ID with temperature.
+       1.4 dB more (44.46 kOhm against 52.30 kOhm in the load model of the
+       refinement of 19:41 UTC), on top of the fall of gm/ID with
+       temperature.
    * - THD at 100 mV peak
      - at most 3 %
      - At most 1.5 % at -40 °C and 3.0 V with the high resistor corner.
@@ -156,10 +159,11 @@ place where they are given.
        w·l of each load must be at least 34 um² at a 0.88 V drop, scaled by
        the square of the drop. The drop is the largest across a load at
        -40 °C and 3.0 V with the high resistor corner and the loads'
-       coefficient applied, where the offset is largest: about 1.36 times
-       the drop at tt, 27 °C, so about 90 um² per load (Sizing, Offset floor
-       at the cold end). The RF pair's threshold mismatch is chopped to the
-       LO frequency, and the quad's moves only the LO crossing.
+       coefficient applied, where the offset is largest: about 1.37 times
+       the drop at tt, 27 °C in the refinement of 19:41 UTC, so about 83 um²
+       per load (Sizing, Offset floor at the cold end). The RF pair's
+       threshold mismatch is chopped to the LO frequency, and the quad's
+       moves only the LO crossing.
    * - Off current
      - at most 100 nA
      - Leakage of the thick-oxide devices alone, with the reference path
@@ -167,7 +171,7 @@ place where they are given.
    * - Start-up time
      - at most 2 us
      - The reference charging the gate line, (CDEC + mirror gates)·VGS /
-       I(ref), plus the IF's R·C of 54.5 kOhm by 0.5 pF, 27 ns. At tt this
+       I(ref), plus the IF's R·C of 52.35 kOhm by 0.5 pF, 26 ns. At tt this
        is (1 pF + 11 × 8 um² × 2.98 fF/um²) × 0.98 V / 4 uA, about
        0.31 us.
    * - Area (stretch)
@@ -203,7 +207,7 @@ IF room, as long as the RF pair keeps its margin.
 The start-up figures come from ``tools/hand_decap`` (CDEC), the mirror's
 W·L·Cox with Cox from ``tools/hand_cgate``, and the reference's VGS of
 0.981 V in ``tools/hand_mirror``'s operating point (25 December 2026).
-``signoff`` reads 0.340 us to 0.401 us on the schematic (Results on the
+``signoff`` reads 0.340 us to 0.4015 us on the schematic (Results on the
 schematic).
 
 Schematic and testbenches
@@ -246,7 +250,7 @@ Every testbench drives the block the same way.
      - An exact 4 uA source from ``vdd``, with a bench diode from ``ibias``
        back to ``vdd`` that returns the reference when MSER is open
    * - ``rfp``, ``rfn``
-     - 100 MHz sine, 100 mV peak differential on the 1.4 V common mode
+     - 100 MHz sine, 100 mV peak differential on the 1.35 V common mode
    * - ``lop``, ``lon``
      - 99 MHz differential square wave between 0.93 V and 1.73 V, 0.2 ns
        edges
@@ -301,10 +305,11 @@ deck prints the LO levels that it used, and prints no figure when the
 density is not positive, so a negative or nan density fails the run. At
 these levels the noise of every device is positive at all five corners
 (``tests/test_mixer_benches.py`` reads each device's share). MSER is the
-only fully-on NMOS, and its density at the output lies 16.0 to 16.6 orders
+only fully-on NMOS, and its density at the output lies 16.0 to 17.1 orders
 of magnitude below the total over the five corners at 27 °C and 3.3 V (the
-testbench with every contribution printed, run in ngspice-45 on
-25 December 2026 at 18:30 UTC on the schematic of the refined sizing).
+testbench with every contribution printed, ``tools/hand_noise CORNER 27 3.3``
+in ngspice-45 on 25 December 2026 at 19:49 to 19:50 UTC on the schematic of
+the sizing refined at 19:41 UTC).
 
 Results on the schematic
 ------------------------
@@ -315,8 +320,8 @@ The project adds two rows of its own to the configuration, never to the
 locked specification: ``active_current_floor`` (at least 30 uA, so that an
 opened tail fails, Design review, R3) and
 ``reference_current`` (4 uA within 1 %, R1). The worst point of each row,
-from the run of 25 December 2026 at 18:09 UTC on the sizing refined at
-17:59 UTC:
+from the run of 25 December 2026 from 19:44 to 19:46 UTC on the sizing
+refined from 19:41 to 19:43 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -328,29 +333,29 @@ from the run of 25 December 2026 at 18:09 UTC on the sizing refined at
      - Range over the 30 points
    * - ``conversion_gain``
      - at least 12 dB
-     - 16.21 dB
+     - 16.32 dB
      - fs, 125 °C, 3.0 V
-     - 16.21 dB to 20.11 dB
+     - 16.32 dB to 20.10 dB
    * - ``if_thd``
      - at most 3 %
-     - 1.46 %
+     - 1.75 %
      - ff, -40 °C, 3.6 V
-     - 0.58 % to 1.46 %
+     - 0.70 % to 1.75 %
    * - ``active_current``
      - at most 60 uA
-     - 43.40 uA
+     - 43.31 uA
      - sf, 125 °C, 3.6 V
-     - 41.97 uA to 43.40 uA
+     - 41.58 uA to 43.31 uA
    * - ``off_current``
      - at most 100 nA
-     - 5.53 nA
+     - 5.64 nA
      - sf, 125 °C, 3.6 V
-     - 0.061 nA to 5.53 nA
+     - 0.060 nA to 5.64 nA
    * - ``active_current_floor``
      - at least 30 uA
-     - 41.97 uA
+     - 41.58 uA
      - fs, -40 °C, 3.0 V
-     - 41.97 uA to 43.40 uA
+     - 41.58 uA to 43.31 uA
    * - ``reference_current``
      - 3.96 uA to 4.04 uA
      - 4.0009 uA
@@ -358,30 +363,33 @@ from the run of 25 December 2026 at 18:09 UTC on the sizing refined at
      - 4.0000 uA to 4.0009 uA
    * - ``startup_time``
      - at most 2 us
-     - 0.401 us
-     - fs, -40 °C, 3.0 V and 3.6 V
-     - 0.340 us to 0.401 us
+     - 0.4015 us
+     - fs, -40 °C, 3.0 V
+     - 0.340 us to 0.4015 us
    * - ``if_offset``
      - -40 mV to 40 mV
-     - -13.3 mV
+     - -13.0 mV
      - tt, mean minus 3 s of 30 samples
-     - -13.3 mV to 12.8 mV
+     - -13.0 mV to 12.5 mV
    * - ``input_noise`` (stretch)
      - at most 30 nV/√Hz
-     - 17.51 nV/√Hz
-     - sf, 27 °C, 3.3 V
-     - 17.43 nV/√Hz to 17.51 nV/√Hz
+     - 16.41 nV/√Hz
+     - ff, 27 °C, 3.3 V
+     - 16.37 nV/√Hz to 16.41 nV/√Hz
 
-Every row is met on the schematic at all 30 points. That run of all five
-testbenches took 4 min 33 s of wall time on three cores. The former sizing
-(five fingers of 5 um a side, one instance a switch, loads of w 1.41 um by
-37 um, the LO at 0.94 V and 1.74 V) read 16.24 dB, 1.42 % THD and
--19.3 mV to 21.4 mV of offset in the run of 09:42 UTC the same day. The rows
-stay in
-``signoff/pending`` until the layout is drawn, because ``signoff`` judges
-the extracted netlist.
+Every row is met on the schematic at all 30 points. The spec check of that
+run, all five testbenches, took 104 s. The previous sizing (four fingers of
+6.25 um a side, loads of 76 um, the RF common mode at 1.4 V) read a least gain
+of 16.21 dB, at most 1.46 % THD, -13.3 mV to 12.8 mV of offset and
+17.43 nV/√Hz to 17.51 nV/√Hz of noise in the run of 18:09 UTC, and the same
+figures again when the same command ran on it from 19:37 to 19:41 UTC. The
+sizing before that (five fingers of 5 um a side, one instance a switch, loads
+of w 1.41 um by 37 um, the LO at 0.94 V and 1.74 V) read 16.24 dB, 1.42 % THD
+and -19.3 mV to 21.4 mV of offset in the run of 09:42 UTC the same day. The
+rows stay in ``signoff/pending`` until the layout is drawn, because
+``signoff`` judges the extracted netlist.
 
-Note that the noise figure reads low by about 1.3 %, because ngspice gives
+Note that the noise figure reads low by about 1.4 %, because ngspice gives
 the loads' bodies no noise (see Noise against the hand estimate).
 
 Note that ``signoff``'s gain at 125 °C is higher than the block will give.
@@ -407,7 +415,7 @@ scaled length moves the wrong way. ``make test`` runs it on the schematic
 netlist.
 
 On the schematic (``cesprim check tempco build/xschem/gilbert_mixer.spice``,
-25 December 2026 at 18:15 UTC, 20 runs in 98 s with two at once) every
+25 December 2026 at 19:48 UTC, 20 runs in 94 s with two at once) every
 point passes:
 
 .. list-table::
@@ -419,7 +427,7 @@ point passes:
      - Point
    * - Gain, 125 °C, low resistor
      - at least 12 dB
-     - 13.03 dB
+     - 13.12 dB
      - fs, 3.0 V
    * - Gain, -40 °C, high resistor
      - at least 12 dB
@@ -427,25 +435,31 @@ point passes:
      - fs, 3.0 V
    * - THD, -40 °C, high resistor
      - at most 3 %
-     - 1.36 %
+     - 1.63 %
      - ff, 3.6 V
    * - Conducting switch's VDS over its saturation voltage, -40 °C
      - printed
-     - +0.051 V
+     - +0.107 V
      - sf, 3.0 V
    * - RF pair's VDS over its saturation voltage plus 0.1 V, -40 °C
      - printed
-     - +0.022 V
+     - +0.064 V
      - fs, 3.0 V
 
-At 125 °C the RF pair's margin reads -0.004 V at fs, 3.0 V, still 0.096 V
-over its saturation voltage, where the sizing sets no target. The gain at
-fs, 125 °C, 3.0 V with the low resistor agrees with the refinement's own
-transient of the same point, 13.15 dB (Sizing, Refining by simulation), to
-0.12 dB. The schematic adds the enable path, the decoupling and the kit's
-drain and source areas, which the refinement's netlist leaves out. The same
-schematic point reads 16.21 dB in ``signoff``, so the coefficient and the
-resistor corner together take 3.2 dB.
+At 125 °C the RF pair's margin is least at fs, 3.0 V, where it reads
++0.036 V and the sizing sets no target. The gain at fs, 125 °C, 3.0 V with
+the low resistor agrees with the refinement's own transient of the same
+point, 13.25 dB (Sizing, Refining by simulation), to 0.13 dB. The schematic
+adds the enable path, the decoupling and the kit's drain and source areas,
+which the refinement's netlist leaves out. The same schematic point reads
+16.32 dB in ``signoff``, so the coefficient and the resistor corner together
+take 3.2 dB.
+
+Note that the THD at -40 °C and 3.0 V reads 1.526 % to 1.584 % over the five
+corners, above the budget of 1.5 % (Budgets) though well inside the 3 %
+limit. The refinement's own transient of the same five points read at most
+1.424 %. The previous sizing read at most 1.36 % here, at ff, 3.6 V, in the
+check's run of 18:15 UTC.
 
 The check's tests include the resistor-corner case of the design review
 (Design review, Case 1 of the second reading): with both loads drawn at 30 um of w 1.41 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical
@@ -474,24 +488,24 @@ a factor of 2 apart, or when an input is missing. ``signoff``'s 3 sigma is
 half the spread between the row's two values, the mean minus and plus
 3 sigma.
 
-.. list-table:: ``cesprim review offset-hand``, 25 December 2026 at 18:17 UTC, against the 30 samples of the run of 18:09 UTC
+.. list-table:: ``cesprim review offset-hand``, 25 December 2026 at 19:48 UTC, against the 30 samples of the run of 19:44 UTC
    :header-rows: 1
 
    * - Figure
      - Value
    * - Drop across a load
-     - 1.054 V
-   * - One load's sigma, w 2.85 um by 76 um
-     - 0.315 %
+     - 1.008 V
+   * - One load's sigma, w 2.85 um by 73 um
+     - 0.322 %
    * - Hand 3 sigma
-     - 14.10 mV
+     - 13.76 mV
    * - ``signoff``'s 3 sigma, 30 samples
-     - 13.04 mV
+     - 12.76 mV
    * - Hand over ``signoff``
      - 1.08
 
-The heads change little, because the body is 99.84 % of the load and the
-heads' own mismatch changes the estimate to 14.08 mV. The former loads of
+The heads change little, because the body is 99.83 % of the load and the
+heads' own mismatch changes the estimate to 13.74 mV. The former loads of
 w 1.41 um by 37 um gave a hand 3 sigma of 28.87 mV at a 1.059 V drop, and
 their 30 fixed samples read 20.39 mV, while a run of 300 samples of the same
 testbench (``signoff sim signoff/gilbert_mixer.toml offset --corner tt
@@ -504,42 +518,44 @@ Offset at the cold end
 
 The ``if_offset`` row runs at tt, 27 °C, 3.3 V with the typical resistor.
 The drop across the loads, and with it the offset, is largest at -40 °C with
-the high resistor corner, about 1.36 times the drop at 27 °C, so the sizing
+the high resistor corner, about 1.37 times the drop at 27 °C, so the sizing
 sets the loads' offset floor there (Sizing, Offset floor at the cold end).
 ``cesprim review offset-cold`` records the offset at that point: it
 runs the offset testbench at tt, -40 °C, 3.0 V on the kit's process corner
 with mismatch (``tt_mm``), with the high resistor corner's parameters and the
 loads' length scaled by the body's coefficient as in the temperature check,
 over fixed seeds 1 to 100 in the way ``signoff`` draws its samples, at most
-three runs at once. A run on the same schematic at tt, 27 °C, 3.3 V with the
-typical resistor reads ``signoff``'s own first two samples to the last
-printed digit (5.593 mV and -4.212 mV). The command prints the mean, the
-sigma and the mean minus and plus 3 sigma, and fails only when a sample gives
-no figure. The figure is recorded, and it gates nothing.
+three runs at once. The command's own sample deck, run from Python on the
+same schematic at tt, 27 °C, 3.3 V with the typical resistor and the loads
+as drawn, reads ``signoff``'s own first two samples to the last printed
+digit (5.488783 mV and -4.08776 mV for seeds 1 and 2, 25 December 2026 at
+19:52 UTC). The command prints the mean, the sigma and the mean minus and
+plus 3 sigma, and fails only when a sample gives no figure. The figure is
+recorded, and it gates nothing.
 
-.. list-table:: ``cesprim review offset-cold``, 25 December 2026 at 18:19 UTC, 100 samples in 256 s
+.. list-table:: ``cesprim review offset-cold``, 25 December 2026 at 19:48 UTC, 100 samples in 227 s
    :header-rows: 1
 
    * - Figure
      - Value
    * - Loads as run, the coefficient at -40 °C applied
-     - 89.80 um each
+     - 86.25 um each
    * - Mean
      - -0.13 mV
    * - Sigma
-     - 6.32 mV
+     - 6.20 mV
    * - Mean minus and plus 3 sigma
-     - -19.09 mV to +18.83 mV
+     - -18.74 mV to +18.49 mV
    * - Least and greatest sample
-     - -14.12 mV to +13.23 mV
+     - -13.780 mV to +13.005 mV
 
-The cold end's 3 sigma of 18.96 mV is 1.45 times the 13.04 mV of the 30
-samples at 27 °C, where the drop alone gives 1.36 and a 30-sample sigma
+The cold end's 3 sigma of 18.61 mV is 1.46 times the 12.76 mV of the 30
+samples at 27 °C, where the drop alone gives 1.37 and a 30-sample sigma
 carries a standard error of about 13 %. It stays under the budget's true
-3 sigma of 30 mV (see Budgets). Lengthening the loads to 89.80 um to stand in
+3 sigma of 30 mV (see Budgets). Lengthening the loads to 86.25 um to stand in
 for their coefficient also shrinks the kit's mismatch term, which goes as
 1/sqrt(w·l), by a factor of 0.92, so the run reads up to about 8 % low, and
-about 20.6 mV with that corrected. The temperature check's own offset run,
+about 20.2 mV with that corrected. The temperature check's own offset run,
 which comes with the mixer's faults, holds the mismatch of the drawn size.
 
 Noise against the hand estimate
@@ -551,41 +567,44 @@ cascode. Almost all of the noise at 1 MHz is the RF pair's own, in two
 nearly equal parts, its flicker noise and its channel noise. The tail and
 the bias path move both sides together and cancel in the differential IF.
 
-.. list-table:: Contributions at 1 MHz, tt, 27 °C, 3.3 V, from ``tools/hand_noise tt 27 3.3`` on 25 December 2026 at 18:37 UTC, on the schematic of the sizing refined at 17:59 UTC
+.. list-table:: Contributions at 1 MHz, tt, 27 °C, 3.3 V, from ``tools/hand_noise tt 27 3.3`` on 25 December 2026 at 19:49 UTC, on the schematic of the sizing refined from 19:41 to 19:43 UTC
    :header-rows: 1
 
    * - Source
      - Input-referred (nV/√Hz)
      - Share of the noise power
    * - RF pair, flicker, eight fingers
-     - 12.61
-     - 52.11 %
+     - 11.44
+     - 48.69 %
    * - RF pair, channel
-     - 12.08
-     - 47.84 %
+     - 11.73
+     - 51.25 %
    * - Switches, eight fingers
-     - 0.352
-     - 0.041 %
+     - 0.315
+     - 0.037 %
    * - RF pair, drain, source and body resistances
-     - 0.152
-     - 0.008 %
+     - 0.153
+     - 0.009 %
    * - Loads' heads
-     - 0.117
-     - 0.004 %
+     - 0.114
+     - 0.005 %
    * - Tail
-     - 7e-12
+     - 5e-12
      - under 1e-20 %
    * - Others (reference path, enable path, bench diode)
      - 2e-11
      - under 1e-20 %
    * - Total, ``vn_nv``
-     - 17.47
+     - 16.39
      - 100 %
 
-``signoff`` reads the same 17.471 nV/√Hz at tt, and 17.428 nV/√Hz to
-17.509 nV/√Hz over the five corners (the run of 18:09 UTC). The former sizing
-(five fingers of 5 um a side, one instance a switch, loads of w 1.41 um by
-37 um) read 17.546 nV/√Hz to 17.641 nV/√Hz.
+``signoff`` reads the same 16.388 nV/√Hz at tt, and 16.369 nV/√Hz to
+16.408 nV/√Hz over the five corners (the run of 19:44 to 19:46 UTC). The
+previous sizing (four fingers of 6.25 um a side, loads of 76 um, the RF
+common mode at 1.4 V) read 17.428 nV/√Hz to 17.509 nV/√Hz in the run of
+18:09 UTC, and the sizing before it (five fingers of 5 um a side, one
+instance a switch, loads of w 1.41 um by 37 um) 17.546 nV/√Hz to
+17.641 nV/√Hz.
 
 ``tools/hand_noise CORNER TEMP VDD`` runs the committed noise testbench at
 one point with the operating point of every RF finger and switch finger
@@ -612,70 +631,71 @@ factor of 1.3 apart.
    * - RF pair, flicker
      - q²·kT·NOIA / (10¹⁰·Cox²·Weff·Leff·f^EF) at the gate of each
        finger, times gm² of the finger, summed over the eight fingers
-     - 11.65
-     - 12.61
-     - 0.92
+     - 10.63
+     - 11.44
+     - 0.93
    * - RF pair, channel
      - 4kT·γ·gm of each finger, summed, γ from the card's thermal model
-     - 12.04
-     - 12.08
+     - 11.70
+     - 11.73
      - 1.00
    * - Switches
      - Each conducting finger's channel and flicker noise, attenuated by
        the RF side's gds over the conducting fingers' gm + gmbs + gds
-     - 0.27
-     - 0.35
+     - 0.24
+     - 0.32
      - 0.75
    * - Loads
-     - 4kT/R of each load, R = 54.35 kOhm from the drop over the current,
+     - 4kT/R of each load, R = 52.21 kOhm from the drop over the current,
        body included
-     - 2.84
-     - 0.12, heads only
+     - 2.73
+     - 0.11, heads only
      - not compared
    * - Total
      - Sum of the terms in power
-     - 17.00
-     - 17.47
-     - 0.973
+     - 16.04
+     - 16.39
+     - 0.979
 
-Each sum is divided by gm² of one RF side, 274.85 uS. Every finger's drain
+Each sum is divided by gm² of one RF side, 291.50 uS. Every finger's drain
 current reaches the differential IF whole, because the balanced pair sends
 half of it through each side.
 
-The flicker term comes from the card's own flicker model. The card
-``nhv_model.25`` (W 6.25 um, L 1 um) has ``fnoimod`` 1 with NOIA 2.6e41 and
-NOIB and NOIC zero, EF 0.89, toxe 11.6 nm and epsrox 3.9, so Cox is
+The flicker term comes from the card's own flicker model. The card that
+W 7.5 um, L 1 um bins to, ``nhv_model.18``, has ``fnoimod`` 1 with NOIA 2.6e41
+and NOIB and NOIC zero, EF 0.89, toxe 11.6 nm and epsrox 3.9, so Cox is
 2.977 fF/um². With NOIA alone the model reduces in weak inversion to the
 gate density above, the number-fluctuation form. The fingers run with
-Weff 6.207 um and Leff 0.847 um at 4.848 uA and a gm/ID of 14.2 1/V, in
+Weff 7.457 um and Leff 0.847 um at 4.826 uA and a gm/ID of 15.1 1/V, in
 moderate inversion, where the model's strong-inversion and length-modulation
-parts take over. The hand term reads 8 % low there. Note that KF is 0 in the
+parts take over. The hand term reads 7 % low there. Note that KF is 0 in the
 card, but KF and AF apply only to ``fnoimod`` 0, so they do not mean that the
 device has no flicker noise.
 
 The channel term takes its excess factor from the card's thermal model,
 ``tnoimod`` 1, at the operating point: γ =
 ((β·(gm + gmbs) + gds)² − θ²·(gm + gmbs + gds)²)·Vdseff / (ID·gm), with
-β = rnoia = 0.794 and θ = rnoib = 0.38. A finger's gm of 68.71 uS, gmbs of
-21.75 uS, gds of 0.906 uS and Vdseff of 0.0981 V give γ = 1.202. The model's
+β = rnoia = 0.794 and θ = rnoib = 0.38. A finger's gm of 72.88 uS, gmbs of
+23.66 uS, gds of 0.859 uS and Vdseff of 0.0913 V give γ = 1.204. The model's
 small rise of β and θ with (Vgsteff/EsatL)² is left out.
 
-The hand total reads 0.973 times the testbench's 17.47 nV/√Hz, so the two
+The hand total reads 0.979 times the testbench's 16.39 nV/√Hz, so the two
 agree within 3 %. Without the flicker term, and with the long-channel γ of
-2/3 in place of 1.202, the channel term would fall to 8.97 nV/√Hz and the
-hand sum with the loads to 9.4 nV/√Hz, about half the testbench's figure in
-density. The factor of 1.3 catches such an error. At other points the same
-command reads 0.978 at ss, 27 °C, 3.3 V, 0.993 at ff, 125 °C, 3.6 V and
-0.943 at sf, -40 °C, 3.0 V (25 December 2026 at 18:37 UTC).
+2/3 in place of 1.204, the channel term would fall to 8.71 nV/√Hz and the
+hand sum with the loads to 9.1 nV/√Hz, a little over half the testbench's
+figure in density. The factor of 1.3 catches such an error. At other points
+the same command reads 0.983 at ss, 27 °C, 3.3 V, 0.997 at ff, 125 °C, 3.6 V
+and 0.953 at sf, -40 °C, 3.0 V (25 December 2026 at 19:49 UTC), and 0.975,
+0.975 and 0.984 at ff, sf and fs, 27 °C, 3.3 V (19:50 UTC).
 
-Note that the testbench reads low by about 1.3 %. The kit writes the
+Note that the testbench reads low by about 1.4 %. The kit writes the
 ``res_xhigh_po`` body as a voltage-dependent resistor, and ngspice gives such
 a resistor no thermal noise, so only the two heads of each load are noisy.
-They give 0.117 nV/√Hz at the input, where the whole loads give 2.84 nV/√Hz
-in the hand estimate. With both loads replaced by plain 54.45 kOhm resistors,
-the tt point reads 17.70 nV/√Hz against 17.47 nV/√Hz (the noise testbench so
-changed, ngspice-45 on 25 December 2026 at 18:38 UTC). This agrees with
-17.70 nV/√Hz, the testbench's figure with the bodies' 2.84 nV/√Hz added in
+They give 0.114 nV/√Hz at the input, where the whole loads give 2.73 nV/√Hz
+in the hand estimate. With both loads replaced by plain 52.35 kOhm resistors,
+the tt point reads 16.62 nV/√Hz against 16.39 nV/√Hz (the noise testbench so
+changed, ngspice-45 on 25 December 2026 at 19:50 UTC). This agrees with
+16.61 nV/√Hz, the testbench's figure with the bodies' 2.73 nV/√Hz added in
 power. The row is a stretch row, and both figures are well inside it.
 
 Predicted against simulated gain
@@ -689,8 +709,10 @@ load's temperature coefficient out, because ``signoff``'s runs do the same.
 The command fails when a point lies outside a factor of 2 in linear gain or
 when a point is missing, repeated or unreadable, and ``make test`` runs it
 right after the mixer's sign-off. On the schematic (the run of 25 December
-2026, 18:09 UTC) the prediction reads high at every point, by a ratio of
-1.264 to 1.432 with the widest gap at fs, -40 °C, 3.0 V, so all 30 points
-agree within the factor of 2. The prediction leaves out the body effect of
-the RF pair and the switches' share of the RF current (Sizing, Prediction
-against simulation).
+2026 from 19:44 to 19:46 UTC, compared at 19:47 UTC) the prediction reads
+high at every point, by a ratio of 1.072 to 1.239 with the widest gap at fs,
+-40 °C, 3.0 V, so all 30 points agree within the factor of 2. Most of the
+gap is the RF pair's compression under the testbenches' 0.1 V drive, which
+the small-signal prediction leaves out, and the body effect, which the
+tables also leave out, makes the prediction read low rather than high
+(Sizing, Where the remaining gap comes from).

@@ -128,10 +128,11 @@ drain. An odd count raises ``ValueError`` naming the style and the count.
 Two rows of five a side (ABABA over BABAB) would hold three A and two B in one
 row, so their centroids would stand a fifth of the row pitch apart in y, and
 the centroid check's two-axis test fails that pattern. The mixer's RF pair is
-``pair_cc2_n_w6p25_l1_f4``, four fingers of 6.25 um a side. The other two
-styles are drawn at the RF pair's earlier size (5 um fingers) in the grid,
-and ``tools/offset_styles`` draws them at 6.25 um to compare their
-matching.
+``pair_cc2_n_w7p5_l1_f4``, four fingers of 7.5 um a side. The other two
+styles are drawn at an earlier size of the RF pair (5 um fingers) in the
+grid. ``tools/offset_styles`` draws all three at the size of the RF pair in
+``benches/pair_offset.sp``, now 7.5 um, to compare their matching (see RF
+pair offset below).
 
 The fingers of a row share their diffusion, and their sources and drains
 alternate. Every drain serves the fingers of one side only, so in the common
@@ -454,13 +455,16 @@ count of units per resistor must therefore be even. The units are joined on
 metal 1 tracks above and below the row, and a dummy's two ends are tied on
 li1 to the ring, so LVS drops it. The cell name is ``res_wW_lL_sU_nN`` in
 series or ``res_wW_lL_pU_nN`` in parallel, for U units per resistor and N
-resistors. The mixer's loads are ``res_w2p85_l38_s2_n2``: two resistors of
-two 2.85 um by 38 um units in series, 54.5 kOhm each, which is the sizing's
-76 um load split in two. Each load has w·l of 216.6 um2, above the floor
-that the offset budget asks at the drop of the cold end (Gilbert-cell mixer,
-Budgets, and Sizing). Two units a resistor is the least count that ABBA
-allows. The earlier loads, ``res_w1p41_l14p86_s2_n2`` at 44.0 kOhm, stay in
-the grid as another size.
+resistors. The mixer's loads are ``res_w2p85_l36p5_s2_n2``: two resistors of
+two 2.85 um by 36.5 um units in series, 52.35 kOhm each by
+``tools/hand_resistor`` (25 December 2026 at 19:49 UTC), which is the
+sizing's 73 um load split in two. Each load has w·l of 2.85 um by 73 um,
+208.05 um2, above the floor that the offset budget asks at the drop of the
+cold end (Gilbert-cell mixer, Budgets, and Sizing). Two units a resistor is
+the least count that ABBA allows. The earlier loads stay in the grid as
+other sizes: ``res_w2p85_l38_s2_n2``, two 38 um units at 54.5 kOhm, the
+sizing's 76 um load before ``cesprim size mixer --refine`` of 25 December
+2026 (19:41 to 19:43 UTC), and ``res_w1p41_l14p86_s2_n2`` at 44.0 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -497,7 +501,7 @@ resistance (2000 ohm per square), its head resistance, the width and length
 offsets and the body and head mismatch slopes (4.64e-2 um and 6.3e-2 sqrt(um))
 from the kit's combined model files.
 
-.. list-table:: Mixer load resistor ``res_w2p85_l38_s2_n2`` at tt
+.. list-table:: Mixer load resistor ``res_w2p85_l36p5_s2_n2`` at tt
    :header-rows: 1
 
    * - Figure
@@ -505,38 +509,47 @@ from the kit's combined model files.
      - Schematic
      - Extracted
    * - Resistance of r1 (kOhm)
-     - 54.497
-     - 54.496
-     - 54.522
+     - 52.349
+     - 52.348
+     - 52.375
    * - Mismatch sigma of r1 against r2, 30 samples (%)
-     - 0.4446
-     - 0.614
-     - 0.5134
+     - 0.4536
+     - 0.627
+     - 0.5237
 
 The extracted figures are the rows ``load_resistance`` and ``load_mismatch``
-of ``signoff run signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC, and the schematic ones come from ``tools/hand_resistor`` and
-``signoff sim --schematic`` on the same day. The row ``load_resistance``
-holds the extracted resistance within 15 % of the hand figure at tt, and
-``load_mismatch`` the 30-sample sigma under 1.5 times the hand figure,
-0.666 %. The extracted sigma is 1.15 times the hand figure and the
-schematic's 1.38 times. Over 300 samples (``signoff sim`` on 25 December
-2026) the extracted netlist read 0.457 % and the schematic 0.464 %, 1.03 and
-1.04 times the hand figure, so the 30-sample schematic figure comes from the
-fixed draw, as it did for the earlier 1.41 um loads. In ngspice the
-kit's ``res_xhigh_po`` ignores its temperature coefficients, so the cold and
-hot corners would only repeat the 27 C resistance, where the real load is
-about 1.17 and 0.78 times it. The resistance row is therefore judged at tt
-alone, and the mixer's own temperature check carries the load's temperature
-(Gilbert-cell mixer, Loads and temperature).
+of ``signoff run signoff/primitives.toml`` on 25 December 2026 at 19:44 UTC,
+measured on the netlist that the run extracts from the layout. The hand
+figures and the schematic resistance come from ``tools/hand_resistor`` at
+19:49 UTC that day, and the schematic sigma from ``signoff sim
+signoff/primitives.toml load_resistor --schematic`` at 19:50 UTC. The row
+``load_resistance`` holds the extracted resistance at tt between 46.32 kOhm
+and 60.20 kOhm. The maximum is 1.15 times the hand figure, and the minimum,
+11.5 % under it, is the bound of the former 76 um load, kept because a bound
+is only tightened. The row ``load_mismatch`` holds the 30-sample sigma under
+0.666 %, the former load's bound of 1.5 times its hand figure, which is 1.47
+times this load's hand figure. The extracted sigma is 1.15 times the hand
+figure and the schematic's 1.38 times. Over 300 samples (``signoff sim
+signoff/primitives.toml load_resistor --samples 300``, with and without
+``--schematic``, at 19:50 and 19:51 UTC that day) the extracted netlist read
+0.467 % and the schematic 0.473 %, 1.03 and 1.04 times the hand figure, so the
+30-sample schematic figure comes from the fixed draw, as it did for the
+earlier loads. In ngspice the kit's ``res_xhigh_po`` ignores its temperature
+coefficients, so the cold and hot corners would only repeat the 27 C
+resistance, where the real load is about 1.17 and 0.78 times it. The
+resistance row is therefore judged at tt alone, and the mixer's own
+temperature check carries the load's temperature (Gilbert-cell mixer, Loads
+and temperature).
 
-The load bench was also run once on the cell's written subcircuit and once on
-the netlist that ``signoff`` extracts, with ngspice at tt and 27 C on
-25 December 2026. The schematic reads 54.4957 kOhm for each resistor and the
-extracted netlist 54.5220 kOhm and 54.5152 kOhm, 0.048 % and 0.036 % more.
-The layout plan expected Magic to add about 0.16 um to each extracted body,
-0.42 % here. Magic extracts each body at its drawn length of 38 um instead,
-because the heads follow Magic's own generator, and the difference left is
-the metal and contact resistance of the series links and the terminals.
+The load bench at tt and 27 C reads 52.3483 kOhm for each resistor on the
+cell's written subcircuit (``signoff sim signoff/primitives.toml load_resistor
+--schematic``, 25 December 2026 at 19:50 UTC) and 52.3746 kOhm and 52.3678
+kOhm on the netlist that ``signoff`` extracts (the ``signoff`` run of 19:44
+UTC), 0.050 % and 0.037 % more. The layout plan expected Magic to add about
+0.16 um to each extracted body, 0.44 % here. Magic extracts each body at its
+drawn length of 36.5 um instead, because the heads follow Magic's own
+generator, and the difference left is the metal and contact resistance of the
+series links and the terminals.
 
 Decoupling capacitor
 --------------------
@@ -728,18 +741,18 @@ sizing change cannot leave the block without its cells.
      - Devices
      - Size
      - Area (um2)
-   * - ``pair_cc2_n_w6p25_l1_f4``
+   * - ``pair_cc2_n_w7p5_l1_f4``
      - RF pair M1, M2
-     - four fingers of 6.25 um by 1 um a side, ABBA over BAAB
-     - 198.5
+     - four fingers of 7.5 um by 1 um a side, ABBA over BAAB
+     - 227.7
    * - ``quad_n_w8_l0p5_f2``
      - switches M3 to M6
      - two fingers of 8 um by 0.5 um a switch
      - 178.0
-   * - ``res_w2p85_l38_s2_n2``
+   * - ``res_w2p85_l36p5_s2_n2``
      - loads R1, R2
-     - two 2.85 um by 38 um units in series a load, 54.5 kOhm
-     - 902.1
+     - two 2.85 um by 36.5 um units in series a load, 52.35 kOhm
+     - 871.9
    * - ``mirror_n_w4_l2_r10``
      - MREF, MTAIL
      - 4 um by 2 um units, 1:10
@@ -762,8 +775,11 @@ sizing change cannot leave the block without its cells.
      - 15.2
 
 The areas are the cells' bounding boxes with their rings, as ``signoff``
-measures a cell's area. Every cell of the table is clean in DRC and LVS in
-``signoff run signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC. MPDN and the inverter's NMOS have one size, so one cell serves both.
+measures a cell's area, in ``signoff run signoff/primitives.toml`` on
+25 December 2026 at 19:44 UTC, and every cell of the table is clean in DRC
+and LVS in that run. The load's resistance is the hand figure of
+``tools/hand_resistor`` (see Resistor array). MPDN and the inverter's NMOS
+have one size, so one cell serves both.
 
 Size grid
 ---------
@@ -771,12 +787,13 @@ Size grid
 The grid in ``grids/primitives.toml`` holds the thick-oxide NMOS at nine
 sizes, four of them single-finger (the smallest, W 0.42 um and L 0.5 um,
 W 18.9 um with L 3 um, and the mixer's MSER and MPDN), the PMOS at five
-sizes (the inverter's among them), the NMOS pair in ``cc2`` at six sizes and
-in ``cc1`` and ``id`` at three, one PMOS pair, three switching quads, six
-mirrors (the mixer's 1:10 tail mirror, a 1:1, a 1:4, a PMOS 1:4 and two 1:1
-at odd-step widths), six resistor arrays (the mixer's loads, the narrowest
-and shortest unit, three resistors, a parallel array, the widest unit alone
-and the mixer's earlier 1.41 um loads), five
+sizes (the inverter's among them), the NMOS pair in ``cc2`` at seven sizes
+(the RF pair and its two earlier sizes among them) and in ``cc1`` and ``id``
+at three, one PMOS pair, three switching quads, six mirrors (the mixer's 1:10
+tail mirror, a 1:1, a 1:4, a PMOS 1:4 and two 1:1 at odd-step widths), seven
+resistor arrays (the mixer's loads, the loads' earlier 38 um units, the
+narrowest and shortest unit, three resistors, a parallel array, the widest
+unit alone and the mixer's earlier 1.41 um loads), five
 decoupling capacitors (the mixer's 1 pF and the smallest unit among them),
 and each ring kind alone at three sizes, the smallest of which has the
 smallest inner box that the rules allow. It includes the shortest gate
@@ -1046,13 +1063,23 @@ which draws ``licon``, ``mcon``, ``via`` and ``via3``.
 ``signoff run --only drc`` on 25 December 2026 the KLayout deck failed an
 ``mcon`` of ``pfet5_w5_l1_f4`` widened by 5 nm (ct.1_b), a ``via`` of
 ``pair_cc2_n_w5_l1_f4`` widened by 5 nm (via.1a_b) and a ``via3`` of
-``decap_w11_l11_c2_r2`` widened by 5 nm (via3.1_b), while Magic named only
-the enclosures that the wider cuts broke. Neither deck reported anything for
-a licon of ``pfet5_w5_l1_f4`` moved 0.275 um down into its neighbour, which
-leaves one cut of 0.17 by 0.235 um, or for a licon slot of
-``res_w1p41_l14p86_s2_n2`` widened by 5 nm to 0.195 um. The KLayout deck
-tests licon.1 only for a cut that is not a rectangle, and Magic's cut rules
-are least widths. The licon gap stands as a ``tool:`` row in
+``decap_w11_l11_c2_r2`` widened by 5 nm (via3.1_b, with m4.3). Magic named no
+cut size. For the wider ``via`` and ``via3`` it named the enclosures that they
+broke (via.5a and met4.3), and for the wider ``mcon`` it named the spacing to
+the next ``mcon``, now 0.185 um (mcon.2), which the KLayout deck failed too
+(ct.2). Neither deck reported anything for a licon of ``pfet5_w5_l1_f4`` moved
+0.275 um down into its neighbour, which leaves one cut of 0.17 by 0.235 um, or
+for a licon slot of ``res_w1p41_l14p86_s2_n2`` widened by 5 nm to 0.195 um.
+The KLayout deck tests licon.1 only for a cut that is not a rectangle, and
+Magic's cut rules are least widths. Neither deck reported anything either, in
+two drc-only runs at 19:39 and 19:40 UTC that day, for
+``res_w2p85_l38_s2_n2``, then the mixer's load array, with the whole poly of
+its left or its right dummy body deleted, heads too. That leaves the body's
+eight 0.19 by 2 um licon slots and its li heads over bare field, because the
+KLayout deck holds no licon inside poly or diffusion. ``cesprim check cuts``
+fails it (the eight slots are judged as squares, licon.1), and so do
+``implants`` (a resistor marker over no poly) and ``dummies`` (the outermost
+body is active). The licon gap stands as a ``tool:`` row in
 ``signoff/pending``.
 
 Mutations
@@ -1182,8 +1209,8 @@ same step passed it.
 RF pair transconductance
 ------------------------
 
-The mixer's gain is (2/π)·gm·R, so 12 dB with the 54.5 kOhm load needs
-115 uS from one side of the RF pair. The project keeps its minimum of
+The mixer's gain is (2/π)·gm·R, so 12 dB with the 52.35 kOhm load needs
+119 uS from one side of the RF pair. The project keeps its minimum of
 150 uS, judged on the extracted netlist at tt, at ss with -40 C and 3.0 V,
 and at ff with 125 C and 3.6 V.
 
@@ -1196,37 +1223,37 @@ the drain at AC ground, and a 1 V AC source drives the gate through another
 1 F capacitor. The current in the 0 V source at 1 MHz is then the side's
 transconductance, printed in uS as ``gm_us``.
 
-.. list-table:: Transconductance of one side of ``pair_cc2_n_w6p25_l1_f4`` at 20 uA
+.. list-table:: Transconductance of one side of ``pair_cc2_n_w7p5_l1_f4`` at 20 uA
    :header-rows: 1
 
    * - Corner
      - Schematic (uS)
      - Extracted (uS)
    * - tt, 27 C, 3.3 V
-     - 284.1
-     - 282.8
+     - 302.3
+     - 301.0
    * - ss, -40 C, 3.0 V
-     - 353.6
-     - 351.6
+     - 378.1
+     - 376.0
    * - ff, 125 C, 3.6 V
-     - 220.9
-     - 220.2
+     - 234.0
+     - 233.2
 
 The extracted figures are the row ``rf_pair_gm`` of ``signoff run
-signoff/primitives.toml`` on 25 December 2026 at 18:43 UTC. The schematic figures come
-from ``tools/hand_gm`` at each corner on the same day, which runs the same
-deck on the written subcircuit with the kit's combined library. Each side has
-gm/ID of about 14 S/A at tt. At a fixed current gm/ID falls as the
-temperature rises, so the hot corner gives the lowest figure.
+signoff/primitives.toml`` on 25 December 2026 at 19:44 UTC. The schematic
+figures come from ``tools/hand_gm`` at each corner at 19:49 UTC that day,
+which runs the same deck on the written subcircuit with the kit's combined
+library. Each side has gm/ID of about 15 S/A at tt. At a fixed current gm/ID
+falls as the temperature rises, so the hot corner gives the lowest figure.
 
 Hand check
 ~~~~~~~~~~
 
 ``tools/hand_gm tt 27 3.3`` also prints the operating point of one finger of
-side A. Each finger carries 5 uA, with VGS of 0.999 V and VTH of 0.919 V at
-the 0.3 V source to body voltage, so VGS - VTH is 0.080 V. The
+side A. Each finger carries 5 uA, with VGS of 0.988 V and VTH of 0.922 V at
+the 0.3 V source to body voltage, so VGS - VTH is 0.0662 V. The
 strong-inversion figure for one side is then 2·ID/(VGS - VTH) =
-2 · 20 uA / 0.080 V = 499 uS.
+2 · 20 uA / 0.0662 V = 604 uS.
 
 .. list-table:: Bench against hand figure at tt, 27 C, 3.3 V
    :header-rows: 1
@@ -1235,22 +1262,26 @@ strong-inversion figure for one side is then 2·ID/(VGS - VTH) =
      - gm (uS)
      - Ratio to the extracted bench
    * - Bench, extracted
-     - 282.8
+     - 301.0
      - 1.00
    * - Bench, schematic
-     - 284.1
+     - 302.3
      - 1.00
    * - Sum of the four fingers' model gm
-     - 284.4
+     - 302.6
      - 1.01
    * - Strong inversion, 2·ID/(VGS - VTH)
-     - 499
-     - 1.76
+     - 604
+     - 2.01
 
-The hand figure is high because an overdrive of 0.08 V puts the device in
-moderate inversion, where the square law overstates gm. It lies within a
-factor of 2 of the bench, which is the agreement that the project asks of
-this comparison.
+The hand figure is high because an overdrive of 0.0662 V puts the device in
+moderate inversion, where the square law overstates gm. The project asks
+this comparison to agree within a factor of 2. The 7.5 um fingers run at a
+smaller overdrive than the earlier 6.25 um fingers, whose figure was 1.76
+times the bench, and the strong-inversion figure now lies just outside that
+factor, 2.01 times the extracted bench and 2.00 times the schematic one. The
+sum of the fingers' model gm, which holds for any inversion level, agrees
+with the bench within 1 %.
 
 RF pair gate and drain balance
 ------------------------------
@@ -1272,7 +1303,7 @@ of the two. ``tests/test_pair_cap.py`` runs the same deck on a subcircuit of
 known capacitors (``tests/cases/pair_cap_known.spice``) and must read them
 within 1 %, with either side the larger.
 
-.. list-table:: Gate and drain capacitance of one side of ``pair_cc2_n_w6p25_l1_f4``, extracted
+.. list-table:: Gate and drain capacitance of one side of ``pair_cc2_n_w7p5_l1_f4``, extracted
    :header-rows: 1
 
    * - Corner
@@ -1280,56 +1311,62 @@ within 1 %, with either side the larger.
      - ``cd1_ff``, ``cd2_ff``
      - Gate, drain imbalance (%)
    * - tt, 27 C, 3.3 V
-     - 73.24, 73.24
-     - 20.92, 20.92
-     - 0.0032, 0.0001
+     - 86.91, 86.92
+     - 24.72, 24.72
+     - 0.0031, 0.0008
    * - ss, -40 C, 3.0 V
-     - 73.17, 73.18
-     - 21.26, 21.26
-     - 0.0040, 0.0003
+     - 86.90, 86.91
+     - 25.13, 25.13
+     - 0.0039, 0.0008
    * - ff, 125 C, 3.6 V
-     - 72.98, 72.98
-     - 20.56, 20.56
-     - 0.0025, 0.0000
+     - 86.50, 86.51
+     - 24.27, 24.27
+     - 0.0024, 0.0007
 
 These are the bench ``pair_cap`` of the same ``signoff`` run as the
-transconductance. The earlier RF pair ``pair_cc2_n_w5_l1_f4`` read 2.70 % of
-gate imbalance at every corner before the strap change, as the table under
-Differential pair shows.
+transconductance, 25 December 2026 at 19:44 UTC. The earlier RF pair
+``pair_cc2_n_w5_l1_f4`` read 2.70 % of gate imbalance at every corner before
+the strap change, as the table under Differential pair shows.
 
 Hand check
 ~~~~~~~~~~
 
 ``tools/hand_cgate`` reads the finger size and count from the cell's name and
-the card that a 6.25 um by 1 um ``nfet_g5v0d10v5`` bins to at tt
-(``nhv_model.25`` in the kit's combined ``models_fet.spice``), with
+the card that a 7.5 um by 1 um ``nfet_g5v0d10v5`` bins to at tt
+(``nhv_model.18`` in the kit's combined ``models_fet.spice``), with
 toxe = 11.6 nm, epsrox = 3.9 and cgso = cgdo = 2.75e-10 F/m. For one side,
-four fingers of W 6.25 um and L 1 um, W·L·Cox is 74.4 fF and the overlap
-2·W·cgso is 13.8 fF. It then runs the bench on the written subcircuit.
+four fingers of W 7.5 um and L 1 um, W·L·Cox is 89.3 fF and the overlap
+2·W·cgso is 16.5 fF. It then runs the bench on the written subcircuit.
+You run it as ``tools/hand_cgate [CELL [PRIMITIVES_DIR [RUN_DIR]]]``, which by
+default reads the cell that ``benches/pair_cap.sp`` instantiates, now
+``pair_cc2_n_w7p5_l1_f4``, from ``build/primitives`` and writes its decks to
+``build/hand_cgate``. For another NMOS pair it puts that cell in the
+bench in place of the RF pair, and it stops with a message on a name it cannot
+read or a missing netlist.
 
-.. list-table:: Gate capacitance of one side at tt, 27 C, 3.3 V, from ``tools/hand_cgate`` on 25 December 2026 and the extracted bench of the same day
+.. list-table:: Gate capacitance of one side at tt, 27 C, 3.3 V, from ``tools/hand_cgate`` on 25 December 2026 at 19:49 UTC and the extracted bench of the ``signoff`` run at 19:44 UTC
    :header-rows: 1
 
    * - Figure
      - C (fF)
      - Schematic bench over the figure
    * - W·L·Cox plus overlap
-     - 88.2
+     - 105.8
      - 0.72
    * - (2/3)·W·L·Cox plus overlap, saturation
-     - 63.4
-     - 1.01
+     - 76.1
+     - 1.00
    * - Bench, schematic
-     - 63.8
+     - 76.4
      - 1.00
    * - Bench, extracted
-     - 73.2
-     - 0.87
+     - 86.9
+     - 0.88
 
 Each device of the bench is diode-connected, far above its saturation
 voltage, so the saturation figure is the nearer one. Both lie within a
 factor of 2 of the bench. The extracted figure adds the gate wiring
-(9.5 fF) to the schematic one.
+(10.5 fF) to the schematic one.
 
 RF pair offset
 --------------
@@ -1340,10 +1377,11 @@ own gate by the DC servo. Each side then carries exactly 20 uA, and the
 difference of the two gate voltages is the input-referred offset, printed as
 ``vos_mv``. Because each drain follows its own gate, the two sides' drain
 voltages differ by the offset too, which makes the reading low by gds/gm,
-0.41 % at tt. The row ``rf_pair_offset`` takes its sigma over 200 mismatch
-samples at tt on the extracted netlist. A sigma taken from 30 samples has a
-standard error of about 13 %, which the row's allowance of 20 % over the
-hand figure cannot hold, so the row takes 200 samples (about 5 %).
+0.44 % at tt (``tools/hand_offset`` on 25 December 2026 at 19:49 UTC). The row
+``rf_pair_offset`` takes its sigma over 200 mismatch samples at tt on the
+extracted netlist. A sigma taken from 30 samples has a standard error of about
+13 %, which the row's allowance of 20 % over the hand figure cannot hold, so
+the row takes 200 samples (about 5 %).
 
 The kit applies mismatch to ``nfet_g5v0d10v5`` as a threshold shift only,
 ``sw_mm_vth0`` of 8.2 mV·um over the square root of each instance's W·L
@@ -1351,45 +1389,64 @@ The kit applies mismatch to ``nfet_g5v0d10v5`` as a threshold shift only,
 the square root of 2). It has no current-factor term. ``tools/hand_offset``
 reads these values and gives the Pelgrom figure.
 
-.. list-table:: Pelgrom figure of the offset of ``pair_cc2_n_w6p25_l1_f4``
+.. list-table:: Pelgrom figure of the offset of ``pair_cc2_n_w7p5_l1_f4``, ``tools/hand_offset`` on 25 December 2026 at 19:49 UTC
    :header-rows: 1
 
    * - Step
      - Sigma (mV)
-   * - One finger, 8.2 mV·um / sqrt(6.25 um · 1 um)
-     - 3.280
+   * - One finger, 8.2 mV·um / sqrt(7.5 um · 1 um)
+     - 2.994
    * - One side, the mean of its four fingers, divided by sqrt(4)
-     - 1.640
+     - 1.497
    * - The pair, two independent sides, times sqrt(2)
-     - 2.319
+     - 2.117
 
-The row's maximum is 1.2 times this figure, 2.78 mV.
+The row's maximum is 1.2 times this figure, 2.54 mV, tightened from the
+2.78 mV of the earlier 6.25 um fingers, whose Pelgrom figure was 2.319 mV.
+Over 200 samples at tt on the extracted netlist the row reads 2.274 mV, 1.07
+times the Pelgrom figure (``signoff run signoff/primitives.toml`` on
+25 December 2026 at 19:44 UTC), within the factor of 1.5 that the project
+asks of this comparison.
 
-.. list-table:: Offset sigma over 200 mismatch samples, extracted, tt, 27 C, 3.3 V
+The three styles were compared at the RF pair's 7.5 um size.
+
+.. list-table:: Offset sigma over 200 mismatch samples at the RF pair's 7.5 um size, extracted, tt, 27 C, 3.3 V
    :header-rows: 1
 
    * - Cell
      - Sigma (mV)
-     - Over the Pelgrom figure
-   * - ``pair_cc2_n_w6p25_l1_f4``
-     - 2.240
-     - 0.97
-   * - ``pair_cc1_n_w6p25_l1_f4``
-     - 2.393
+     - Over the Pelgrom figure of 2.117 mV
+   * - ``pair_cc2_n_w7p5_l1_f4``
+     - 2.274
+     - 1.07
+   * - ``pair_cc1_n_w7p5_l1_f4``
+     - 2.183
      - 1.03
-   * - ``pair_id_n_w6p25_l1_f4``
-     - 2.394
+   * - ``pair_id_n_w7p5_l1_f4``
+     - 2.183
      - 1.03
 
-The figure of the RF pair is the row ``rf_pair_offset`` of the same
-``signoff`` run as the transconductance, and the three figures come from
-``tools/offset_styles --samples 200`` on the same day, which runs the same
-bench on the three cells with ``signoff``'s fixed seeds and read the RF
-pair's figure again exactly. Every figure lies within the factor of 1.5 of
-the hand figure that the project asks of this comparison. The earlier RF
-pair ``pair_cc2_n_w5_l1_f4`` read 3.19 mV over the row's 30 samples against
-its maximum of 3.11 mV, and 2.77 mV over 200, so its row stood unmet from the
-fixed draw of 30 samples and not from the layout.
+The three figures come from ``tools/offset_styles --samples 200`` on
+25 December 2026 (19:54 to 19:55 UTC), which reads the RF pair from
+``benches/pair_offset.sp`` and runs that bench on the three styles at its
+size with ``signoff``'s fixed seeds. Its figure of ``pair_cc2_n_w7p5_l1_f4``
+is the row ``rf_pair_offset`` of the ``signoff`` run of 19:44 UTC exactly.
+The three styles hold the same four fingers of 7.5 um by 1 um a side, so they
+share the Pelgrom figure of 2.117 mV, and every figure lies within the factor
+of 1.5 of it that the project asks of this comparison. The same study at the
+earlier 6.25 um size, in which ``pair_cc2_n_w6p25_l1_f4`` was the RF pair,
+read 2.240 mV, 2.393 mV and 2.394 mV against 2.319 mV earlier that day.
+
+Note that ``cc1`` and ``id`` read almost the same figure at both sizes. The
+kit's mismatch model draws each finger on its own and holds no gradient
+across the die, so with the same fixed seeds the figures differ only by
+which finger takes which draw and by the extracted wiring. The layout's
+symmetry is held by the centroid check, not by this comparison.
+
+The RF pair's size before 6.25 um, ``pair_cc2_n_w5_l1_f4``, read 3.19 mV over
+the row's 30 samples against its maximum of 3.11 mV, and 2.77 mV over 200, so
+its row stood unmet from the fixed draw of 30 samples and not from the
+layout.
 
 The kit's mismatch model draws each device on its own and has no gradient
 across the die, so the three styles read the same within the sampling error
@@ -1481,6 +1538,7 @@ RF pair area
 ------------
 
 The mixer's area budget gives the RF pair 400 um2 (Gilbert-cell mixer,
-Budgets). The drawn ``pair_cc2_n_w6p25_l1_f4`` with its ring measures
-198.5 um2, the row ``rf_pair_area`` of the same ``signoff`` run as the
-transconductance.
+Budgets). The drawn ``pair_cc2_n_w7p5_l1_f4`` with its ring measures
+227.72 um2, the row ``rf_pair_area`` of ``signoff run signoff/primitives.toml``
+on 25 December 2026 at 19:44 UTC, the same run as the transconductance. The
+earlier ``pair_cc2_n_w6p25_l1_f4`` measures 198.5 um2 in that run.

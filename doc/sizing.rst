@@ -303,7 +303,9 @@ high corners. The coefficients apply to the load's body. Its heads, under 1 %
 of the load, keep their 25 °C value.
 
 Gain is (2/π)·gm·R, with gm of one RF device from the tables and R one load at
-the point's temperature. THD is the RF pair's third harmonic,
+the point's temperature. The RF device is looked up at its own current density,
+half the tail current over the width of one side (see The RF pair's density
+below). THD is the RF pair's third harmonic,
 A²/(32·Vov²) with A = 100 mV and Vov = 2/(gm/ID), divided by 3 for the
 square-wave LO. The tables hold the body at the source, so the prediction
 leaves out the body effect of the RF pair and the switches. The mirror ratio
@@ -311,8 +313,8 @@ comes from the tables, scaled to 9.55 at a 0.3 V tail, tt, 27 °C, which is what
 the mirror bench reads.
 
 In the sizing, ``pair_width`` and ``pair_fingers`` count both sides of the RF
-pair together: ``pair_width = 50.0`` with ``pair_fingers = 8`` is four
-fingers of 6.25 um on each side. ``switch_width`` and ``switch_fingers`` are
+pair together: ``pair_width = 60.0`` with ``pair_fingers = 8`` is four
+fingers of 7.5 um on each side. ``switch_width`` and ``switch_fingers`` are
 those of one switch.
 
 Fingers
@@ -332,8 +334,8 @@ Latch-up taps).
      - Width
      - Fingers
    * - RF pair, each side
-     - 25 um
-     - 4 of 6.25 um (``pair_fingers = 8``, both sides)
+     - 30 um
+     - 4 of 7.5 um (``pair_fingers = 8``, both sides)
    * - Each switch
      - 16 um
      - 2 of 8 um (``switch_fingers = 2``)
@@ -357,8 +359,9 @@ Each load is one ``res_xhigh_po_2p85`` of the full length, w 2.85 um. The
 former loads were ``res_xhigh_po_1p41`` of 37 um. The offset floor (see
 Offset floor at the cold end below) asks for about 96 um² of w·l per load,
 which a 1.41 um load reaches only at 68 um, twice the resistance that the
-gain needs. At 2.85 um the same 54.6 kOhm takes 76.35 um, 218 um² per load,
-more than twice the floor, and the refinement below settles at 76 um. The
+gain needs. At 2.85 um the former 54.6 kOhm took 76.35 um, 218 um² per load,
+more than twice the floor. The refinement below settles at 73 um,
+52.3 kOhm, 208 um² per load against a floor of 83 um². The
 layout draws each load as two units of half the length in series, which LVS
 merges into one resistor of the full length, so the load length keeps to a
 0.01 um grid whose half lies on the 5 nm manufacturing grid.
@@ -387,7 +390,7 @@ largest supply less the IF level at the operating point over its five cold
 runs, in which the load carries the same coefficient. Before, both took the
 drop at tt, 27 °C, and the floor was about 1.36² = 1.85 times too low.
 
-.. list-table:: Sizes from ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC, which prints the table-based choice before it refines it
+.. list-table:: Sizes from ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, 19:41 to 19:43 UTC, which prints the table-based choice before it refines it
    :header-rows: 1
 
    * - Device
@@ -398,7 +401,7 @@ drop at tt, 27 °C, and the floor was about 1.36² = 1.85 times too low.
    * - RF pair M1, M2
      - W 20 um, L 1 um, 4 fingers each
      - W 40 um over both sides
-     - W 50 um over both sides, L 1 um, 4 fingers of 6.25 um a side
+     - W 60 um over both sides, L 1 um, 4 fingers of 7.5 um a side
      - as the table-based choice
    * - Switches M3 to M6
      - W 4 um, L 0.5 um
@@ -408,8 +411,8 @@ drop at tt, 27 °C, and the floor was about 1.36² = 1.85 times too low.
    * - Loads R1, R2
      - about 44 kOhm
      - 74.29 um, about 53 kOhm
-     - 61.91 um, 44.4 kOhm (37.7 and 51.0 kOhm at the low and high corners)
-     - 76 um, 54.5 kOhm (46.3 and 62.6 kOhm at the low and high corners)
+     - 70.16 um, 50.3 kOhm (42.7 and 57.8 kOhm at the low and high corners)
+     - 73 um, 52.3 kOhm (44.5 and 60.2 kOhm at the low and high corners)
    * - Tail mirror
      - 1:10 of 4 um by 2 um units from 4 uA
      - the same
@@ -418,13 +421,13 @@ drop at tt, 27 °C, and the floor was about 1.36² = 1.85 times too low.
    * - LO levels
      - 1.4 V and 2.2 V
      - 0.9 V and 1.7 V
-     - 0.9 V and 1.7 V
+     - 0.8 V and 1.6 V
      - 0.93 V and 1.73 V
    * - RF common mode
      - 1.3 V
      - 1.1 V
-     - 1.4 V
-     - 1.4 V
+     - 1.35 V
+     - 1.35 V
 
 The load values are those of one ``res_xhigh_po_2p85`` load at 25 C. The
 starting sizing is the block's first sizing, checked on the schematic before
@@ -436,40 +439,48 @@ Refining by simulation below). The refinement writes them to
 ``data/sizing/mixer.toml``, and ``cesprim schematic`` types the mixer's
 schematic, symbol and testbenches from that file.
 
-.. list-table:: Predictions of the table-based choice at 3.0 V with the resistor corners, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
+.. list-table:: Predictions of the table-based choice at 3.0 V with the resistor corners, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, 19:41 UTC
    :header-rows: 1
 
    * - Corner
      - Gain at 125 C, low resistor (dB)
      - THD at -40 C, high resistor (%)
    * - tt
-     - 13.40
-     - 1.15
+     - 13.50
+     - 0.89
    * - ss
-     - 13.34
-     - 1.14
+     - 13.40
+     - 0.90
    * - ff
-     - 13.45
-     - 1.15
+     - 13.56
+     - 0.93
    * - sf
-     - 13.48
-     - 1.13
+     - 13.54
+     - 0.92
    * - fs
-     - 13.33
-     - 1.14
+     - 13.38
+     - 0.92
 
 The table-based choice meets every target in the prediction, with at least
-13.33 dB at the hot, low resistor points, at most 1.15 % THD at the cold, high
-resistor points, 43.2 uA of active current with the reference, and 176.4 um²
-per load against a floor of 59.9 um² at the largest cold drop of 1.168 V. At
--40 C, 3.0 V with the high resistor the smallest margins are 0.08 V across
-the conducting switch over its saturation voltage, 0.06 V across the RF pair
-over its saturation voltage plus 0.1 V, and 0.10 V on the tail, so no device
-leaves saturation there in the prediction. At some ss and fs points the RF
-pair's VDS falls to 0.26 V, under the tables' lowest 0.3 V, and its gm is then
-read at 0.3 V, which the sizing prints as a note. The table model leaves the
-fingers out, so these figures are those of the former five fingers a side as
-well.
+13.38 dB at the hot, low resistor points, at most 0.93 % THD at the cold, high
+resistor points, 43.0 uA of active current with the reference, and 200.0 um²
+per load against a floor of 76.5 um² at the largest cold drop of 1.320 V. At
+-40 C, 3.0 V with the high resistor the smallest margins are 0.017 V across
+the conducting switch over its saturation voltage, 0.021 V across the RF pair
+over its saturation voltage plus 0.1 V, and 0.026 V on the tail, so no device
+leaves saturation there in the prediction. At every ss and fs point, and at
+some tt, ff and sf points, the RF pair's VDS falls under the tables' lowest
+0.3 V (to 0.227 V at fs, -40 C), and its gm is then read at 0.3 V, which the
+sizing prints as a note. The predicted THD is now lower than the simulated
+one (0.93 % against 1.42 % at -40 C), because gm/ID at the corrected density
+is lower, so the overdrive that the THD term takes is larger.
+
+Before the density was corrected, the table search chose W 50 um over both
+sides, 61.91 um loads, the LO at 0.9 V and 1.7 V and a 1.4 V common mode,
+which the refinement of 17:59 UTC that day turned into the former sizing
+(76 um loads, the LO at 0.93 V and 1.73 V, 1.4 V). The search now prefers the
+wider pair, because at the true density the 50 um pair reads about 1.4 dB
+less gain.
 
 Prediction against simulation
 -----------------------------
@@ -486,7 +497,7 @@ parameter file included after the process section.
 ``cesprim.sizing.compare`` holds the two within a factor of 2 in linear gain,
 and ``tests/test_sizing.py`` tests it.
 
-.. list-table:: The table-based choice, ``cesprim size mixer --simulate`` on 25 December 2026 at 18:26 UTC
+.. list-table:: The table-based choice, ``cesprim size mixer --simulate`` on 25 December 2026 at 19:49 UTC
    :header-rows: 1
 
    * - Point
@@ -496,53 +507,275 @@ and ``tests/test_sizing.py`` tests it.
      - Ratio
      - Simulated THD (%)
    * - tt, 27 C, 3.3 V, typical resistor
-     - 61.61
-     - 19.03
-     - 16.74
-     - 1.30
-     - 0.87
+     - 69.81
+     - 19.14
+     - 18.07
+     - 1.132
+     - 0.99
    * - fs, 125 C, 3.0 V, low resistor, the worst predicted
-     - 49.23
-     - 13.33
-     - 11.37
-     - 1.25
-     - 0.54
+     - 55.79
+     - 13.38
+     - 12.69
+     - 1.084
+     - 0.61
    * - tt, -40 C, 3.0 V, low resistor
-     - 71.94
-     - 21.08
-     - 18.22
-     - 1.39
-     - 1.32
+     - 81.53
+     - 21.01
+     - 19.51
+     - 1.189
+     - 1.49
    * - tt, -40 C, 3.0 V, high resistor
-     - 73.15
-     - 23.85
-     - 20.84
-     - 1.41
-     - 1.25
+     - 82.90
+     - 23.78
+     - 22.07
+     - 1.218
+     - 1.38
    * - tt, 125 C, 3.0 V, low resistor
-     - 49.23
-     - 13.40
-     - 11.54
-     - 1.24
-     - 0.56
+     - 55.79
+     - 13.50
+     - 12.91
+     - 1.070
+     - 0.64
    * - tt, 125 C, 3.0 V, high resistor
-     - 47.38
-     - 15.69
-     - 13.76
-     - 1.25
-     - 0.55
+     - 53.69
+     - 15.79
+     - 15.10
+     - 1.083
+     - 0.63
 
 The load column is the length that carries the body's coefficient at the
 point's temperature. The last four rows are the crossing run at both
 temperature extremes with both resistor corners. The prediction agrees with
-the simulation within the factor of 2 at every point, but it reads 1.9 dB to
-3.0 dB high everywhere. The simulated tail sits at 0.38 V at tt, 27 C against
-a predicted 0.55 V, because the tables hold the body at the source and the
-prediction leaves out the body effect and the switches' share of the RF
-current. At 125 C with the low resistor the simulation reads 11.4 dB to
-11.5 dB, under the specification's 12 dB, so the table-based choice does not
-meet the gain target in simulation, and ``--simulate`` exits non-zero and
-prints each such point as unmet.
+the simulation within the factor of 2 at every point, and it reads 0.6 dB to
+1.7 dB high, most in the cold. The former table model, with the RF pair at
+half its density, read 1.9 dB to 3.0 dB high for its own choice in the run
+of 18:26 UTC that day. Where the rest of the gap comes from is worked out
+below. At fs, 125 C with the low resistor the simulation reads 12.69 dB,
+over the specification's 12 dB and under the 13 dB gain target of the
+refinement, which lengthens the loads from there.
+
+The RF pair's density
+~~~~~~~~~~~~~~~~~~~~~
+
+The table model looks the RF device up at its drain current over the width of
+one side, ``drain / (pair_width / 2)``. Before 25 December 2026 it divided by
+``pair_width``, which counts both sides, so each RF device was read at half
+its current density, with too high a gm/ID. At tt, 27 C on the former sizing
+(W 50 um over both sides) the model gave gm/ID 16.46 and gm 318 uS, and with
+one side's width it gives 13.96 and 269 uS. The pair's own gm bench, run on
+the schematic of that pair (``pair_cc2_n_w6p25_l1_f4``) by ``tools/hand_gm``
+earlier on 25 December 2026, read 284.1 uS at 20 uA a side, gm/ID 14.2, at
+the bench's 0.3 V source. The error put the predicted gain about 1.4 dB too
+high.
+
+``tests/test_sizing.py`` holds the density that the model uses on the
+committed sizing at tt, 27 C to half the 38.58 uA tail over one side's width,
+read back from the tables at the VGS the model chose. A second test doubles
+the pair's width and holds the density to half, per tail current. Both fail
+on the former code.
+
+.. list-table:: The prediction over ``signoff``'s simulated gain at the 30 points on the schematic, ``cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv``
+   :header-rows: 1
+
+   * - Model and sizing
+     - ``signoff`` run on the schematic
+     - Ratio
+   * - Both sides' width, former sizing
+     - 18:09 to 18:14 UTC
+     - 1.264 to 1.432 (fs, -40 C, 3.0 V)
+   * - One side's width, former sizing
+     - 19:37 to 19:41 UTC, the same schematic
+     - 1.079 to 1.214 (fs, -40 C, 3.0 V)
+   * - One side's width, refined sizing
+     - 19:44 to 19:46 UTC
+     - 1.072 to 1.239 (fs, -40 C, 3.0 V)
+
+All runs were made on 25 December 2026. The ratios are linear gain over
+linear gain, so 1.12 at 27 C is about 1 dB. The ratio grows towards the cold
+end, from about 1.08 at 125 C to about 1.2 at -40 C.
+
+Where the remaining gap comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the RF pair's gm is read at the width of one side, the prediction
+(2/π)·gm·R still reads above the transient, by 0.5 dB to 1.8 dB for the sizing
+that ``cesprim size mixer --refine --write data/sizing/mixer.toml`` chose on
+25 December 2026 from 19:41 to 19:43 UTC (RF pair 60 um over both sides in 7.5 um fingers, switches 16 um, loads 73 um,
+LO 0.93 V to 1.73 V, RF common mode 1.35 V). You can account for nearly all
+of it with one hand term for each cause. Each term is the factor by which its
+cause makes the prediction read high (above 1) or low (below 1), so the terms
+multiply to the ratio of predicted to simulated gain.
+
+All three points use the typical resistor, and the prediction is the sizing
+model's with the load's temperature coefficient applied, as the refinement
+prints it. The point at tt, 27 °C, 3.3 V is the refinement's own transient.
+The refinement runs -40 °C and 125 °C only
+with the high and the low resistor, so its tt, 27 °C netlist was run again in
+ngspice-45 for fs, -40 °C, 3.0 V and tt, 125 °C, 3.0 V, with the corner, the
+temperature, the supply and the load length (scaled by the body's
+coefficient) changed, on 25 December 2026 at 19:44 UTC. The device figures in
+the terms come from the transients' printed operating points and from ngspice
+operating points of a single finger held at the same voltages and current
+(25 December 2026, 19:47 to 19:53 UTC).
+
+.. list-table:: Hand terms for the refined sizing with the typical resistor, as a linear ratio and in dB
+   :header-rows: 1
+
+   * - Cause
+     - Hand term
+     - tt, 27 °C, 3.3 V
+     - fs, -40 °C, 3.0 V
+     - tt, 125 °C, 3.0 V
+   * - Body effect, which the tables leave out
+     - The gm/ID of an RF finger with its body at its source over its gm/ID
+       with its body at ground and its source at the tail, at the
+       transient's current and VDS, times the current of a mirror unit at
+       the predicted tail over its current at the tail lowered by the
+       threshold shift, times the tables' gm/ID at the predicted RF VDS over
+       that at the transient's
+     - 0.979 (-0.19 dB)
+     - 0.995 (-0.04 dB)
+     - 0.974 (-0.23 dB)
+   * - Switches' loss
+     - (gs + gds)/gs times the magnitude of 1 + jωC/(gs + gds) at 100 MHz,
+       where gs is gm + gmbs + gds of the conducting switch, gds that of the
+       RF device, and C the capacitance at the switches' common source
+     - 1.009 (+0.08 dB)
+     - 1.009 (+0.08 dB)
+     - 1.012 (+0.10 dB)
+   * - LO's finite slope
+     - (πτ/T)/sin(πτ/T), where τ is the time in which the differential LO,
+       which slews 1.6 V in 0.2 ns, stays within √2·Vov of zero, Vov is that
+       of a switch at half the current, and T is the 10.1 ns LO period
+     - 1.000 (0.00 dB)
+     - 1.000 (0.00 dB)
+     - 1.000 (0.00 dB)
+   * - RF pair's compression by the 0.1 V differential drive
+     - 1/(1 + ¾·(g3/(4·g1) - g2²/(2·g1²))·A²), where A is 0.1 V and g1, g2
+       and g3 are the first three coefficients of the tables' drain current
+       as a power series in VGS about the predicted point
+     - 1.102 (+0.84 dB)
+     - 1.165 (+1.33 dB)
+     - 1.060 (+0.51 dB)
+   * - IF pole
+     - The square root of 1 + (2π·1 MHz·R·C)², where C is the 0.5 pF load
+       and the 9 fF to 13 fF that the kit's model card puts at the IF end
+       of each load resistor
+     - 1.014 (+0.12 dB)
+     - 1.019 (+0.17 dB)
+     - 1.008 (+0.07 dB)
+   * - The tables' gm/ID
+     - The tables' interpolated gm/ID over that of one 10 um finger at the
+       predicted point, times that of a 10 um finger over that of a 7.5 um
+       one
+     - 1.017 (+0.14 dB)
+     - 1.028 (+0.24 dB)
+     - 1.010 (+0.09 dB)
+   * - The mirror and load models
+     - The predicted tail current over ten mirror units at the predicted
+       tail, times the predicted load over the load at the transient's
+       operating point
+     - 0.984 (-0.14 dB)
+     - 0.997 (-0.03 dB)
+     - 0.981 (-0.17 dB)
+   * - Product of the terms
+     -
+     - 1.104 (+0.86 dB)
+     - 1.221 (+1.74 dB)
+     - 1.043 (+0.37 dB)
+   * - Measured ratio of predicted to simulated gain
+     -
+     - 1.121 (+1.00 dB)
+     - 1.228 (+1.79 dB)
+     - 1.062 (+0.52 dB)
+   * - Left unexplained, the measured ratio over the product
+     -
+     - 1.016 (+0.14 dB)
+     - 1.006 (+0.05 dB)
+     - 1.018 (+0.15 dB)
+
+The predicted gains are 19.52 dB, 22.96 dB and 15.12 dB, and the transients
+read 18.53 dB, 21.17 dB and 14.60 dB.
+
+The largest cause is none of the three that the sizing model names. The
+testbench drives the RF pair with 0.1 V differential, and at the pair's
+overdrive that compresses the fundamental by 0.5 dB at 125 °C and by 1.2 dB
+to 1.3 dB at -40 °C. The compression grows in the cold because gm/ID rises
+there and the pair's linear range shrinks. Driven with 0.01 V instead, the
+same netlists read only 0.19 dB, 0.58 dB and 0.03 dB under the prediction.
+The square-law form with Vov = 2/(gm/ID) gives little more than half the
+compression, because the pair works in moderate inversion. The same power
+series gives the IF THD as a third of the pair's third harmonic, 1.08 %,
+1.67 % and 0.65 %, against 1.01 %, 1.40 % and 0.66 % in the transients,
+where the sizing model's square-law estimate gives 0.57 %, 0.92 % and
+0.34 %.
+
+The body effect makes the prediction read low, not high. With its source at
+the tail, the RF finger's slope factor n = 1 + gmbs/gm falls from 1.39 to
+1.32 at tt, 27 °C, and its gm/ID at the same current rises by 2.8 % to
+4.0 %. The threshold shift of 0.09 V to 0.15 V lowers the tail by as much,
+which costs the mirror 1.2 % to 2.3 % of its current. The switches' sources
+fall by about the same amount, so the RF pair's VDS hardly changes. The
+mirror's share comes from a single mirror unit run at the reference's gate
+voltage, because at fs, -40 °C the lowered tail, 0.24 V, lies under the
+tables' lowest VDS of 0.3 V.
+
+Neither the LO's slope nor the division at the switches' common source at
+100 MHz costs much. By the hand term both switches of a side conduct
+together for only 24 ps to 39 ps of each 10.1 ns period, and the capacitance
+at their common source, 14 fF to 17 fF, is small against gs at 100 MHz.
+
+.. list-table:: Each cause measured by changing the netlist, 0.01 V differential drive unless the row says otherwise, ngspice-45 on 25 December 2026 from 19:44 to 19:53 UTC
+   :header-rows: 1
+
+   * - Cause
+     - Change and figure
+     - tt, 27 °C, 3.3 V
+     - fs, -40 °C, 3.0 V
+     - tt, 125 °C, 3.0 V
+   * - Body effect
+     - Every body tied to its source, the gain over the unchanged netlist's.
+       This includes the switches' gmbs, which the hand term leaves out.
+     - 0.967
+     - 0.982
+     - 0.962
+   * - Switches' loss
+     - The RF side's gm at the operating point over its drain current at
+       100 MHz per volt of gate drive, times (2/π) of that current over the
+       current into the IF nodes at 1 MHz
+     - 1.028
+     - 1.032
+     - 1.028
+   * - LO's finite slope
+     - LO edges of 0.02 ns, the gain over that with 0.2 ns
+     - 1.000
+     - 1.000
+     - 1.000
+   * - RF pair's compression
+     - The gain at 0.01 V over the gain at 0.1 V differential
+     - 1.097
+     - 1.149
+     - 1.058
+   * - IF pole
+     - The load at the operating point over the IF voltage per IF current
+       at 1 MHz
+     - 1.014
+     - 1.019
+     - 1.008
+
+What is left, 1.6 % and 1.8 % at the two tt points, comes from the
+switches' loss, which the transients measure at 2.8 % to 3.2 % where the
+hand term gives 0.9 % to 1.2 %. In the same series of runs, with the RF pair
+replaced by ideal transconductors of the same gm and current, the switching
+quad alone still loses 0.9 % to 1.0 %. That loss grows to 7 % to 8 % with
+100 fF added at each switch source, and at tt, 27 °C it does not change
+with 0.02 ns LO edges. It therefore comes from the charge at the switches'
+common source during each LO edge, when both switches are briefly off and
+the node dips by about 0.1 V, and not from the LO's slope. The hand term's
+division by jωC gives less than 0.05 % of it, so none of the hand terms here
+models it. At fs, -40 °C the third-order series overstates the compression,
+1.165 against the 1.149 measured, and this hides most of that residue there.
+A full Fourier of the pair's current over the tables' curve gives 1.156.
 
 Refining by simulation
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -633,7 +866,7 @@ is unmet. It keeps the first candidate that meets every target, or else the
 one with the largest smallest margin, and exits non-zero when a target is
 unmet or the comparison fails.
 
-.. list-table:: Candidates of ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
+.. list-table:: Candidates of ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, 19:41 to 19:43 UTC
    :header-rows: 1
 
    * - Load, LO levels, RF common mode
@@ -643,55 +876,38 @@ unmet or the comparison fails.
      - Switch VDS over saturation at -40 C
      - RF pair VDS over saturation + 0.1 V at -40 C
      - Result
-   * - 61.91 um, 0.9 V and 1.7 V, 1.4 V, the table-based choice
+   * - 70.16 um, 0.8 V and 1.6 V, 1.35 V, the table-based choice
      - 6
-     - 11.37 dB
+     - 12.69 dB
      - not run
      - not run
      - not run
      - gain short
-   * - 75 um, 0.9 V and 1.7 V, 1.4 V
-     - 6
-     - 12.99 dB
-     - not run
-     - not run
-     - not run
-     - gain short by 0.01 dB
-   * - 76 um, 0.9 V and 1.7 V, 1.4 V
+   * - 73 um, 0.8 V and 1.6 V, 1.35 V
      - 11
-     - 13.10 dB
-     - 1.164 %
-     - +0.066 V
-     - -0.003 V
+     - 13.02 dB
+     - 1.416 %
+     - +0.208 V
+     - -0.043 V
      - RF pair alone short, LO balanced next
-   * - 76 um, 0.93 V and 1.73 V, 1.4 V
+   * - 73 um, 0.93 V and 1.73 V, 1.35 V
      - 11
-     - 13.15 dB
-     - 1.152 %
-     - +0.040 V
-     - +0.021 V
+     - 13.25 dB
+     - 1.424 %
+     - +0.095 V
+     - +0.063 V
      - every target met, chosen
 
-The run was made on 25 December 2026 from 17:59 to 18:02 UTC. It tried these
-four candidates in 34 of its 60 runs and took 2 min 30 s. The first three only
-lengthen the loads of the table-based choice. At 76 um the gain is met and
-only the RF pair is short, so the balancing move raises both LO levels by
-0.03 V, half of the 0.069 V between the two margins on the 0.01 V grid. In
-the fourth candidate the switch's margin fell by 0.026 V, the RF pair's rose
-by 0.024 V and the least gain rose by 0.05 dB. That candidate meets every
-target, so the search stops there and writes it to
-``data/sizing/mixer.toml``. Its sizes are the refined column of the sizes
-table under Mixer sizing.
+The run tried these three candidates in 28 of its 60 runs. The table-based
+choice is 0.31 dB short of gain at fs, 125 C. At 73 um the gain is met and only
+the RF pair is short, so the balancing move raises both LO levels by 0.13 V,
+half of the 0.251 V between the two margins, rounded up to the 0.01 V grid.
+In the third candidate the switch's margin fell by 0.113 V, the RF pair's rose
+by 0.106 V and the least gain rose by 0.23 dB. That candidate meets every
+target, so the search stops there and writes it to ``data/sizing/mixer.toml``.
+Its sizes are the refined column of the sizes table under Mixer sizing.
 
-The former sizing, refined at 09:10 UTC the same day with five fingers a
-side, one instance a switch, loads of w 1.41 um and the floor at the 27 C
-drop, chose 37 um loads (76.35 um at 2.85 um) with the LO at 0.94 V and
-1.74 V, and read a least gain of 13.165 dB, 1.120 % THD, +0.034 V on the
-switch and +0.021 V on the RF pair. The new sizing reads within 0.02 dB,
-0.03 % and 0.006 V of those figures, with the loads 0.35 um shorter in the
-2.85 um equivalent and the LO 0.01 V lower.
-
-.. list-table:: The chosen sizing, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
+.. list-table:: The chosen sizing, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, 19:41 to 19:43 UTC
    :header-rows: 1
 
    * - Point (3.0 V)
@@ -704,151 +920,152 @@ switch and +0.021 V on the RF pair. The new sizing reads within 0.02 dB,
      - Switch VDS / saturation (V)
      - Supply (uA)
    * - tt, 125 C, low
-     - 15.18
-     - 13.30
-     - 1.241
-     - 0.557
-     - 0.449
-     - 2.041
-     - 1.230 / 0.164
-     - 43.14
-   * - ss, 125 C, low
-     - 15.12
-     - 13.18
-     - 1.250
-     - 0.536
+     - 13.88
+     - 13.40
+     - 1.057
+     - 0.665
      - 0.422
-     - 2.048
-     - 1.287 / 0.166
-     - 42.97
+     - 2.068
+     - 1.257 / 0.165
+     - 43.03
+   * - ss, 125 C, low
+     - 13.78
+     - 13.29
+     - 1.058
+     - 0.640
+     - 0.395
+     - 2.075
+     - 1.314 / 0.166
+     - 42.84
    * - ff, 125 C, low
-     - 15.23
-     - 13.42
-     - 1.233
-     - 0.577
-     - 0.477
-     - 2.035
-     - 1.172 / 0.162
-     - 43.29
+     - 13.94
+     - 13.50
+     - 1.052
+     - 0.688
+     - 0.449
+     - 2.063
+     - 1.200 / 0.163
+     - 43.19
    * - sf, 125 C, low
-     - 15.26
-     - 13.43
-     - 1.234
-     - 0.570
-     - 0.508
-     - 2.033
-     - 1.129 / 0.163
-     - 43.41
+     - 13.92
+     - 13.53
+     - 1.046
+     - 0.682
+     - 0.480
+     - 2.060
+     - 1.156 / 0.164
+     - 43.32
    * - fs, 125 C, low
-     - 15.11
-     - 13.15
-     - 1.253
-     - 0.539
-     - 0.391
-     - 2.052
-     - 1.332 / 0.165
-     - 42.80
+     - 13.76
+     - 13.25
+     - 1.060
+     - 0.641
+     - 0.364
+     - 2.080
+     - 1.360 / 0.165
+     - 42.63
    * - tt, -40 C, high
-     - 25.63
-     - 22.48
-     - 1.437
-     - 1.144
-     - 0.324
-     - 0.892
-     - 0.258 / 0.107
-     - 42.55
+     - 24.14
+     - 22.51
+     - 1.207
+     - 1.390
+     - 0.293
+     - 0.952
+     - 0.315 / 0.106
+     - 42.34
    * - ss, -40 C, high
-     - 25.57
-     - 22.39
-     - 1.443
-     - 1.114
-     - 0.298
-     - 0.909
-     - 0.320 / 0.108
-     - 42.31
-   * - ff, -40 C, high
-     - 25.63
-     - 22.56
-     - 1.424
-     - 1.152
-     - 0.351
-     - 0.879
-     - 0.199 / 0.108
-     - 42.75
-   * - sf, -40 C, high
-     - 25.60
-     - 22.57
-     - 1.417
-     - 1.089
-     - 0.382
-     - 0.873
-     - 0.152 / 0.113
-     - 42.91
-   * - fs, -40 C, high
-     - 25.53
-     - 22.34
-     - 1.444
-     - 1.119
+     - 24.18
+     - 22.42
+     - 1.225
+     - 1.345
      - 0.267
-     - 0.923
-     - 0.376 / 0.106
-     - 42.03
+     - 0.970
+     - 0.379 / 0.107
+     - 42.04
+   * - ff, -40 C, high
+     - 24.34
+     - 22.58
+     - 1.224
+     - 1.424
+     - 0.320
+     - 0.937
+     - 0.254 / 0.106
+     - 42.58
+   * - sf, -40 C, high
+     - 24.32
+     - 22.61
+     - 1.217
+     - 1.391
+     - 0.351
+     - 0.929
+     - 0.204 / 0.109
+     - 42.77
+   * - fs, -40 C, high
+     - 24.25
+     - 22.35
+     - 1.244
+     - 1.341
+     - 0.237
+     - 0.988
+     - 0.439 / 0.105
+     - 41.66
 
-The nominal point (tt, 27 C, 3.3 V, typical resistor) simulated 18.47 dB
-against 20.81 dB predicted (ratio 1.310) with a 1.049 V drop across each
+The nominal point (tt, 27 C, 3.3 V, typical resistor) simulated 18.53 dB
+against 19.52 dB predicted (ratio 1.121) with a 1.003 V drop across each
 load. The prediction agrees with the simulation within the factor of 2 at all
-eleven points, at ratios of 1.233 to 1.444. Every target is met in
-simulation:
+eleven points, at ratios of 1.046 to 1.244 (1.233 to 1.444 in the former
+refinement, with both sides' width). Every target is met in simulation:
 
-.. list-table::
+.. list-table:: Targets of the chosen sizing in simulation, from the same run
    :header-rows: 1
 
    * - Target
      - Simulated, worst point
      - Margin
    * - Gain at 125 C, 3.0 V, low resistor, at least 13 dB
-     - 13.146 dB, fs
-     - 0.146 dB
+     - 13.250 dB, fs
+     - 0.250 dB
    * - THD at -40 C, 3.0 V, high resistor, at most 1.5 %
-     - 1.152 %, ff
-     - 0.348 %
+     - 1.424 %, ff
+     - 0.076 %
    * - Conducting switch's VDS over its saturation voltage at -40 C
-     - 0.152 V against 0.113 V, sf
-     - 0.040 V
+     - 0.204 V against 0.109 V, sf
+     - 0.095 V
    * - RF pair's VDS over its saturation voltage plus 0.1 V at -40 C, away
        from the LO edges, at least 0 V
-     - 0.263 V against 0.142 V, fs
-     - 0.021 V
+     - 0.293 V against 0.130 V, fs
+     - 0.063 V
    * - Active current with the reference, at most 50 uA
-     - 43.409 uA, sf at 125 C
-     - 6.591 uA
+     - 43.324 uA, sf at 125 C
+     - 6.676 uA
    * - Load area over the offset floor
-     - 216.6 um² against 90.7 um² at the 1.437 V drop of sf, -40 C
-     - 125.9 um²
+     - 208.05 um² against 83.0 um² at the 1.375 V drop at -40 C
+     - 125.1 um²
 
-The largest cold drop, 1.437 V at sf, is 1.37 times the 1.049 V drop at tt,
-27 C. The floor at the 27 C drop would be 48.3 um².
+The largest cold drop, 1.375 V, is 1.37 times the 1.003 V drop at tt, 27 C.
+The floor at the 27 C drop would be 44.2 um².
 
-The gain margin is small. At the table-based LO levels, 75 um fell 0.01 dB
-short, so the 1 um grid puts the load one step over the edge, and the
-balancing move added 0.05 dB. The margin left is what extraction and layout
-may take before the 13 dB gain budget is used up. The area floor no longer
-holds the length back: at the simulated cold drop per length it allows
-loads up to 181 um.
+Against the former sizing, refined at 17:59 UTC the same day with the density
+error (W 50 um over both sides, 76 um loads, a 1.4 V common mode), the gain
+margin grew from 0.146 dB to 0.250 dB and the RF pair's from 0.021 V to
+0.063 V. The switch's margin grew from 0.040 V to 0.095 V. The THD rose from
+1.152 % to 1.424 %, which leaves 0.076 % of the 1.5 % budget, and the load
+area fell from 216.6 um² to 208.05 um² a load. The wider pair carries the
+same current at a lower density, so its saturation voltage is lower and its
+gm higher, and the loads can be shorter for the same gain.
 
-The tables still call the cold switch headroom unmet for this sizing (a
-margin of -0.392 V at -40 C with the high resistor, where they put the trough
-at about 0.61 V to 0.63 V), while the transient puts the trough at 0.87 V to
-0.92 V and the switch 0.040 V clear of saturation at its tightest. The
-prediction takes the full predicted IF swing off the drop, and that swing is
-the 1.8 dB to 3.2 dB too high that the ratios above show. ``--refine``
-therefore decides by the simulated figures and prints the table-based
-targets only as the prediction. Its exit status follows the simulated
-targets and the comparison.
+The tables call the cold switch headroom unmet for this sizing (a margin of
+-0.201 V at -40 C with the high resistor, where they put the trough at about
+0.80 V to 0.83 V), while the transient puts the trough at 0.93 V to 0.99 V
+and the switch 0.095 V clear of saturation at its tightest. The prediction
+takes the full predicted IF swing off the drop, and that swing is the 0.4 dB
+to 1.9 dB too high that the ratios above show. ``--refine`` therefore decides
+by the simulated figures and prints the table-based targets only as the
+prediction. Its exit status follows the simulated targets and the comparison.
 
 The RF pair and the tail mirror of the chosen sizing, from the same run:
 
-.. list-table:: RF pair and tail mirror, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026 at 17:59 UTC
+.. list-table:: RF pair and tail mirror, ``cesprim size mixer --refine --write data/sizing/mixer.toml`` on 25 December 2026, 19:41 to 19:43 UTC
    :header-rows: 1
 
    * - Point (3.0 V)
@@ -859,88 +1076,85 @@ The RF pair and the tail mirror of the chosen sizing, from the same run:
      - Tail current (uA)
      - Tail over 10 × 4 uA
    * - tt, -40 C, high
-     - 0.293 / 0.141
-     - +0.052
-     - -0.044
-     - 0.324
-     - 38.55
-     - 9.638
+     - 0.325 / 0.130
+     - +0.095
+     - -0.004
+     - 0.293
+     - 38.34
+     - 9.584
    * - ss, -40 C, high
-     - 0.274 / 0.142
-     - +0.031
-     - -0.062
-     - 0.298
-     - 38.31
-     - 9.578
-   * - ff, -40 C, high
-     - 0.312 / 0.139
-     - +0.073
-     - -0.024
-     - 0.351
-     - 38.75
-     - 9.688
-   * - sf, -40 C, high
-     - 0.321 / 0.140
-     - +0.081
-     - -0.019
-     - 0.382
-     - 38.91
-     - 9.728
-   * - fs, -40 C, high
-     - 0.263 / 0.142
-     - +0.021
-     - -0.069
+     - 0.305 / 0.131
+     - +0.074
+     - -0.023
      - 0.267
-     - 38.03
-     - 9.507
+     - 38.04
+     - 9.510
+   * - ff, -40 C, high
+     - 0.345 / 0.128
+     - +0.117
+     - +0.016
+     - 0.320
+     - 38.58
+     - 9.644
+   * - sf, -40 C, high
+     - 0.355 / 0.129
+     - +0.126
+     - +0.021
+     - 0.351
+     - 38.77
+     - 9.691
+   * - fs, -40 C, high
+     - 0.293 / 0.130
+     - +0.063
+     - -0.029
+     - 0.237
+     - 37.66
+     - 9.415
    * - tt, 125 C, low
-     - 0.347 / 0.212
-     - +0.035
-     - -0.067
-     - 0.449
-     - 39.14
-     - 9.785
-   * - ss, 125 C, low
-     - 0.325 / 0.216
-     - +0.009
-     - -0.089
+     - 0.373 / 0.197
+     - +0.076
+     - -0.026
      - 0.422
-     - 38.98
-     - 9.744
+     - 39.03
+     - 9.757
+   * - ss, 125 C, low
+     - 0.350 / 0.200
+     - +0.050
+     - -0.048
+     - 0.395
+     - 38.84
+     - 9.710
    * - ff, 125 C, low
-     - 0.371 / 0.209
-     - +0.062
-     - -0.044
-     - 0.477
-     - 39.29
-     - 9.822
+     - 0.397 / 0.195
+     - +0.102
+     - -0.003
+     - 0.449
+     - 39.19
+     - 9.798
    * - sf, 125 C, low
-     - 0.380 / 0.210
-     - +0.070
-     - -0.039
-     - 0.508
-     - 39.41
-     - 9.853
+     - 0.407 / 0.196
+     - +0.111
+     - +0.002
+     - 0.480
+     - 39.33
+     - 9.831
    * - fs, 125 C, low
-     - 0.315 / 0.215
-     - -0.001
-     - -0.095
-     - 0.391
-     - 38.80
-     - 9.700
+     - 0.340 / 0.200
+     - +0.040
+     - -0.054
+     - 0.364
+     - 38.63
+     - 9.658
 
-The tail is the operating point's. Over the IF period it dips at most 2 mV
+The tail is the operating point's. Over the IF period it dips at most 1 mV
 below it. Away from the LO edges the RF pair keeps its margin at every cold
-point, and the least is +0.021 V at fs, where the prediction gives 0.085 V.
-The prediction takes the saturation voltage at the quiescent current,
-0.096 V at fs, while at the RF peak the transient reads 0.142 V. At 125 C,
-where the target does not apply, the margin reads -0.001 V at fs, because
-the saturation voltage rises with temperature. With the LO edges included no
-point keeps the margin. The least of them, -0.095 V at fs, 125 C, still
-leaves the RF pair 0.005 V over its saturation voltage.
+point, and the least is +0.063 V at fs. At 125 C, where the target does not
+apply, the least margin is +0.040 V at fs. With the LO edges included the
+margin falls to -0.054 V at fs, 125 C, and the RF pair is then still 0.046 V
+over its saturation voltage.
 
-The tail mirror reads 9.507 at fs, -40 C, the lowest tail (0.267 V), and
-9.578 to 9.728 at the other cold corners, against the mirror bench's 9.51 to
+The tail mirror reads 9.415 at fs, -40 C, the lowest tail (0.237 V), and
+9.510 to 9.691 at the other cold corners, against the mirror bench's 9.51 to
 9.56 at a 0.3 V tail (Primitives, Tail mirror).
 
 Sign-off of the refined sizing
@@ -963,26 +1177,48 @@ because it comes with the layout.
 
    * - Run
      - Figures
-   * - ``signoff run signoff/gilbert_mixer.toml``, 18:09 to 18:14 UTC
+   * - ``cesprim schematic`` and ``cesprim netlist``, then both with
+       ``--check``, 19:44 and 19:49 UTC
+     - The schematic, its symbol and the five testbenches retyped from
+       ``data/sizing/mixer.toml``, and both checks passed
+   * - ``signoff run signoff/gilbert_mixer.toml``, 19:44 to 19:46 UTC
      - Every binding row met on the schematic at all 30 points (verdict
-       OPEN, because the rows wait for the layout): least gain 16.21 dB (fs,
-       125 C, 3.0 V), greatest THD 1.463 % (ff, -40 C, 3.6 V), active current
-       41.97 uA to 43.40 uA, off current at most 5.53 nA, start-up at most
-       0.401 us, reference 4.0000 uA to 4.0009 uA, offset -13.27 mV to
-       +12.82 mV (mean ±3 sigma of 30 fixed-seed samples at tt), input noise
-       17.43 to 17.51 nV/√Hz (Gilbert-cell mixer, Results on the schematic)
-   * - ``cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv``
-     - The prediction reads high by a ratio of 1.264 to 1.432 (fs, -40 C,
+       OPEN, because the rows wait for the layout): least gain 16.32 dB (fs,
+       125 C, 3.0 V), greatest THD 1.749 % (ff, -40 C, 3.6 V), active current
+       41.58 uA to 43.31 uA, off current at most 5.64 nA, start-up at most
+       0.4015 us, reference 4.0000 uA to 4.0009 uA, offset -12.99 mV to
+       +12.54 mV (mean ±3 sigma of 30 fixed-seed samples at tt), input noise
+       16.37 to 16.41 nV/√Hz (Gilbert-cell mixer, Results on the schematic)
+   * - ``cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv``,
+       19:47 UTC
+     - The prediction reads high by a ratio of 1.072 to 1.239 (fs, -40 C,
        3.0 V), within the factor of 2 at all 30 points
-   * - ``cesprim check tempco build/xschem/gilbert_mixer.spice``, 18:15 UTC
-     - Passes at its 20 points, least gain 13.03 dB (fs, 125 C, 3.0 V, low
-       resistor), greatest THD 1.356 % (ff, -40 C, 3.6 V, high resistor), in
-       98 s with two runs at once
-   * - ``cesprim review offset-hand``
-     - Hand 3 sigma 14.10 mV at the 1.054 V drop against ``signoff``'s
-       13.04 mV, a ratio of 1.081
-   * - ``cesprim review offset-cold``, 18:19 UTC
+   * - ``cesprim check tempco build/xschem/gilbert_mixer.spice``, 19:47 to
+       19:49 UTC
+     - Passes at its 20 points, least gain 13.12 dB (fs, 125 C, 3.0 V, low
+       resistor), greatest THD 1.630 % (ff, -40 C, 3.6 V, high resistor), in
+       94 s with two runs at once
+   * - ``cesprim review offset-hand``, 19:48 UTC
+     - Hand 3 sigma 13.76 mV at the 1.008 V drop against ``signoff``'s
+       12.76 mV, a ratio of 1.078
+   * - ``cesprim review offset-cold``, 19:47 to 19:51 UTC
      - Offset at tt, -40 C, 3.0 V with the high resistor corner, the loads'
        coefficient applied, over 100 fixed-seed samples (seeds 1 to 100):
-       mean -0.13 mV, sigma 6.32 mV, mean ±3 sigma -19.09 mV to +18.83 mV,
+       mean -0.13 mV, sigma 6.20 mV, mean ±3 sigma -18.74 mV to +18.49 mV,
        a recorded figure and not a gate
+
+The former sizing's runs of 18:09 to 18:19 UTC the same day read a least gain
+of 16.21 dB, a greatest THD of 1.463 %, an offset of -13.27 mV to +12.82 mV,
+the temperature check's 13.03 dB and 1.356 %, and an offset at the cold end
+of -19.09 mV to +18.83 mV.
+
+The temperature check's cold points at 3.0 V with the high resistor read
+1.526 % to 1.584 % THD, over the refinement's 1.5 % target, while the
+refinement read 1.341 % to 1.424 % at the same points. The refinement's
+transient draws each finger without its diffusion areas (``ad``, ``as``,
+``pd``, ``ps``), which the schematic's instances carry. With those areas
+added to a copy of the refinement's netlist of ff, -40 C, 3.0 V, high
+resistor, ngspice read 1.490 % at 19:51 UTC, against 1.424 % without them, so
+the areas account for about 0.07 % of the 0.16 % between the two. The
+specification's limit is 3 %, which every point meets, and the 1.5 % target
+is the sizing's own margin under it.

@@ -20,6 +20,7 @@ PAIR = "pair_cc2_n_w5_l1_f4"
 DECAP = "decap_w11_l11_c2_r2"
 ARRAY = "res_w1p41_l14p86_s2_n2"
 QUAD = "quad_n_w8_l0p5_f2"
+LOAD = "res_w2p85_l38_s2_n2"
 
 
 def run(gds):
@@ -131,6 +132,48 @@ def test_square_licon_in_a_resistor_head_fails(tmp_path):
         replace(layout, top, "licon", (shapes_of(layout, top, "licon") - db.Region(box)) + db.Region(square))
     problems = run(edit(built(ARRAY, tmp_path), tmp_path, change))
     assert said(problems, "licon.1b/licon.1c: licon slot at", "is 0.17 by 0.17 um, the rule gives 0.19 by 2 um")
+
+
+def end_body(layout, top, end):
+    """Outermost resistor body at one end of a one-row array"""
+    bodies = sorted((polygon.bbox() for polygon in shapes_of(layout, top, "poly_res").each()), key=lambda box: box.left)
+    assert len({(box.bottom, box.top) for box in bodies}) == 1, "the array is one row of bodies"
+    return bodies[0] if end == "left" else bodies[-1]
+
+
+def bare_dummy(end):
+    """Delete all poly of the outermost resistor body at one end, heads too"""
+    def change(layout, top):
+        body = end_body(layout, top, end)
+        poly = shapes_of(layout, top, "poly")
+        gone = poly.interacting(db.Region(body))
+        print(f"  deleting the {end} dummy's poly {gone.bbox()}, keeping poly_res {body}, urpm, licon and li")
+        replace(layout, top, "poly", poly - gone)
+    return change
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_resistor_dummy_without_poly_fails(tmp_path, end):
+    # a review deleted a load dummy's poly, which left its slots over bare field
+    clean = built(LOAD, tmp_path)
+
+    # find the dummy's slots before the edit
+    layout = db.Layout()
+    layout.read(str(clean))
+    top = layout.top_cell()
+    body = end_body(layout, top, end)
+    column = db.Region(db.Box(body.left, top.bbox().bottom, body.right, top.bbox().top))
+    slots = shapes_of(layout, top, "licon").inside(column) & heads(layout, top)
+    print(f"  the {end} dummy holds {slots.count()} licon slots")
+    assert slots.count() > 0
+
+    # judge each slot as a square, as no resistor head holds it now
+    problems = run(edit(clean, tmp_path, bare_dummy(end)))
+    for polygon in slots.each():
+        box = polygon.bbox()
+        corner = f"({box.left * tech.DBU:g}, {box.bottom * tech.DBU:g})"
+        assert said(problems, f"licon.1: licon at {corner}", "is 0.19 by 2 um, the rule gives 0.17 by 0.17 um")
+    assert len(problems) == slots.count()
 
 
 @pytest.mark.parametrize("layer, rule_name, side", [("via2", "via2.1a", 0.2), ("via4", "via4.1", 0.8)])

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from cesprim.sizing import transient
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 MODELS = CASES / "hand_noise_models.spice"
@@ -172,7 +174,10 @@ def test_block_of_the_noise_bench():
     print(f"{len(sides['rfp'])} and {len(sides['rfn'])} fingers, switches {[s['name'] for s in switches]}, "
           f"loads {[load['name'] for load in loads]}")
     assert len(sides["rfp"]) == len(sides["rfn"]) == 4
-    assert all((device["w"], device["l"]) == ("6.25", "1") for device in sides["rfp"] + sides["rfn"])
+    sizing = transient.read_sizing(ROOT / "data" / "sizing" / "mixer.toml")
+    finger = (f"{sizing.pair_width / sizing.pair_fingers:g}", f"{sizing.pair_length:g}")
+    print(f"committed RF finger W {finger[0]} um, L {finger[1]} um")
+    assert all((device["w"], device["l"]) == finger for device in sides["rfp"] + sides["rfn"])
     assert [device["name"] for device in switches] == [f"xm{switch}_{finger}" for switch in (3, 4, 5, 6)
                                                        for finger in (0, 1)]
     assert all((device["w"], device["l"]) == ("8", "0.5") for device in switches)

@@ -9,6 +9,7 @@ import pytest
 
 from cesprim import grid
 from cesprim.primitives import resistors
+from cesprim.sizing import cells, transient
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "hand_resistor"
@@ -58,7 +59,7 @@ def refused(folder, lines, match):
 
 def test_bench_names_the_mixer_load():
     print(f"{BENCH.name} instantiates {CELL}")
-    assert CELL == resistors.name_of(2.85, 38, 2, "series", 2)
+    assert CELL == cells.mixer_cells(transient.read_sizing(ROOT / "data" / "sizing" / "mixer.toml"))["load_array"]
 
 
 def test_drawn_load_gives_the_hand_figures(tmp_path):

@@ -108,14 +108,14 @@ def block_netlist(tmp_path_factory):
 @pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
 def test_noise_of_every_device_is_positive(tmp_path, block_netlist, process):
     from cesprim import schematic
-    from cesprim.sizing import mixer, tempco, transient
+    from cesprim.sizing import kit, mixer, transient
     text = bench_deck("noise", "noise_known.spice", {}).replace(
         f".include {CASES / 'noise_known.spice'}", f".include {block_netlist}")
     text = text.replace("Bench noise on a known stand-in",
-                        f"Bench noise on the schematic\n.lib {tempco.combined() / 'sky130.lib.spice'} {process}")
+                        f"Bench noise on the schematic\n.lib {kit.combined() / 'sky130.lib.spice'} {process}")
     text = text.replace("noise v(ifp,ifn) vin dec 1 1meg 1meg", "noise v(ifp,ifn) vin dec 1 1meg 1meg 1\n"
                         "setplot noise1\nprint all")
-    output = run_ngspice(text.replace("{vdd}", "3.3"), tmp_path, spinit=tempco.combined() / "spinit")
+    output = run_ngspice(text.replace("{vdd}", "3.3"), tmp_path, spinit=kit.combined() / "spinit")
     devices = {}
     for line in output.splitlines():
         found = re.match(r"^onoise[._](\S+?) = (\S+)$", line.strip())

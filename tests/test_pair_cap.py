@@ -1,5 +1,6 @@
 """Pair capacitance bench"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -11,14 +12,22 @@ KNOWN = ROOT / "tests" / "cases" / "pair_cap_known.spice"
 FIGURES = ["cg1_ff", "cg2_ff", "cd1_ff", "cd2_ff", "gate_imbalance_pct", "drain_imbalance_pct"]
 
 
+CELL = re.search(r"^xgate1 .* (\S+)$", BENCH.read_text(), re.MULTILINE | re.IGNORECASE).group(1)
+
+
+def known_pair():
+    """The known pair's subcircuit under the name of the cell that the bench instantiates"""
+    return re.sub(r"^\.subckt \S+", f".subckt {CELL}", KNOWN.read_text(), count=1, flags=re.MULTILINE)
+
+
 def bench_deck(known, include=True, drop=None):
     """Write the bench deck on the known pair"""
     head = ["Bench pair_cap on a known pair"] + [f".param known_{name}={value}f" for name, value in known.items()]
-    return deck(BENCH, head + ([f".include {KNOWN}"] if include else []), drop)
+    return deck(BENCH, head + ([".include known.spice"] if include else []), drop)
 
 
 def measure(known, folder):
-    figures = read_figures(run_ngspice(bench_deck(known), folder), FIGURES)
+    figures = read_figures(run_ngspice(bench_deck(known), folder, files={"known.spice": known_pair()}), FIGURES)
     print(f"known {known} fF, read {figures}")
     return figures
 
@@ -67,7 +76,7 @@ def test_equal_sides_read_no_imbalance(tmp_path):
 
 
 def test_output_without_a_figure_fails(tmp_path):
-    output = run_ngspice(bench_deck(KNOWN_PAIR, drop='echo "cg2_ff'), tmp_path)
+    output = run_ngspice(bench_deck(KNOWN_PAIR, drop='echo "cg2_ff'), tmp_path, files={"known.spice": known_pair()})
     print("ngspice ran with the cg2_ff line left out of the deck")
     with pytest.raises(BenchFailed, match="cg2_ff is not printed"):
         read_figures(output, FIGURES)
@@ -76,7 +85,7 @@ def test_output_without_a_figure_fails(tmp_path):
 def test_figure_left_unset_fails(tmp_path):
     print("running the bench with the cg1_ff vector never set")
     with pytest.raises(BenchFailed, match="ngspice reported") as caught:
-        run_ngspice(bench_deck(KNOWN_PAIR, drop="let cg1_ff"), tmp_path)
+        run_ngspice(bench_deck(KNOWN_PAIR, drop="let cg1_ff"), tmp_path, files={"known.spice": known_pair()})
     print(f"  failed: {caught.value}")
     # ngspice exits 0 here and echoes the figure with no value
     with pytest.raises(BenchFailed, match="cg1_ff is printed as ''"):
@@ -93,4 +102,4 @@ def test_figure_without_a_value_fails():
 def test_deck_without_the_pair_fails(tmp_path):
     print("running the bench with no pair subcircuit")
     with pytest.raises(BenchFailed, match="ngspice exited"):
-        run_ngspice(bench_deck(KNOWN_PAIR, include=False), tmp_path)
+        run_ngspice(bench_deck(KNOWN_PAIR, include=False), tmp_path, files={"known.spice": known_pair()})

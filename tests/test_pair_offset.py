@@ -1,6 +1,7 @@
 """Pair offset bench"""
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,7 @@ from cesprim import grid
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "pair_offset.sp"
-CELL = "pair_cc2_n_w6p25_l1_f4"
+CELL = re.search(r"^xdut .* (\S+)$", BENCH.read_text(), re.MULTILINE | re.IGNORECASE).group(1)
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 COMBINED = Path(PDK_ROOT, "sky130A", "libs.tech", "combined")
 SHIFT_MV = 5.0

@@ -13,10 +13,11 @@ from cesprim.primitives.resistors import DUMMY, LETTERS, pattern, resistor_array
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "load_resistor.sp"
 FIGURES = ["r1_kohm", "r2_kohm", "mismatch_pct"]
+CELL = re.search(r"^xdut .* (\S+)$", BENCH.read_text(), re.MULTILINE | re.IGNORECASE).group(1)
 
 # two known resistors, each end leaking to the ring, which the bench must not read
 KNOWN = """* Known load resistors for the bench
-.subckt res_w2p85_l38_s2_n2 r1a r1b r2a r2b b
+.subckt """ + CELL + """ r1a r1b r2a r2b b
 R1 r1a r1b {known_r1}
 R2 r2a r2b {known_r2}
 Rleak1 r1a b 1meg

@@ -1,11 +1,12 @@
 """Mixer sizing, its load coefficients and the prediction's comparison"""
 
 import math
+from dataclasses import replace
 
 import pytest
 
 from cesprim import cli
-from cesprim.sizing import compare, gmid, mixer, tempco, transient
+from cesprim.sizing import compare, gmid, load_model, mixer, transient
 
 # the body's coefficients at the typical resistor, from the kit's model card
 CARD_TC1 = -2.47e-3
@@ -69,12 +70,12 @@ def test_failed_ngspice_run_fails(tmp_path):
 
 
 def test_coefficients_read_from_the_model_card():
-    tc1, tc2, tnom = tempco.coefficients("typical")
+    tc1, tc2, tnom = load_model.coefficients("typical")
     print(f"model card: tc1 {tc1:.4g}/K, tc2 {tc2:.4g}/K2, tnom {tnom:g} C")
     assert tc1 == pytest.approx(CARD_TC1, rel=1e-3)
     assert tc2 == pytest.approx(CARD_TC2, rel=1e-3)
-    hot = tempco.temperature_factor(125, tc1, tc2, tnom)
-    cold = tempco.temperature_factor(-40, tc1, tc2, tnom)
+    hot = load_model.temperature_factor(125, tc1, tc2, tnom)
+    cold = load_model.temperature_factor(-40, tc1, tc2, tnom)
     print(f"load at 125 C: {hot:.3f} of its 25 C value, at -40 C: {cold:.3f}")
     assert hot == pytest.approx(0.78, abs=0.005)
     assert cold == pytest.approx(1.17, abs=0.005)
@@ -82,24 +83,24 @@ def test_coefficients_read_from_the_model_card():
 
 def coefficient_check(tc1, tc2):
     """A hot load below, a cold load above its 25 C value, and tc1 near the card's"""
-    return (tempco.temperature_factor(125, tc1, tc2) < 1 < tempco.temperature_factor(-40, tc1, tc2)
+    return (load_model.temperature_factor(125, tc1, tc2) < 1 < load_model.temperature_factor(-40, tc1, tc2)
             and tc1 == pytest.approx(CARD_TC1, rel=0.1))
 
 
 def test_wrong_sign_coefficient_is_caught():
-    tc1, tc2, _ = tempco.coefficients("typical")
+    tc1, tc2, _ = load_model.coefficients("typical")
     print(f"read tc1 {tc1:.4g}: passes the check")
     assert coefficient_check(tc1, tc2)
     wrong = -tc1
-    print(f"wrong sign tc1 {wrong:.4g}: load at 125 C is {tempco.temperature_factor(125, wrong, tc2):.3f} of nominal")
-    assert tempco.temperature_factor(125, wrong, tc2) > 1
+    print(f"wrong sign tc1 {wrong:.4g}: load at 125 C is {load_model.temperature_factor(125, wrong, tc2):.3f} of nominal")
+    assert load_model.temperature_factor(125, wrong, tc2) > 1
     assert not coefficient_check(wrong, tc2)
 
 
 def test_resistor_corners_from_the_kit():
-    typical = tempco.Load(mixer.LOAD_WIDTH, 74.29, "typical")
-    low = tempco.Load(mixer.LOAD_WIDTH, 74.29, "low")
-    high = tempco.Load(mixer.LOAD_WIDTH, 74.29, "high")
+    typical = load_model.Load(load_model.WIDTH, 74.29, "typical")
+    low = load_model.Load(load_model.WIDTH, 74.29, "low")
+    high = load_model.Load(load_model.WIDTH, 74.29, "high")
     print(f"74.29 um load: {low.nominal():.0f} / {typical.nominal():.0f} / {high.nominal():.0f} Ohm, "
           f"sheet {low.sheet:g} / {typical.sheet:g} / {high.sheet:g} Ohm/sq")
     assert low.sheet < typical.sheet < high.sheet
@@ -110,13 +111,13 @@ def test_resistor_corners_from_the_kit():
 @pytest.mark.parametrize("corner", ["typical", "low", "high"])
 def test_load_scale_keeps_the_resistance_of_the_former_width(corner):
     for former in (24, 37, 60):
-        length = round(mixer.LOAD_SCALE * former, 2)
-        old, new = tempco.Load(1.41, former, corner), tempco.Load(mixer.LOAD_WIDTH, length, corner)
-        print(f"{corner}: {former} um at 1.41 um {old.nominal():.0f} Ohm, {length} um at {mixer.LOAD_WIDTH} um "
+        length = round(load_model.SCALE * former, 2)
+        old, new = load_model.Load(1.41, former, corner), load_model.Load(load_model.WIDTH, length, corner)
+        print(f"{corner}: {former} um at 1.41 um {old.nominal():.0f} Ohm, {length} um at {load_model.WIDTH} um "
               f"{new.nominal():.0f} Ohm")
         assert new.nominal() == pytest.approx(old.nominal(), rel=2e-4)
-    assert tempco.Load(mixer.LOAD_WIDTH, 76.35, corner).nominal() == pytest.approx(
-        tempco.Load(1.41, 37, corner).nominal(), rel=2e-4)
+    assert load_model.Load(load_model.WIDTH, 76.35, corner).nominal() == pytest.approx(
+        load_model.Load(1.41, 37, corner).nominal(), rel=2e-4)
 
 
 def test_load_lengths_halve_onto_the_manufacturing_grid():
@@ -192,10 +193,11 @@ def test_printed_gain_equals_a_hand_lookup():
 
     # look up by hand at the sizing's drain current and VDS
     vds = min(max(point["pair_vds"], 0.3), 2.0)
-    vgs = gmid.vgs_at(mixer.NFET, corner, temp, sizing.pair_length, vds, "id_w", point["drain"] / sizing.pair_width)
+    vgs = gmid.vgs_at(mixer.NFET, corner, temp, sizing.pair_length, vds, "id_w",
+                      point["drain"] / (sizing.pair_width / 2))
     gm = gmid.lookup(mixer.NFET, corner, temp, sizing.pair_length, vds, vgs, "gm_id") * point["drain"]
-    load = tempco.Load(2.85, sizing.load_length, "low")
-    tc1, tc2, tnom = tempco.coefficients("low")
+    load = load_model.Load(2.85, sizing.load_length, "low")
+    tc1, tc2, tnom = load_model.coefficients("low")
     resistance = load.body * (1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2) + load.heads
     hand = 20 * math.log10(2 / math.pi * gm * resistance)
     print(f"hand: VGS {vgs:.4f} V, gm {gm * 1e6:.2f} uS, R {resistance:.0f} Ohm, gain {hand:.3f} dB; "
@@ -207,6 +209,47 @@ def test_printed_gain_equals_a_hand_lookup():
     row = [line for line in printed if line.split()[:3] == [corner, str(temp), "low"]]
     print(f"printed row: {row}")
     assert row and float(row[0].split()[4]) == pytest.approx(hand, abs=0.005)
+
+
+# tail current of the committed sizing at tt, 27 C: 4 uA times the mirror's 9.63, its tables at the
+# 0.47 V tail scaled to the bench's 9.55 at 0.3 V
+HAND_TAIL = 38.52e-6
+
+
+def density_used(sizing, corner="tt", temp=27):
+    """The RF device's current per width at the VGS that the model chose, read back from the tables"""
+    point = mixer.devices(sizing, corner, temp)
+    vds = min(max(point["pair_vds"], 0.3), 2.0)
+    return point, gmid.lookup(mixer.NFET, corner, temp, sizing.pair_length, vds, point["pair_vgs"], "id_w")
+
+
+def test_rf_pair_density_is_one_side_over_its_width():
+    sizing = transient.read_sizing(COMMITTED)
+    point, used = density_used(sizing)
+
+    # one side carries half the tail over half of pair_width
+    hand = (HAND_TAIL / 2) / (sizing.pair_width / 2 * 1e-6) * 1e-6
+    print(f"committed sizing at tt, 27 C: tail {point['tail_current'] * 1e6:.3f} uA, one side "
+          f"{sizing.pair_width / 2:g} um, hand density {hand * 1e6:.4f} uA/um, model {used * 1e6:.4f} uA/um, "
+          f"gm/ID {point['pair_gm_id']:.2f}, gm {point['gm'] * 1e6:.1f} uS")
+    assert point["tail_current"] == pytest.approx(HAND_TAIL, rel=1e-3)
+    assert used == pytest.approx(hand, rel=2e-3)
+    assert point["pair_density"] == pytest.approx(hand, rel=2e-3)
+
+
+def test_rf_pair_density_halves_with_the_width_doubled():
+    sizing = transient.read_sizing(COMMITTED)
+    wider = replace(sizing, pair_width=2 * sizing.pair_width, pair_fingers=2 * sizing.pair_fingers)
+    point, used = density_used(sizing)
+    wide_point, wide_used = density_used(wider)
+
+    # the tail moves a little with the pair's VGS, so compare per tail current
+    per_tail = (wide_used / wide_point["tail_current"]) / (used / point["tail_current"])
+    print(f"pair width {sizing.pair_width:g} um: {used * 1e6:.4f} uA/um; {wider.pair_width:g} um: "
+          f"{wide_used * 1e6:.4f} uA/um; ratio per tail current {per_tail:.4f}")
+    assert per_tail == pytest.approx(0.5, rel=2e-3)
+    assert wide_used / used == pytest.approx(0.5, rel=0.02)
+    assert wide_used == pytest.approx(wide_point["tail_current"] / 2 / (wider.pair_width / 2), rel=2e-3)
 
 
 def test_tables_mirror_ratio_near_the_bench():
@@ -264,6 +307,7 @@ def gain_in_length(sizing):
     return 11.34 + 20 * math.log10(sizing.load_length / 61.91)
 
 
+# starting point of the stubbed refinements, the former table-based choice
 START = mixer.Sizing(50.0, 1.0, 8, 16.0, 0.5, 2, 61.91, 1.7, 0.9, 1.4)
 
 
@@ -383,7 +427,7 @@ def assessed(nominal, cold, sizing=START):
     results = with_drops(fake_run(lambda sizing: 14.0)(sizing, points), nominal, cold)
     found = transient.assess(sizing, results)
     print(f"nominal drop {nominal} V, cold drops {cold}: floor {found['floor']:.2f} um2 at {found['drop']:.3f} V, "
-          f"area {mixer.LOAD_WIDTH * sizing.load_length:.2f} um2, {'met' if found['area']['met'] else 'unmet'}")
+          f"area {load_model.WIDTH * sizing.load_length:.2f} um2, {'met' if found['area']['met'] else 'unmet'}")
     return found
 
 
@@ -399,7 +443,7 @@ def test_refinement_floor_takes_the_largest_cold_drop(nominal, cold):
 
 @pytest.mark.parametrize("step, expected", [(1e-4, False), (-1e-4, True)], ids=["just_past_floor", "just_under"])
 def test_refinement_area_just_past_the_floor(step, expected):
-    area = mixer.LOAD_WIDTH * START.load_length
+    area = load_model.WIDTH * START.load_length
     edge = mixer.AREA_DROP * math.sqrt(area / mixer.AREA_FLOOR)
     found = assessed(0.9, [edge * (1 + step)] + [edge * 0.9] * 4)
     assert found["area"]["met"] is expected
@@ -441,7 +485,7 @@ def test_table_floor_takes_the_largest_cold_drop(nominal, order):
 @pytest.mark.parametrize("step, met", [(1e-4, False), (-1e-4, True)], ids=["just_past_floor", "just_under"])
 def test_table_area_just_past_the_floor(step, met):
     sizing = START
-    area = mixer.LOAD_WIDTH * sizing.load_length
+    area = load_model.WIDTH * sizing.load_length
     drop = mixer.AREA_DROP * math.sqrt(area / mixer.AREA_FLOOR) * (1 + step)
     points = [table_point(27, "typical", 20e-6, 50e3), table_point(125, "low", 20e-6, 50e3),
               table_point(-40, "high", drop / 60e3, 60e3)]
@@ -464,7 +508,7 @@ def test_table_floor_at_the_cold_end_of_the_committed_sizing():
     nominal = mixer.with_load(mixer.devices(sizing, "tt", 27), sizing, 3.3, "typical")
     warm = nominal["drain"] * nominal["resistance"]
     print(f"committed sizing: table drop {warm:.3f} V at tt, 27 C and {cold:.3f} V at -40 C, high resistor, "
-          f"floor {mixer.area_floor(points):.1f} um2 against {mixer.LOAD_WIDTH * sizing.load_length:.1f} um2")
+          f"floor {mixer.area_floor(points):.1f} um2 against {load_model.WIDTH * sizing.load_length:.1f} um2")
     assert cold / warm == pytest.approx(1.36, abs=0.03)
     assert mixer.margins(points, sizing)["area"] > 0
 
@@ -577,10 +621,13 @@ def test_balance_only_when_the_rf_pair_alone_is_short(other):
 
 COMMITTED = "data/sizing/mixer.toml"
 
+# the table search's choice with the RF pair read at one side's density, every table target met
+TABLE_CHOICE = mixer.Sizing(60.0, 1.0, 8, 16.0, 0.5, 2, 70.16, 1.6, 0.8, 1.35)
+
 
 def size_report(arguments, monkeypatch, capsys):
-    """Run cesprim size mixer with the table search stubbed to the table-based choice, START"""
-    monkeypatch.setattr(mixer, "search", lambda progress=print: START)
+    """Run cesprim size mixer with the table search stubbed to the table-based choice"""
+    monkeypatch.setattr(mixer, "search", lambda progress=print: TABLE_CHOICE)
     print(f"cesprim size mixer {' '.join(arguments)}")
     status = cli.main(["size", "mixer"] + arguments)
     captured = capsys.readouterr()
@@ -600,9 +647,9 @@ def test_size_prints_the_committed_sizing_beside_the_table_based_choice(monkeypa
     assert status == 0
     header = next(line for line in printed.splitlines() if "table-based" in line and "committed" in line)
     assert header.split() == ["table-based", "follow-up", "committed"]
-    assert row(printed, "load length (um)") == [f"{START.load_length:g}", f"{mixer.FOLLOW_UP.load_length:g}",
-                                                f"{committed.load_length:g}"]
-    assert row(printed, "LO high (V)") == [f"{START.lo_high:g}", f"{mixer.FOLLOW_UP.lo_high:g}",
+    assert row(printed, "load length (um)") == [f"{TABLE_CHOICE.load_length:g}",
+                                                f"{mixer.FOLLOW_UP.load_length:g}", f"{committed.load_length:g}"]
+    assert row(printed, "LO high (V)") == [f"{TABLE_CHOICE.lo_high:g}", f"{mixer.FOLLOW_UP.lo_high:g}",
                                            f"{committed.lo_high:g}"]
     assert "starting point of --refine" in printed
     assert f"committed sizing is {COMMITTED}" in printed and "schematic and its testbenches use" in printed

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from cesprim.checks import tempco as check
-from cesprim.sizing import mixer, tempco
+from cesprim.sizing import load_model, mixer
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -150,13 +150,13 @@ def test_headroom_devices_of_the_typed_schematic_are_its_first_fingers(tmp_path)
 # coefficient of the wrong sign
 
 def test_wrong_sign_coefficient_fails_before_any_run(tmp_path, monkeypatch, capsys):
-    real = tempco.coefficients
+    real = load_model.coefficients
 
     def flipped(corner="typical"):
         tc1, tc2, tnom = real(corner)
         return -tc1, tc2, tnom
     calls = []
-    monkeypatch.setattr(tempco, "coefficients", flipped)
+    monkeypatch.setattr(load_model, "coefficients", flipped)
     monkeypatch.setattr(check, "ngspice", fake_ngspice(calls=calls))
     assert check.main([str(SHORT)]) == 1
     printed = capsys.readouterr().out
@@ -165,11 +165,11 @@ def test_wrong_sign_coefficient_fails_before_any_run(tmp_path, monkeypatch, caps
 
 
 def test_length_scaled_the_wrong_way_fails(monkeypatch):
-    real = tempco.scaled_length
+    real = load_model.scaled_length
 
     def mirrored(length, temp, corner="typical"):
         return 2 * length - real(length, temp, corner)
-    monkeypatch.setattr(tempco, "scaled_length", mirrored)
+    monkeypatch.setattr(load_model, "scaled_length", mirrored)
     for temp, resistor in ((mixer.HOT, "low"), (mixer.COLD, "high")):
         with pytest.raises(check.CheckFailed) as error:
             check.scaled(SHORT.read_text(), temp, resistor)
@@ -297,8 +297,8 @@ def test_report_names_the_least_gain_and_greatest_thd(order):
 @pytest.mark.parametrize("temp, resistor, expected", [(mixer.HOT, "low", None), (mixer.COLD, "high", None),
                                                       (mixer.HOT, "typical", 0.78), (mixer.COLD, "typical", 1.17)])
 def test_every_load_scaled_by_the_card(temp, resistor, expected):
-    tc1, tc2, tnom = tempco.coefficients(resistor)
-    assert tnom == tempco.NOMINAL == 25
+    tc1, tc2, tnom = load_model.coefficients(resistor)
+    assert tnom == load_model.NOMINAL == 25
     step = temp - tnom
     factor = 1 + tc1 * step + tc2 * step * step
     text = FORMS.read_text()
@@ -309,7 +309,7 @@ def test_every_load_scaled_by_the_card(temp, resistor, expected):
         assert factor == pytest.approx(expected, abs=0.005)
     assert [load["name"] for load in found] == ["XR1", "xr2", "XR3"]
     for load in found:
-        leff = tempco.Load(mixer.LOAD_WIDTH, load["length"], resistor).leff
+        leff = load_model.Load(load_model.WIDTH, load["length"], resistor).leff
         assert (load["scaled"] - load["length"] + leff) / leff == pytest.approx(factor, rel=1e-9)
     before, after = text.splitlines(), netlist.splitlines()
     changed = [index for index, (old, new) in enumerate(zip(before, after)) if old != new]

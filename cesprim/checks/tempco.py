@@ -10,7 +10,7 @@ from pathlib import Path
 
 from cesprim import bench as benches
 from cesprim.bench import CheckFailed, ngspice, seconds, statements, subcircuit_name, words_of
-from cesprim.sizing import mixer, tempco, transient
+from cesprim.sizing import load_model, mixer, transient
 
 BENCH = Path("benches/conversion.sp")
 LIMITS = Path("signoff/gilbert_mixer.limits.toml")
@@ -54,9 +54,9 @@ def loads(text):
 
 def check_direction(resistor):
     """Fail unless the body's coefficient makes it fall with temperature, as the kit's card gives it"""
-    tc1, tc2, tnom = tempco.coefficients(resistor)
-    hot = tempco.temperature_factor(mixer.HOT, tc1, tc2, tnom)
-    cold = tempco.temperature_factor(mixer.COLD, tc1, tc2, tnom)
+    tc1, tc2, tnom = load_model.coefficients(resistor)
+    hot = load_model.temperature_factor(mixer.HOT, tc1, tc2, tnom)
+    cold = load_model.temperature_factor(mixer.COLD, tc1, tc2, tnom)
     if not cold > 1 > hot:
         raise CheckFailed(f"the body's coefficient at the {resistor} resistor (tc1 {tc1:.4g}/K, tc2 {tc2:.4g}/K2) "
                           f"gives {cold:.3f} of its {tnom:g} C value at {mixer.COLD} C and {hot:.3f} at "
@@ -71,11 +71,11 @@ def scaled(text, temp, resistor):
     lines = text.splitlines()
     found = loads(text)
     if not found:
-        raise CheckFailed(f"no {tempco.DEVICE} instance in the netlist, so no load can be scaled")
+        raise CheckFailed(f"no {load_model.DEVICE} instance in the netlist, so no load can be scaled")
     for load in found:
-        length = tempco.scaled_length(load["length"], temp, resistor)
+        length = load_model.scaled_length(load["length"], temp, resistor)
         longer = length > load["length"]
-        if longer != (temp < tempco.NOMINAL) or length <= 0:
+        if longer != (temp < load_model.NOMINAL) or length <= 0:
             raise CheckFailed(f"{load['name']}: the body's coefficient scales L={load['length']:g} to {length:.4f} "
                               f"at {temp} C, but the body must fall with temperature")
         load["scaled"] = length

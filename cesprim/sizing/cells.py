@@ -6,7 +6,7 @@ from pathlib import Path
 from cesprim import grid, schematic, tech
 from cesprim.devices import capacitor, mos, resistor
 from cesprim.primitives import decap, mirror, pair, quad, resistors
-from cesprim.sizing import mixer, transient
+from cesprim.sizing import load_model, mixer, transient
 
 PFET = "pfet_g5v0d10v5"
 PAIR_STYLE = "cc2"
@@ -61,8 +61,8 @@ def mixer_cells(sizing):
 
     # name the load array
     unit_length = half("load_length", sizing.load_length)
-    resistor.check(mixer.LOAD_WIDTH, unit_length)
-    cells["load_array"] = resistors.name_of(mixer.LOAD_WIDTH, unit_length, LOAD_UNITS, LOAD_CONNECTION,
+    resistor.check(load_model.WIDTH, unit_length)
+    cells["load_array"] = resistors.name_of(load_model.WIDTH, unit_length, LOAD_UNITS, LOAD_CONNECTION,
                                             LOAD_RESISTORS)
 
     # name the tail mirror and the decoupling array

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, replace
 from functools import lru_cache
 
-from cesprim.sizing import tempco
+from cesprim.sizing import load_model
 
 NFET = "nfet_g5v0d10v5"
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -30,11 +30,6 @@ BENCH_TAIL = 0.3
 AREA_FLOOR = 34.0
 AREA_DROP = 0.88
 
-# load resistor, Gilbert-cell mixer, Sizes
-LOAD_WIDTH = 2.85
-# length at 2.85 um of the resistance of one um at the former 1.41 um, body and heads, from the kit's card
-LOAD_SCALE = 2.0636
-
 # drive, Gilbert-cell mixer, Schematic and testbenches
 RF_AMPLITUDE = 0.1
 
@@ -54,7 +49,7 @@ COMMON_MODES = [round(1.0 + 0.05 * step, 2) for step in range(9)]
 LO_HIGHS = [round(1.5 + 0.1 * step, 2) for step in range(7)]
 LO_SWING = 0.8
 # the former 24 um to 60 um at 1.41 um, on the 0.01 um grid so that half a load is on the 5 nm grid
-LOAD_LENGTHS = [round(LOAD_SCALE * length, 2) for length in range(24, 61, 2)]
+LOAD_LENGTHS = [round(load_model.SCALE * length, 2) for length in range(24, 61, 2)]
 
 
 @dataclass(frozen=True)
@@ -72,7 +67,7 @@ class Sizing:
     common_mode: float
 
 
-FOLLOW_UP = Sizing(40.0, 1.0, 8, 8.0, 0.5, 2, round(LOAD_SCALE * 36, 2), 1.7, 0.9, 1.1)
+FOLLOW_UP = Sizing(40.0, 1.0, 8, 8.0, 0.5, 2, round(load_model.SCALE * 36, 2), 1.7, 0.9, 1.1)
 
 
 def fingers(width):
@@ -87,6 +82,11 @@ def fingers(width):
     return count + count % 2
 
 
+def side_width(sizing):
+    """The width of one RF device, half of pair_width"""
+    return sizing.pair_width / 2
+
+
 def pair_fingers(pair_width):
     """The RF pair's fingers, both sides together as the sizing counts them, from its width over both sides"""
     return 2 * fingers(pair_width / 2)
@@ -99,11 +99,6 @@ def gmid_module():
 
 def clamp(vds):
     return min(max(vds, TABLE_VDS[0]), TABLE_VDS[1])
-
-
-@lru_cache(maxsize=None)
-def load(length, corner):
-    return tempco.Load(LOAD_WIDTH, length, corner)
 
 
 @lru_cache(maxsize=None)
@@ -144,7 +139,7 @@ def devices(sizing, corner, temp, switch_vds=0.5):
         ratio = table_ratio(corner, temp, clamp(tail)) * bench_correction()
         drain = ratio * REFERENCE / 2
         pair_vgs = gmid.vgs_at(NFET, corner, temp, sizing.pair_length, clamp(pair_vds), "id_w",
-                               drain / sizing.pair_width)
+                               drain / side_width(sizing))
         tail = sizing.common_mode - pair_vgs
         switch_vgs = gmid.vgs_at(NFET, corner, temp, sizing.switch_length, clamp(switch_vds), "id_w",
                                  drain / sizing.switch_width)
@@ -160,7 +155,7 @@ def devices(sizing, corner, temp, switch_vds=0.5):
     tail_gm_id = gmid.lookup(NFET, corner, temp, MIRROR_LENGTH, clamp(tail), reference_vgs, "gm_id")
     return {"corner": corner, "temp": temp, "ratio": ratio, "tail_current": ratio * REFERENCE, "drain": drain,
             "pair_vgs": pair_vgs, "tail": tail, "switch_vgs": switch_vgs, "source": source,
-            "pair_vds": pair_vds, "pair_gm_id": pair_gm_id, "gm": pair_gm_id * drain,
+            "pair_vds": pair_vds, "pair_density": drain / side_width(sizing), "pair_gm_id": pair_gm_id, "gm": pair_gm_id * drain,
             "pair_vdsat": 2 / pair_gm_id, "switch_vdsat": 2 / switch_gm_id, "tail_vdsat": 2 / tail_gm_id,
             "notes": notes}
 
@@ -177,7 +172,7 @@ def with_load(point, sizing, vdd, resistor, coefficients=True):
     Without coefficients the load keeps its nominal value at every
     temperature, as ngspice simulates the kit's resistor.
     """
-    chosen = load(sizing.load_length, resistor)
+    chosen = load_model.at_corner(sizing.load_length, resistor)
     resistance = chosen.at(point["temp"]) if coefficients else chosen.nominal()
     gain = 2 / math.pi * point["gm"] * resistance
     trough = vdd - point["drain"] * resistance - gain * RF_AMPLITUDE / 2
@@ -205,7 +200,7 @@ def margins(points, sizing):
             "switch": min(point["switch_vds"] - point["switch_vdsat"] for point in cold),
             "pair": min(point["pair_vds"] - point["pair_vdsat"] - PAIR_MARGIN for point in cold),
             "tail": min(point["tail"] - max(point["tail_vdsat"], TABLE_VDS[0]) for point in cold),
-            "area": LOAD_WIDTH * sizing.load_length - area_floor(points)}
+            "area": load_model.WIDTH * sizing.load_length - area_floor(points)}
 
 
 def cold_drop(points):
@@ -299,7 +294,7 @@ def report(sizing, out=print, columns=None):
     out("")
     out(f"The figures below are those of the {columns[0][0]} column.")
     for resistor in ("typical", "low", "high"):
-        out(f"one load at 25 C, {resistor} resistor: {load(sizing.load_length, resistor).nominal() / 1e3:.2f} kOhm")
+        out(f"one load at 25 C, {resistor} resistor: {load_model.at_corner(sizing.load_length, resistor).nominal() / 1e3:.2f} kOhm")
     out(f"tail mirror: {MIRROR_UNITS} units of W {MIRROR_WIDTH:g} um, L {MIRROR_LENGTH:g} um from one unit, "
         f"reference {REFERENCE * 1e6:g} uA, tables' ratio scaled by {bench_correction():.4f} to the bench's "
         f"{BENCH_RATIO} at {BENCH_TAIL} V")
@@ -345,7 +340,7 @@ def report(sizing, out=print, columns=None):
                ("current", f"active current with the reference <= {CURRENT_LIMIT * 1e6:g} uA",
                 f"{current * 1e6:.2f} uA"),
                ("area", f"load w*l >= the offset floor at the drop at {COLD} C, high resistor",
-                f"{LOAD_WIDTH * sizing.load_length:.1f} um2 against {area_floor(points + decisive):.1f} um2 at "
+                f"{load_model.WIDTH * sizing.load_length:.1f} um2 against {area_floor(points + decisive):.1f} um2 at "
                 f"{cold_drop(points + decisive):.3f} V"),
                ("switch", "conducting switch VDS >= its saturation voltage", f"margin {found['switch']:.3f} V"),
                ("pair", f"RF pair VDS >= its saturation voltage + {PAIR_MARGIN} V", f"margin {found['pair']:.3f} V"),

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cesprim import tech
+from cesprim.sizing import kit
 
 DEVICES = ["nfet_g5v0d10v5", "pfet_g5v0d10v5"]
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
@@ -57,13 +58,10 @@ def vector(device, l, vds, quantity):
 
 
 def combined_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SweepFailed("PDK_ROOT is not set")
-    folder = Path(root, "sky130A", "libs.tech", "combined")
-    if not (folder / "sky130.lib.spice").is_file():
-        raise SweepFailed(f"the kit's combined library is not under {folder}")
-    return folder
+    try:
+        return kit.combined()
+    except ValueError as error:
+        raise SweepFailed(str(error)) from None
 
 
 def deck(device, corner, temp, library):

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from cesprim.sizing import mixer, tempco
+from cesprim.sizing import kit, load_model, mixer
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 LOAD = "sky130_fd_pr__res_xhigh_po_2p85"
@@ -46,8 +46,8 @@ def resistor_parameters(resistor):
     The kit has no section that joins a process corner with a resistor corner,
     so this file is included after the process corner's section.
     """
-    section = tempco.SECTIONS[resistor]
-    library = tempco.combined() / "sky130.lib.spice"
+    section = load_model.SECTIONS[resistor]
+    library = kit.combined() / "sky130.lib.spice"
     inside = False
     for line in library.read_text().splitlines():
         words = line.split()
@@ -56,7 +56,7 @@ def resistor_parameters(resistor):
         elif inside and words[:1] == [".endl"]:
             break
         elif inside and words[:1] == [".include"] and "parameters_res_" in words[1]:
-            return tempco.combined() / words[1].strip('"')
+            return kit.combined() / words[1].strip('"')
     raise SimulationFailed(f"section {section} of {library} includes no resistor parameters")
 
 
@@ -67,7 +67,7 @@ def devices(name, drain, gate, source, width, length, count):
 
 def netlist(sizing, process, temp, vdd, resistor="typical", load_length=None):
     """The Gilbert cell and its bench, every device of the mixer from the kit"""
-    library = tempco.combined() / "sky130.lib.spice"
+    library = kit.combined() / "sky130.lib.spice"
     length = sizing.load_length if load_length is None else load_length
     finger = sizing.pair_width / sizing.pair_fingers
     period = 1 / LO_FREQUENCY
@@ -262,10 +262,10 @@ def simulate(sizing, process, temp, vdd, resistor, folder, scale=True):
     With scale, the load length carries the body's coefficient at temp,
     because ngspice leaves it out.
     """
-    length = tempco.scaled_length(sizing.load_length, temp, resistor) if scale else sizing.load_length
+    length = load_model.scaled_length(sizing.load_length, temp, resistor) if scale else sizing.load_length
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tempco.combined() / "spinit", folder / ".spiceinit")
+    shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
     (folder / "mixer.sp").write_text(netlist(sizing, process, temp, vdd, resistor, length))
     try:
         result = subprocess.run(["ngspice", "-b", "mixer.sp"], cwd=folder, capture_output=True, text=True,
@@ -420,7 +420,7 @@ def assess(sizing, results):
                 if "error" not in result else result for result in hot + cold + nominal]
     current = figure(supplies, "current", max)
     drop = figure(drops(cold), "drop", max)
-    area = mixer.LOAD_WIDTH * sizing.load_length
+    area = load_model.WIDTH * sizing.load_length
     floor = area_floor(drop)
     found = {"gain": (gain, gain - mixer.GAIN_TARGET_DB),
              "thd": (thd, mixer.THD_TARGET_PCT - thd),
@@ -467,7 +467,7 @@ def longest_length(length, floor):
     if not math.isfinite(floor) or floor <= 0:
         return math.inf
     # w*L >= floor*(L/length)^2 holds up to L = w*length^2/floor
-    return math.floor(round(mixer.LOAD_WIDTH * length ** 2 / floor / LENGTH_STEP, 6)) * LENGTH_STEP
+    return math.floor(round(load_model.WIDTH * length ** 2 / floor / LENGTH_STEP, 6)) * LENGTH_STEP
 
 
 def balance(found):
@@ -691,7 +691,7 @@ def report_refined(outcome, out=print):
     out("")
     out(f"Simulated targets (drop {found['drop']:.3f} V at {mixer.COLD} C, {mixer.LOW_SUPPLY} V, high resistor, "
         f"the largest of the five corners, so a floor of {found['floor']:.1f} um2 against "
-        f"{mixer.LOAD_WIDTH * sizing.load_length:.1f} um2 per load; {found['nominal_drop']:.3f} V at tt, 27 C, "
+        f"{load_model.WIDTH * sizing.load_length:.1f} um2 per load; {found['nominal_drop']:.3f} V at tt, 27 C, "
         f"3.3 V)")
     for name in TARGETS:
         best = outcome["best"][name]

@@ -79,11 +79,11 @@ The process kit is read from `$PDK_ROOT` (sky130A).
 
 A cell name encodes its parameters, with `p` for a decimal point:
 
-    .venv/bin/cesprim build pair_cc2_n_w6p25_l1_f4 --out build/primitives
+    .venv/bin/cesprim build pair_cc2_n_w7p5_l1_f4 --out build/primitives
     .venv/bin/cesprim build quad_n_w8_l0p5_f2
     .venv/bin/cesprim build nfet5_w0p42_l0p5_f2
     .venv/bin/cesprim build mirror_n_w4_l2_r10
-    .venv/bin/cesprim build res_w2p85_l38_s2_n2
+    .venv/bin/cesprim build res_w2p85_l36p5_s2_n2
     .venv/bin/cesprim build decap_w11_l11_c2_r2
     .venv/bin/cesprim build ring_n_w10_h10
 
@@ -112,7 +112,7 @@ A bench deck instantiates its cell by name, so a bench is pointed at your
 cell by a copy of the deck with the name changed. This copy of the RF pair's
 transconductance bench measures your pair at 20 uA a side:
 
-    sed 's/pair_cc2_n_w6p25_l1_f4/pair_cc2_n_w3_l0p6_f6/' benches/pair_gm.sp > build/mine/pair_gm.sp
+    sed 's/pair_cc2_n_w7p5_l1_f4/pair_cc2_n_w3_l0p6_f6/' benches/pair_gm.sp > build/mine/pair_gm.sp
 
 Then write a configuration, for example `signoff/mine.toml`, that lists the
 cells with the three corners of the primitives, the bench and at least one
@@ -227,13 +227,13 @@ them.
 | Script | What it does |
 |---|---|
 | `tools/hand_gm CORNER TEMP VDD` | The RF pair's transconductance on the schematic, and its strong-inversion hand figure |
-| `tools/hand_cgate` | The RF pair's gate capacitance on the schematic against W·L·Cox and overlap from the kit's model card |
+| `tools/hand_cgate [CELL [PRIMITIVES_DIR [RUN_DIR]]]` | The RF pair's gate capacitance on the schematic against W·L·Cox and overlap from the kit's model card |
 | `tools/hand_offset` | The Pelgrom figure of the RF pair's offset from the kit's mismatch parameters |
 | `tools/hand_resistor`, `tools/hand_decap` | The mixer's load resistance and mismatch, and the 1 pF decap's capacitance, from the kit's model files |
 | `tools/hand_mirror` | The sigma of the tail mirror's ratio from the kit's mismatch parameters (shares `tools/mismatch_inputs.sh` with `tools/hand_offset`) |
 | `tools/hand_noise CORNER TEMP VDD` | The input-referred noise at 1 MHz by hand, with the RF pair's flicker term from the kit's card, against the noise testbench's figure and each device's share, within a factor of 1.3 |
 | `make bench` | cesprim against Magic's own device generator, 20 thick-oxide NMOS devices each |
-| `tools/offset_styles --samples 200` | The offset sigma of the three pair styles at the RF pair's size |
+| `tools/offset_styles --samples 200` | The offset sigma of the three pair styles at the size of the RF pair in `benches/pair_offset.sp` |
 | `tools/size_probe --seed N --count M` | M random transistors, pairs and mirrors, NMOS and PMOS, at sizes on the 5 nm grid up to the builder's bounds, through `signoff`'s DRC and LVS and the own layout checks |
 | `cesprim review cdec` | The mixer's start-up at tt with CDEC at 0.25 pF, 1 pF and 2 pF, which must grow with CDEC as the gate line settles (design review R5) |
 | `cesprim review mser` | The mixer's start-up with MSER at 2 um and at a quarter of that, at sf, -40 C, 3.0 V and tt, 27 C, 3.3 V (R2) |
