@@ -409,3 +409,9 @@ signoff/primitives.toml`` on 25 December 2026 at 19:44 UTC.
        19:44 UTC), 1558 um² without the decoupling array that stands over
        the mirror. The block's area is the stretch row
        ``cesprim:stretch:area``, measured once the layout is drawn.
+   * - Reference and noise points
+     - The guide gave no reference tolerance though 3.2 uA fails hot gain
+       with the low resistor, and its noise range implied 30 points.
+     - Minor
+     - Both stated.
+     - Gilbert-cell mixer, Pins and Results on the schematic.

@@ -35,7 +35,11 @@ Pins
      - Power-down, active high, 0 V or ``vdd``
    * - ``ibias``
      - input
-     - Reference current sunk by the block, 4 uA nominal
+     - Reference current sunk by the block. Every row is judged, and met
+       on the schematic, with exactly 4 uA. A reference 20 % low fails the
+       gain row at 125 °C with the kit's low resistor corner (Loads and
+       temperature). No tolerance is characterised yet
+       (``cesprim:study:crossings`` in ``signoff/pending``).
    * - ``rfp``, ``rfn``
      - input
      - RF, differential, on a 1.35 V common mode
@@ -330,7 +334,7 @@ refined from 19:41 to 19:43 UTC:
      - Limit
      - Worst
      - Point
-     - Range over the 30 points
+     - Range over the points run
    * - ``conversion_gain``
      - at least 12 dB
      - 16.32 dB
@@ -375,19 +379,26 @@ refined from 19:41 to 19:43 UTC:
      - at most 30 nV/√Hz
      - 16.41 nV/√Hz
      - ff, 27 °C, 3.3 V
-     - 16.37 nV/√Hz to 16.41 nV/√Hz
+     - 16.37 nV/√Hz to 16.41 nV/√Hz at the five process corners at
+       27 °C and 3.3 V, not at the 30 points
 
-Every row is met on the schematic at all 30 points. The spec check of that
-run, all five testbenches, took 104 s. The previous sizing (four fingers of
-6.25 um a side, loads of 76 um, the RF common mode at 1.4 V) read a least gain
-of 16.21 dB, at most 1.46 % THD, -13.3 mV to 12.8 mV of offset and
-17.43 nV/√Hz to 17.51 nV/√Hz of noise in the run of 18:09 UTC, and the same
-figures again when the same command ran on it from 19:37 to 19:41 UTC. The
-sizing before that (five fingers of 5 um a side, one instance a switch, loads
-of w 1.41 um by 37 um, the LO at 0.94 V and 1.74 V) read 16.24 dB, 1.42 % THD
-and -19.3 mV to 21.4 mV of offset in the run of 09:42 UTC the same day. The
-rows stay in ``signoff/pending`` until the layout is drawn, because
-``signoff`` judges the extracted netlist.
+Every row is met on the schematic at the points where it is run, and the spec
+check of that run, all five testbenches, took 104 s. The binding rows run at
+the 30 points, the offset over its samples at tt. The specification gives the
+noise row no temperature or supply sweep, so ``signoff`` runs it at the five
+process corners at 27 °C and 3.3 V only. At 125 °C the noise testbench reads
+about a fifth higher than the table's worst, still well inside the target
+(``tools/hand_noise CORNER 125 VDD`` at the five corners at 3.0 V and 3.6 V,
+26 December 2026 at 02:55 UTC). The previous sizing (four fingers of 6.25 um a
+side, loads of 76 um, the RF common mode at 1.4 V) read a least gain of
+16.21 dB, at most 1.46 % THD, -13.3 mV to 12.8 mV of offset and 17.43 nV/√Hz
+to 17.51 nV/√Hz of noise in the run of 18:09 UTC, and the same figures again
+when the same command ran on it from 19:37 to 19:41 UTC. The sizing before
+that (five fingers of 5 um a side, one instance a switch, loads of w 1.41 um
+by 37 um, the LO at 0.94 V and 1.74 V) read 16.24 dB, 1.42 % THD and -19.3 mV
+to 21.4 mV of offset in the run of 09:42 UTC the same day. The rows stay in
+``signoff/pending`` until the layout is drawn, because ``signoff`` judges the
+extracted netlist.
 
 Note that the noise figure reads low by about 1.4 %, because ngspice gives
 the loads' bodies no noise (see Noise against the hand estimate).
@@ -460,6 +471,12 @@ corners, above the budget of 1.5 % (Budgets) though well inside the 3 %
 limit. The refinement's own transient of the same five points read at most
 1.424 %. The previous sizing read at most 1.36 % here, at ff, 3.6 V, in the
 check's run of 18:15 UTC.
+
+Like every testbench, the check feeds exactly 4 uA into ``ibias``. Run on a
+copy of the tree whose conversion testbench feeds 3.2 uA, 20 % low
+(26 December 2026 at 02:52 UTC, 20 runs in 174 s with two at once), it
+fails the gain limit at all ten 125 °C points, least 11.64 dB at fs,
+3.0 V, and passes at every -40 °C point.
 
 The check's tests include the resistor-corner case of the design review
 (Design review, Case 1 of the second reading): with both loads drawn at 30 um of w 1.41 um, tt, 125 °C, 3.0 V reads 12.66 dB with the typical

@@ -1187,8 +1187,10 @@ because it comes with the layout.
        125 C, 3.0 V), greatest THD 1.749 % (ff, -40 C, 3.6 V), active current
        41.58 uA to 43.31 uA, off current at most 5.64 nA, start-up at most
        0.4015 us, reference 4.0000 uA to 4.0009 uA, offset -12.99 mV to
-       +12.54 mV (mean ±3 sigma of 30 fixed-seed samples at tt), input noise
-       16.37 to 16.41 nV/√Hz (Gilbert-cell mixer, Results on the schematic)
+       +12.54 mV (mean ±3 sigma of 30 fixed-seed samples at tt); the
+       stretch row's input noise 16.37 to 16.41 nV/√Hz at the five process
+       corners at 27 C and 3.3 V, where it is run, not at the 30 points
+       (Gilbert-cell mixer, Results on the schematic)
    * - ``cesprim size mixer --against build/signoff/gilbert_mixer/spec/values.csv``,
        19:47 UTC
      - The prediction reads high by a ratio of 1.072 to 1.239 (fs, -40 C,
